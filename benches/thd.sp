@@ -1,0 +1,24 @@
+* eskbq6 thd bench
+* ============================================================================
+* thd.sp   Distortion for 1 Vpp at fclk/500
+* ============================================================================
+
+.include $ROOT/benches/include/fixture.sp
+.param reset_cycles = 5
+
+vdd  vdd 0 {vdd}
+vsig src 0 sin({vdd/2} 0.5 {fclk/500})
+
+.save v(in) v(out)
+.tran {period/16} {600*period}
+
+.control
+set num_threads=1
+run
+linearize v(in) v(out)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata thd.dat v(in) v(out)
+.endc
+.end

@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+# ============================================================================
+# loopgain.py   Phase margins from the loop bench's Tian probes
+# ============================================================================
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+BUFFERS     = ["xbuf_vcm", "xbuf_pf"]
+INTEGRATORS = [f"xs{state}{biquad}.xi{amp}"
+               for state in (1, 2, 3) for biquad in "abc" for amp in (1, 2)]
+LEVEL_WINDOW = 0.5
+
+
+class LoopError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+def read_table(path):
+    if not os.path.isfile(path):
+        raise LoopError(f"no record {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise LoopError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise LoopError(f"{path}:{number}: not a number in '{line.strip()[:60]}'")
+    if not rows:
+        raise LoopError(f"{path}: empty record")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise LoopError(f"{path}: record holds a value that is not finite")
+    return header, data
+
+
+def read_loop(path):
+    header, data = read_table(path)
+    if header[:3] != ["frequency", "gain_re", "gain_im"]:
+        raise LoopError(f"{path}: expected frequency gain_re gain_im, found {' '.join(header)}")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+# ----------------------------------------------------------------------------
+# Margins
+# ----------------------------------------------------------------------------
+
+def phase_margin(frequency, gain):
+    """Unity-gain frequency and phase margin at the last 0 dB crossing."""
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise LoopError("loop gain is below 1 at the lowest frequency")
+    above = np.nonzero(magnitude > 1)[0]
+    last = above[-1]
+    if last == len(gain) - 1:
+        raise LoopError("loop gain does not fall below 1 in the swept range")
+
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360 * np.round(phase[0] / 360)
+    x0, x1 = np.log10(frequency[last]), np.log10(frequency[last + 1])
+    y0, y1 = np.log10(magnitude[last]), np.log10(magnitude[last + 1])
+    share = y0 / (y0 - y1)
+    unity = 10 ** (x0 + share * (x1 - x0))
+    margin = 180 + phase[last] + share * (phase[last + 1] - phase[last])
+    return unity, margin
+
+
+def output_levels(path):
+    header, data = read_table(path)
+    levels = dict(zip(header, data[0]))
+    if "v(vcm)" not in levels:
+        raise LoopError(f"{path}: no column v(vcm)")
+    return levels
+
+
+def margins(folder):
+    levels = output_levels(os.path.join(folder, "loop_op.dat"))
+    vcm = levels["v(vcm)"]
+    figures = {}
+    for probe in BUFFERS + INTEGRATORS:
+        column = f"v({probe}.f)"
+        if column not in levels:
+            raise LoopError(f"loop_op.dat: no column {column}")
+        offset = levels[column] - vcm
+        if abs(offset) > LEVEL_WINDOW:
+            raise LoopError(f"{probe} output sits {offset:+.3f} V from vcm, outside "
+                            f"{LEVEL_WINDOW} V, so its margin does not count")
+        frequency, gain = read_loop(os.path.join(folder, f"loop_{probe}.dat"))
+        try:
+            unity, margin = phase_margin(frequency, gain)
+        except LoopError as error:
+            raise LoopError(f"{probe}: {error}")
+        figures[probe] = (unity, margin, offset)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Phase margins of the loop bench.")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    try:
+        if args.dir is None:
+            raise LoopError("no run folder: give --dir or set SIGNOFF_DIR")
+        figures = margins(args.dir)
+    except LoopError as error:
+        print(f"loopgain: {error}", file=sys.stderr)
+        return 1
+
+    for probe, (unity, margin, offset) in figures.items():
+        name = probe.replace(".", "_")
+        print(f"pm_{name}_deg = {margin:.4g}")
+        print(f"ugb_{name}_mhz = {unity / 1e6:.4g}")
+        print(f"level_{name}_mv = {offset * 1000:.4g}")
+    worst = min(INTEGRATORS, key=lambda probe: figures[probe][1])
+    print(f"pm_deg = {figures[worst][1]:.4g}")
+    print(f"pm_buffer_deg = {min(figures[probe][1] for probe in BUFFERS):.4g}")
+    print(f"worst integrator: {worst}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
