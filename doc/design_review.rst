@@ -1,0 +1,134 @@
+=====================================
+eskbq6 design review of the plan
+=====================================
+
+1. First review
+===============
+
+The plan was reviewed before design work by reading and hand calculation. No
+circuit was simulated by the review. The table below lists each failing case
+that it showed, the fix taken into the plan and what covers it in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1.1
+     - The loop bench has no DC operating point. The summing node sees only
+       capacitors and a gate, so the opamp rails and the AC result is void.
+     - high
+     - The loop bench instantiates opamp and array directly, holds the clock
+       state, adds a bench-only 1 GOhm from each output to its summing node
+       and breaks each loop with a Tian probe. Each output's DC level is read
+       and a margin counts only within 0.5 V of vcm.
+     - Bench ``loop`` (rows ``pm``, ``pm_buffers``). The level check and the
+       margin reader are tested in ``tests/test_loopgain.py``.
+   * - 1.2
+     - A tone fit with tones and DC alone misreads an ideal filter over 400
+       cycles, because the slowest mode decays with 61.5 clock periods.
+     - high
+     - The fit includes damped sinusoids at the six design poles and skips
+       the first 25 cycles.
+     - ``tests/test_tonefit.py``: the ideal bilinear Butterworth case reads
+       -0.001, -3.011 and -36.18 dB, and misreads fc by more than 0.5 dB with
+       the pole terms removed.
+   * - 1.3
+     - With no integrator reset the start-up state is undefined, and biquad C
+       can start 1 V off.
+     - high
+     - A reset transmission gate across each integrating capacitor, driven by
+       the level-shifted reset and held through the supply ramp. Every
+       transient bench holds reset for its first cycles.
+     - Bench ``startup`` (row ``startup``) at every corner.
+   * - 1.4
+     - A planted one-unit change in a 31-unit integrating capacitor moves no
+       row.
+     - high
+     - The capacitor fault halves a coupling capacitor and is aimed at the
+       model's mismatch row.
+     - Not built yet: listed in ``signoff/pending`` with the model.
+   * - 1.5
+     - With a large Miller capacitor the Rz fault is not caught and the
+       tracking zero does no work.
+     - high
+     - Cc is the smallest that slew and settling allow. The Rz gate tied to a
+       rail is the planted fault of the loop bench.
+     - Loop bench. The fault entry is not built yet and is listed in
+       ``signoff/pending``.
+   * - 1.6
+     - The offset budget ignores systematic charge injection (about 27 mV a
+       biquad with unsized switches).
+     - medium to high
+     - Summing-node and vcm switches are sized for zero net charge at vcm,
+       with half-size dummies.
+     - Block bench ``array_charge``. Rows ``offset_mean`` and
+       ``offset_sigma`` need the model, listed in ``signoff/pending``.
+   * - 1.7
+     - CI takes about 46 minutes with the first row order.
+     - medium
+     - Locked rows ordered longest first, shorter thd and model_check runs.
+     - Elapsed time of each CI stage, printed by ``scripts/check``.
+   * - 1.8
+     - Low-range runs with the logic in the run cost twice their budget.
+     - medium
+     - The master clock enters the co-simulated logic as a digital source.
+     - Not built yet: the logic is listed in ``signoff/pending``.
+   * - 1.9
+     - Smaller budget corrections: cmim total, quarter-bias slew, settling
+       window at slow_cold, lowest feedback factor, level-shifter overdrive.
+     - low
+     - Budgets corrected in the plan.
+     - Block benches ``opamp_settle`` and ``clkgen_phases`` at slow_cold.
+
+2. Second review
+================
+
+A second reading of the plan gave four more cases. Nothing was simulated by
+that review. The table gives what was done with each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 2.1
+     - Only the two leaves of biquad C are drawn, so the rows on the extracted
+       biquad miss the routing between the opamps and the array.
+     - medium
+     - biquad_c is to be drawn as one Magic cell holding both opamps, the
+       array and their routing, and that cell's extraction is used in the
+       response and loop benches.
+     - Not built yet: the layout is listed in ``signoff/pending`` with this
+       rule.
+   * - 2.2
+     - The post-filter follower's NMOS pair may run out of input headroom at
+       3.0 V and -40 C for a full-scale input with overshoot (0.86 V).
+     - medium
+     - See the design notes for the measured headroom.
+     - Block bench ``postfilter_swing`` at slow_cold.
+   * - 2.3
+     - The phase margin is measured in one clock phase only, while the
+       feedback factor is higher in the other phase and in reset.
+     - medium
+     - The loop bench holds p1, p2 and p1 with reset closed, in three copies
+       of the three biquads, and reports the lowest margin of all 18
+       integrator opamps as ``pm_deg``.
+     - Bench ``loop`` (row ``pm``).
+   * - 2.4
+     - The plan never says when ``settled`` falls, so a controller can read a
+       stale high after a range change.
+     - medium
+     - ``settled`` must clear when the synchronised ``range_hi`` changes,
+       before the bias or clock moves, and its count restarts on every
+       change. The logic bench must check both edges and the polling delay.
+     - Not built yet: the logic is listed in ``signoff/pending`` with this
+       rule.
