@@ -9,14 +9,16 @@
 * Probed amplifiers
 * ----------------------------------------------------------------------------
 * The loop is broken at each opamp output: vt runs from the network side to
-* the opamp pin, it injects into the network side. 1 GOhm gives each
-* integrator a DC path so its operating point is not railed (pole near 35 Hz).
+* the opamp pin, it injects into the network side. 100 MOhm gives each
+* integrator a DC path so its operating point is not railed. Its pole lies
+* below 1.4 kHz, four decades under crossover. With 1 GOhm the operating point
+* of the held-p2 copies does not converge.
 
 .subckt probed_integrator vdd vss vcm sum out vbn
 xamp vdd vss vcm sum f vbn opamp
 vt   out f 0 ac 0
 it   0 out 0 ac 0
-rdc  out sum 1g
+rdc  out sum 100meg
 .ends
 
 .subckt probed_follower vdd vss inp out vbn
@@ -107,13 +109,13 @@ wrdata loop_op.dat v(vcm) v(xbuf_vcm.f) v(xbuf_pf.f) v(xs1a.xi1.f) v(xs1a.xi2.f)
 
 foreach probe xbuf_vcm xbuf_pf xs1a.xi1 xs1a.xi2 xs1b.xi1 xs1b.xi2 xs1c.xi1 xs1c.xi2 xs2a.xi1 xs2a.xi2 xs2b.xi1 xs2b.xi2 xs2c.xi1 xs2c.xi2 xs3a.xi1 xs3a.xi2 xs3b.xi1 xs3b.xi2 xs3c.xi1 xs3c.xi2
   alter @v.{$probe}.vt[acmag] = 1
-  ac dec 20 1k 1g
+  ac dec 10 10k 1g
   set first = $curplot
   let vy1 = v({$probe}.f) + 1
   let iy1 = i(v.{$probe}.vt)
   alter @v.{$probe}.vt[acmag] = 0
   alter @i.{$probe}.it[acmag] = 1
-  ac dec 20 1k 1g
+  ac dec 10 10k 1g
   let vy2 = v({$probe}.f)
   let iy2 = i(v.{$probe}.vt)
   alter @i.{$probe}.it[acmag] = 0

@@ -15,17 +15,20 @@ vfull  src_2 src_1 sin(0 {tone} {fclk/100})
 vdoubl src   src_2 sin(0 {tone} {fclk/50})
 
 .save v(in) v(out) i(vdd)
-.tran {period/16} {400*period}
-.meas tran idd_a avg i(vdd) from={300*period} to={400*period}
+.csparam period = {period}
 
 .control
 set num_threads=1
-run
+let time_step = period/16
+let time_stop = 400*period
+tran $&time_step $&time_stop
+let settled = 300*period
+let record_end = 400*period
+meas tran idd_a avg i(vdd) from=$&settled to=$&record_end
 let idd_ma = -idd_a*1000
 echo "idd_ma = $&idd_ma"
 let steps_per_cycle = length(time)/400
 echo "steps_per_cycle = $&steps_per_cycle"
-linearize v(in) v(out)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

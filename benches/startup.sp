@@ -12,13 +12,18 @@ vdd  vdd 0 pwl(0 0 {ramp} {vdd})
 vsrc src vcm 0
 
 .save v(out) v(vcm)
-.tran {period/16} {ramp + 201*period}
-.meas tran out_avg avg v(out) from={ramp + 199*period} to={ramp + 200*period}
-.meas tran vcm_avg avg v(vcm) from={ramp + 199*period} to={ramp + 200*period}
+.csparam period = {period}
+.csparam ramp = {ramp}
 
 .control
 set num_threads=1
-run
+let time_step = period/16
+let time_stop = ramp + 201*period
+tran $&time_step $&time_stop
+let window_start = ramp + 199*period
+let window_stop = ramp + 200*period
+meas tran out_avg avg v(out) from=$&window_start to=$&window_stop
+meas tran vcm_avg avg v(vcm) from=$&window_start to=$&window_stop
 let out_error_mv = abs(out_avg - vcm_avg)*1000
 echo "out_error_mv = $&out_error_mv"
 .endc

@@ -10,12 +10,14 @@ vdd  vdd 0 {vdd}
 vsig src 0 sin({vdd/2} 0.5 {fclk/500})
 
 .save v(in) v(out)
-.tran {period/16} {600*period}
+
+.csparam period = {period}
 
 .control
 set num_threads=1
-run
-linearize v(in) v(out)
+let time_step = period/16
+let time_stop = 600*period
+tran $&time_step $&time_stop
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -76,11 +76,12 @@ Xsc vdd vss sin sout1 sums1 sout2 sums2 vcm p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b 
 * which is the size of what is measured, so the tolerance is tightened here.
 
 .option reltol=1e-5
-.tran 0.2n {8*tclk} 0 0.2n
+.csparam tclk = {tclk}
 
 .control
 set num_threads=1
-run
+let time_stop = 8*tclk
+tran 0.2n $&time_stop 0 0.2n
 
 let tc     = 1/v(fsense)[0]
 let tfrom  = 4*tc

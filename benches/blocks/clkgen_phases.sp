@@ -41,11 +41,13 @@ Cp2eb  p2e_b  0  0.4p
 Crst   rst    0  0.4p
 Crstb  rst_b  0  0.4p
 
-.tran {tclk/50} {6*tclk}
+.csparam tclk = {tclk}
 
 .control
 set num_threads=1
-run
+let time_step = tclk/50
+let time_stop = 6*tclk
+tran $&time_step $&time_stop
 
 let fc   = v(fsense)[0]
 let tc   = 1/fc
