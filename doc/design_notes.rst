@@ -65,9 +65,74 @@ both bias levels and the whole temperature range.
 
 Each failure met during design is listed with its cause and fix.
 
-FAILURES_TABLE
+==  ==========================================================  ==========================================================
+No  Cause                                                       Fix
+==  ==========================================================  ==========================================================
+1   The first ratio script ordered the sections highest Q       Lowest Q first, and out1 taken as -(out2 + in)/(1 - z^-1)
+    first and took out2 with the wrong sign, so out1's peak     before any capacitor was drawn.
+    was infinite at DC.
+2   Capacitors rounded to 0.05 unit gave -2.86 dB at fc.        Fractional units in 0.01-unit steps: -3.024 dB.
+3   A clock driver sat directly on the slow NOR output, so      A small squaring inverter ahead of every driver.
+    p1e_b fell in 2.35 ns at tt.
+4   The non-overlap gap was 5.5 ns and the early lead 3.1 ns    NOR PMOS 0.5/2 um and delay NMOS 0.3/4 um with cmim
+    at tt, too close to the fast_hot limits.                    loads on both nodes: 7.3 ns and 4.5 ns.
+5   Slew was 16.5 V/us at slow_cold with Cc = 2.0 pF,           Cc 1.85 pF: 18.0 V/us at slow_cold.
+    because the wcs capacitor corner raises Cc.
+6   Unity-feedback phase margin was 57.3 deg at fast_hot with   Rz device W = 10 um (4.9 kOhm at tt): 61.9 deg.
+    the Rz device at W = 12 um.
+7   ibias and vbn cannot be one net under two port labels.      A 20 kOhm rppd joins the diode drain (ibias) to its gate
+                                                                (vbn). It carries no DC current and filters vbn.
+8   The charge-injection bench drifted by 0.015 to 0.03 fC a    The bench sets its own reltol = 1e-5 and a 0.2 ns step
+    clock at reltol = 1e-4, as much as the figure itself.       limit.
+9   With the 1 GOhm DC path the operating point of the          100 MOhm: its pole stays below 1.4 kHz, four decades
+    held-p2 copies in the loop bench did not converge (NaN at   under crossover, and every operating point converges.
+    the bias nodes), and the transient fallback left outputs
+    up to 80 mV from their DC level.
+10  A deck with a .tran line and ``run`` in .control ran the    Every analysis is started from .control, with its times
+    whole transient twice in batch mode.                        passed by .csparam.
+11  At reltol = 1e-4 a 2 MHz response run took 478 steps a      reltol = 1e-3: 213 steps a cycle. The gain at fc moved
+    cycle and did not finish in 30 minutes.                     from -3.068 dB (400 cycles) by less than the figures below.
+12  Low-range runs stopped with "timestep too small" at node    rshunt = 1e12 (1.65 pA at mid-supply). Trapezoidal
+    ibias on a rising fclk edge (626.25 us at reltol = 1e-3,    integration, 1 pF with 100 MOhm on the pin and an ideal
+    136.25 us at 3e-4).                                         20 kOhm in place of the rppd did not help.
+13  ``linearize`` padded an aborted transient to its stop       Records are written as simulated, so the tone fit's
+    time, so a truncated record passed the length check.        length check sees the real end.
+14  Netlist .meas results are not vectors inside .control.      Measurements run in .control.
+==  ==========================================================  ==========================================================
 
 4. Simulation cost
 ==================
 
 SIMULATION_COST
+
+5. Post-filter input headroom
+=============================
+
+The post-filter follower's input swings with the signal. At slow_cold (3.0 V,
+-40 C) a full-scale step with overshoot brings it to 0.86 V, where the pair's
+threshold is 0.76 V and VGS1 is 0.77 V. The block bench ``postfilter_swing``
+reads a tail margin (VDS minus Vdsat) of -49 mV there, so the tail leaves
+saturation. The follower still tracks to -0.37 mV at DC, but CMRR and
+distortion at that point were not checked.
+
+Wider bias units lower the sink Vdsat but move the sinks towards weak
+inversion, where the second-stage current rises above its budget. A wider or
+shorter pair lowers VGS1 by about 18 mV per doubling of W/L and costs phase
+margin or DC gain. The sweep below was run at slow_cold on scratch copies of
+the opamp and bias with the block benches. None of its variants meets every
+opamp budget, so the case stays open.
+
+=========================  ============  ====================================
+Variant                    Tail margin   What breaks
+=========================  ============  ====================================
+As designed                -49 mV        tail out of saturation
+Bias unit 2x               -28 mV        second stage 101.4 uA (+12.6%)
+Bias unit 4x               -13 mV        second stage +15%, settling 122 ns
+Pair 200u/0.5u             +7 mV         phase margin 53.4 deg
+Unit 4x, pair 100u/1u,     +10 mV        second stage +15%, replica -12%
+Cc 2.04 pF
+Unit 4x, pair 100u/0.5u    +28 mV        DC gain 63.6 dB, margin 58.9 deg
+=========================  ============  ====================================
+
+Longer sinks, a PMOS-input follower or a level-shifted post-filter remain to be
+studied.

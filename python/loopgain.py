@@ -9,6 +9,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from records import RecordError, read_table  # noqa: E402
+
 BUFFERS     = ["xbuf_vcm", "xbuf_pf"]
 INTEGRATORS = [f"xs{state}{biquad}.xi{amp}"
                for state in (1, 2, 3) for biquad in "abc" for amp in (1, 2)]
@@ -22,30 +25,6 @@ class LoopError(Exception):
 # ----------------------------------------------------------------------------
 # Records
 # ----------------------------------------------------------------------------
-
-def read_table(path):
-    if not os.path.isfile(path):
-        raise LoopError(f"no record {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise LoopError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise LoopError(f"{path}:{number}: not a number in '{line.strip()[:60]}'")
-    if not rows:
-        raise LoopError(f"{path}: empty record")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise LoopError(f"{path}: record holds a value that is not finite")
-    return header, data
-
 
 def read_loop(path):
     header, data = read_table(path)
@@ -115,7 +94,7 @@ def main(argv=None):
         if args.dir is None:
             raise LoopError("no run folder: give --dir or set SIGNOFF_DIR")
         figures = margins(args.dir)
-    except LoopError as error:
+    except (LoopError, RecordError) as error:
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
 

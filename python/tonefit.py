@@ -19,6 +19,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import filter_design  # noqa: E402
+from records import RecordError, read_table  # noqa: E402
 
 SKIP_CYCLES      = 25
 POINTS_PER_CYCLE = 16
@@ -85,29 +86,12 @@ def db(ratio):
 
 def read_record(path, names):
     """Time and the named columns of an ngspice wrdata file (wr_singlescale, wr_vecnames)."""
-    if not os.path.isfile(path):
-        raise FitError(f"no record {path}")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise FitError(f"{path}:{number}: not a number in '{line.strip()[:60]}'")
-            if len(fields) != len(header):
-                raise FitError(f"{path}:{number}: {len(fields)} columns, header has {len(header)}")
+    header, data = read_table(path)
     for name in names:
         if name not in header:
             raise FitError(f"{path}: no column {name} (header: {' '.join(header)})")
-    if len(rows) < 2:
+    if len(data) < 2:
         raise FitError(f"{path}: empty record")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: record holds a value that is not finite")
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise FitError(f"{path}: time does not rise through the record")
@@ -187,7 +171,7 @@ def main(argv=None):
         time, (vin, vout) = read_record(os.path.join(args.dir, args.bench + ".dat"),
                                         ["v(in)", "v(out)"])
         figures = measure(time, vin, vout, float(args.fclk), args.cycles or cycles)
-    except FitError as error:
+    except (FitError, RecordError) as error:
         print(f"tonefit: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -131,6 +131,11 @@ class Sheet:
         self.add(mos("pmos", name, drain, gate, source, bulk, width, length, fingers,
                      reason, stack))
 
+    def inverter(self, prefix, output, data, n_size, p_size, reason):
+        """NMOS M{prefix[0]}N{prefix[1:]} and PMOS M{prefix[0]}P{prefix[1:]} as one inverter."""
+        self.nmos(f"M{prefix[0]}N{prefix[1:]}", output, data, "vss", *n_size, reason=reason)
+        self.pmos(f"M{prefix[0]}P{prefix[1:]}", output, data, "vdd", *p_size, reason=reason)
+
     def cmim(self, name, plus, minus, width, length, reason, stack=False):
         attributes = (f"name={name} model=cap_cmim w={number(width)}e-6 "
                       f"l={number(length)}e-6 m=1 spiceprefix=X")
