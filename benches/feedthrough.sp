@@ -15,7 +15,7 @@ vsig src 0 {vdd/2}
 
 .control
 set num_threads=1
-let time_step = period/32
+let time_step = period/64
 let time_stop = 200*period
 tran $&time_step $&time_stop
 set wr_singlescale

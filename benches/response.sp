@@ -19,7 +19,7 @@ vdoubl src   src_2 sin(0 {tone} {fclk/50})
 
 .control
 set num_threads=1
-let time_step = period/16
+let time_step = period/64
 let time_stop = 400*period
 tran $&time_step $&time_stop
 let settled = 300*period

@@ -17,7 +17,7 @@ vsrc src vcm 0
 
 .control
 set num_threads=1
-let time_step = period/16
+let time_step = period/64
 let time_stop = ramp + 201*period
 tran $&time_step $&time_stop
 let window_start = ramp + 199*period

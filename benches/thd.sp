@@ -15,7 +15,7 @@ vsig src 0 sin({vdd/2} 0.5 {fclk/500})
 
 .control
 set num_threads=1
-let time_step = period/16
+let time_step = period/64
 let time_stop = 600*period
 tran $&time_step $&time_stop
 set wr_singlescale

@@ -92,18 +92,40 @@ No  Cause                                                       Fix
     whole transient twice in batch mode.                        passed by .csparam.
 11  At reltol = 1e-4 a 2 MHz response run took 478 steps a      reltol = 1e-3: 213 steps a cycle. The gain at fc moved
     cycle and did not finish in 30 minutes.                     from -3.068 dB (400 cycles) by less than the figures below.
-12  Low-range runs stopped with "timestep too small" at node    rshunt = 1e12 (1.65 pA at mid-supply). Trapezoidal
-    ibias on a rising fclk edge (626.25 us at reltol = 1e-3,    integration, 1 pF with 100 MOhm on the pin and an ideal
-    136.25 us at 3e-4).                                         20 kOhm in place of the rppd did not help.
+12  Runs stopped with "timestep too small" on a clock edge    itl4 = 100 and a step limit of period/64. rshunt = 1e12,
+    (2 kHz at tt and slow_cold, 20 kHz at fast_hot, thd), at   gmin = 1e-11, trapezoidal integration, vntol = 1e-5,
+    the node that the bench's ideal 10 uA source drives. With   1 pF and 100 MOhm on the pin, 2 pF on vbn and an ideal
+    a bench PMOS mirror feeding the pin, the trouble moved to   resistor in the bias cell each failed on at least one of
+    the mirror's own current-driven node.                       the failing runs.
 13  ``linearize`` padded an aborted transient to its stop       Records are written as simulated, so the tone fit's
     time, so a truncated record passed the length check.        length check sees the real end.
 14  Netlist .meas results are not vectors inside .control.      Measurements run in .control.
+15  The vcm follower had 42.8 deg of phase margin at fast_hot   3.3 kOhm puts the zero below crossover: 70.7 deg there,
+    and quarter bias (loop bench), because the zero of its      and the decoupling still recovers with 66 ns against a
+    1 kOhm isolation and 20 pF decoupling lay above its         250 ns phase.
+    3.2 MHz crossover.
 ==  ==========================================================  ==========================================================
 
 4. Simulation cost
 ==================
 
-SIMULATION_COST
+The table below gives the cost of one response run on the schematic, with
+one ngspice thread, from the runs named. Time steps are counted over the
+whole record, reset cycles included.
+
+==========  ===========  =========  ================  ===============  ==================================
+Range       Corner       reltol     Steps per cycle   CPU per run      Run
+==========  ===========  =========  ================  ===============  ==================================
+20 kHz      tt           1e-4       478               above 30 min     response, 20 cycles scaled
+20 kHz      tt           1e-3       213               584 s            response, 400 cycles
+2 kHz       fast_hot     1e-3       210               not recorded     response, 400 cycles
+==========  ===========  =========  ================  ===============  ==================================
+
+The clock generator alone costs about 550 steps a cycle at reltol = 1e-4 in
+its block bench and 264 at 1e-3, so its edges set most of the cost. The loop
+bench needs one operating point and one AC sweep for each of its 40
+injections. The operating point of its roughly 800 devices takes about 16 s,
+so one loop run takes about 13 CPU minutes.
 
 5. Post-filter input headroom
 =============================
