@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists ratios test signoff response clean
+.PHONY: all netlists ratios test signoff response plots clean
 
 all: netlists
 
@@ -57,6 +57,10 @@ signoff: netlists
 response: netlists
 	signoff sim signoff/eskbq6.toml response --corner tt --at fclk=2e5
 	signoff sim signoff/eskbq6.toml response --corner tt --at fclk=2e6
+
+# The plots need matplotlib and a finished sign-off run.
+plots:
+	$(PYTHON) python/plots.py
 
 clean:
 	rm -rf build

@@ -109,23 +109,32 @@ No  Cause                                                       Fix
 4. Simulation cost
 ==================
 
-The table below gives the cost of one response run on the schematic, with
-one ngspice thread, from the runs named. Time steps are counted over the
-whole record, reset cycles included.
+The table below gives the cost of the runs in the sign-off run that CI made of
+commit 351f9a8, with reltol = 1e-3, itl4 = 100 and a step limit of period/64.
+Each run had one ngspice thread, with eight runs sharing the machine's eight
+cores, so the times are wall times under that load. Time steps are counted over
+the whole record, reset cycles included.
 
-==========  ===========  =========  ================  ===============  ==================================
-Range       Corner       reltol     Steps per cycle   CPU per run      Run
-==========  ===========  =========  ================  ===============  ==================================
-20 kHz      tt           1e-4       478               above 30 min     response, 20 cycles scaled
-20 kHz      tt           1e-3       213               584 s            response, 400 cycles
-2 kHz       fast_hot     1e-3       210               not recorded     response, 400 cycles
-==========  ===========  =========  ================  ===============  ==================================
+=======================  ================  ==========
+Run                      Steps per cycle   Wall time
+=======================  ================  ==========
+response tt 20 kHz       251               743 s
+response tt 2 kHz        266               770 s
+response slow_cold 20k   257               1758 s
+response fast_hot 2k     253               720 s
+thd tt (600 cycles)      not printed       1118 s
+startup, each corner     not printed       416 to 703 s
+feedthrough, each range  not printed       340 to 374 s
+loop, tt and fast_hot    AC                449 to 511 s
+loop, slow_cold          AC                1127 to 1147 s
+=======================  ================  ==========
 
-The clock generator alone costs about 550 steps a cycle at reltol = 1e-4 in
-its block bench and 264 at 1e-3, so its edges set most of the cost. The loop
-bench needs one operating point and one AC sweep for each of its 40
-injections. The operating point of its roughly 800 devices takes about 16 s,
-so one loop run takes about 13 CPU minutes.
+An earlier 20 kHz run at tt with reltol = 1e-4 took 478 steps a cycle and did
+not finish within 30 minutes. The clock generator alone costs about 550 steps a
+cycle at reltol = 1e-4 in its block bench and 264 at 1e-3, so its edges set
+most of the cost. The loop bench needs one operating point and one AC sweep for
+each of its 40 injections, and the operating point of its roughly 800 devices
+dominates.
 
 5. Post-filter input headroom
 =============================

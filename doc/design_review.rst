@@ -23,8 +23,9 @@ that it showed, the fix taken into the plan and what covers it in the project.
        capacitors and a gate, so the opamp rails and the AC result is void.
      - high
      - The loop bench instantiates opamp and array directly, holds the clock
-       state, adds a bench-only 1 GOhm from each output to its summing node
-       and breaks each loop with a Tian probe. Each output's DC level is read
+       state, adds a bench-only DC path from each output to its summing node
+       and breaks each loop with a Tian probe. The path is 100 MOhm, because
+       with 1 GOhm the operating point of the held-p2 copies did not converge. Each output's DC level is read
        and a margin counts only within 0.5 V of vcm.
      - Bench ``loop`` (rows ``pm``, ``pm_buffers``). The level check and the
        margin reader are tested in ``tests/test_loopgain.py``.
@@ -113,8 +114,11 @@ that review. The table gives what was done with each.
      - The post-filter follower's NMOS pair may run out of input headroom at
        3.0 V and -40 C for a full-scale input with overshoot (0.86 V).
      - medium
-     - See the design notes for the measured headroom.
-     - Block bench ``postfilter_swing`` at slow_cold.
+     - Not fixed. The case holds: the tail leaves saturation by 49 mV at
+       0.86 V and slow_cold. No sizing of the bias unit and input pair met
+       every other opamp budget (design notes, post-filter input headroom).
+     - Block bench ``postfilter_swing`` at slow_cold, and the pending row
+       ``postfilter_headroom``.
    * - 2.3
      - The phase margin is measured in one clock phase only, while the
        feedback factor is higher in the other phase and in reset.

@@ -18,19 +18,44 @@ The range-control logic (prescaler, glitch-free clock switch, settle flag) is no
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below come from the schematic (leaf netlists from xschem with estimated wire and plate loads), in the sign-off run that CI made of commit 351f9a8 (`signoff run signoff/eskbq6.toml`, one ngspice thread a run). Gains are at the post-filter output, measured by the tone fit from 400-cycle records. Nothing here comes from a layout or from the model, neither of which exists yet.
+
+| Row | Limit | tt 20 kHz | tt 2 kHz | slow_cold 20 kHz | slow_cold 2 kHz | fast_hot 20 kHz | fast_hot 2 kHz |
+|---|---|---|---|---|---|---|---|
+| gain_fc (dB) | -3.5 to -2.5 | -3.056 | -3.023 | -3.081 | stopped | stopped | -3.023 |
+| stop_2fc (dB) | at most -33 | -35.94 | -36.08 | -35.99 | stopped | stopped | -36.09 |
+| passband, passband_tt (dB) | -0.3 to 0.3 | +0.002 | +0.002 | +0.003 | stopped | stopped | +0.002 |
+| idd_high, idd_low (mA) | 1.5, 0.5 | 1.218 | 0.332 | | | | |
+| startup (mV) | at most 20 | 1.0 | | 0.8 | | 1.3 | |
+| thd (dBc, stretch) | at most -60 | -74.6 | | | | | |
+| clock_tone (uVrms, stretch) | at most 100 | 0.51 | 38.2 | | | | |
+
+"Stopped" marks a run in which ngspice stops with "timestep too small" on a clock edge (see the design notes). Those rows stay on the pending list.
+
+The phase margins come from the loop bench in the same run. Each figure is the lowest of the 18 integrator opamps (pm) or of the post-filter and vcm followers (pm_buffers), both limits at every corner and both bias levels.
+
+| Row | Limit | tt full | tt quarter | slow_cold full | slow_cold quarter | fast_hot full | fast_hot quarter |
+|---|---|---|---|---|---|---|---|
+| pm (deg) | at least 55 | 97.4 | 92.1 | SC_FULL_PM | SC_QUARTER_PM | 90.4 | 84.8 |
+| pm_buffers (deg) | at least 45 | 72.9 | 72.7 | SC_FULL_BUF | SC_QUARTER_BUF | 65.8 | 66.0 |
+
+The rows on the model (gain_fc_mismatch, offset_sigma, offset_mean, model_agreement), on the range-control logic and on its flow are not built yet and are listed in `signoff/pending`.
 
 ## 3. Use
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45, xschem, make and Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which the test command prints.
+The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45, xschem, make and Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which the test command prints.
 
 The main job, the response bench at typical in both ranges:
 
     make response
 
-The tests, exactly as CI runs them (build, measurement tests, sign-off of every configuration, the pending list and the time of each stage):
+The tests (build, measurement tests, sign-off of every configuration, the pending list and the time of each stage), which CI runs through `.ci/run` after installing what is missing:
 
-    bash .ci/run
+    scripts/check
+
+The datasheet plots, after a sign-off run, need matplotlib:
+
+    make plots
 
 ## 4. Contents
 
