@@ -90,13 +90,19 @@ No  Cause                                                       Fix
     up to 80 mV from their DC level.
 10  A deck with a .tran line and ``run`` in .control ran the    Every analysis is started from .control, with its times
     whole transient twice in batch mode.                        passed by .csparam.
-11  At reltol = 1e-4 a 2 MHz response run took 478 steps a      reltol = 1e-3: 213 steps a cycle. The gain at fc moved
-    cycle and did not finish in 30 minutes.                     from -3.068 dB (400 cycles) by less than the figures below.
-12  Runs stopped with "timestep too small" on a clock edge    itl4 = 100 and a step limit of period/64. rshunt = 1e12,
-    (2 kHz at tt and slow_cold, 20 kHz at fast_hot, thd), at   gmin = 1e-11, trapezoidal integration, vntol = 1e-5,
-    the node that the bench's ideal 10 uA source drives. With   1 pF and 100 MOhm on the pin, 2 pF on vbn and an ideal
-    a bench PMOS mirror feeding the pin, the trouble moved to   resistor in the bias cell each failed on at least one of
-    the mirror's own current-driven node.                       the failing runs.
+11  At reltol = 1e-4 a 2 MHz response run took 478 steps a      reltol = 1e-3: 213 steps a cycle. A full-record
+    cycle and did not finish in 30 minutes.                     comparison with 1e-4 was started and not completed,
+                                                                so the effect of the tolerance on the gain is not
+                                                                measured.
+12  Runs stopped with "timestep too small" on a clock edge    Not fixed. itl4 = 100 with a step limit of period/64
+    (2 kHz at tt and slow_cold, 20 kHz at fast_hot, thd), at   carries every tt run, thd and fast_hot 2 kHz through.
+    the node that the bench's ideal 10 uA source drives. The   fast_hot 20 kHz (54.6 us) and slow_cold 2 kHz
+    circuit is quiet there: ibias and vbn move by under 1 mV.  (136.25 us) still stop and are pending. rshunt = 1e12,
+    With a bench PMOS mirror feeding the pin, the trouble      gmin = 1e-11, trapezoidal integration, vntol = 1e-5,
+    moved to the mirror's own current-driven node.             1 pF and 100 MOhm on the pin, 2 pF on vbn, an ideal
+                                                                resistor or a true diode in the bias cell, and a
+                                                                resistor-fed reference each failed on at least one of
+                                                                the failing runs.
 13  ``linearize`` padded an aborted transient to its stop       Records are written as simulated, so the tone fit's
     time, so a truncated record passed the length check.        length check sees the real end.
 14  Netlist .meas results are not vectors inside .control.      Measurements run in .control.
@@ -109,24 +115,26 @@ No  Cause                                                       Fix
 4. Simulation cost
 ==================
 
-The table below gives the cost of the runs in the sign-off run that CI made of
-commit 351f9a8, with reltol = 1e-3, itl4 = 100 and a step limit of period/64.
+The table below gives the cost of the runs in the sign-off run that ``.ci/run``
+made on a clean clone of commit b6db34b, with reltol = 1e-3, itl4 = 100 and a step limit of period/64.
 Each run had one ngspice thread, with eight runs sharing the machine's eight
-cores, so the times are wall times under that load. Time steps are counted over
+cores. Each process kept its core at about 100% (5.0 CPU minutes in 5.3
+minutes of wall time for a sample taken with ps), so the wall times given are
+close to the CPU times. Time steps are counted over
 the whole record, reset cycles included.
 
 =======================  ================  ==========
 Run                      Steps per cycle   Wall time
 =======================  ================  ==========
-response tt 20 kHz       251               743 s
-response tt 2 kHz        266               770 s
-response slow_cold 20k   257               1758 s
-response fast_hot 2k     253               720 s
-thd tt (600 cycles)      not printed       1118 s
-startup, each corner     not printed       416 to 703 s
-feedthrough, each range  not printed       340 to 374 s
-loop, tt and fast_hot    AC                449 to 511 s
-loop, slow_cold          AC                1127 to 1147 s
+response tt 20 kHz       251               663 s
+response tt 2 kHz        266               681 s
+response slow_cold 20k   257               1678 s
+response fast_hot 2k     253               647 s
+thd tt (600 cycles)      not printed       1013 s
+startup, each corner     not printed       348 to 602 s
+feedthrough, each range  not printed       323 to 342 s
+loop, tt and fast_hot    AC                428 to 499 s
+loop, slow_cold          AC                2133 to 2300 s
 =======================  ================  ==========
 
 An earlier 20 kHz run at tt with reltol = 1e-4 took 478 steps a cycle and did

@@ -18,7 +18,7 @@ The range-control logic (prescaler, glitch-free clock switch, settle flag) is no
 
 ## 2. Results
 
-The figures below come from the schematic (leaf netlists from xschem with estimated wire and plate loads), in the sign-off run that CI made of commit 351f9a8 (`signoff run signoff/eskbq6.toml`, one ngspice thread a run). Gains are at the post-filter output, measured by the tone fit from 400-cycle records. Nothing here comes from a layout or from the model, neither of which exists yet.
+The figures below come from the schematic (leaf netlists from xschem with estimated wire and plate loads), in the sign-off run that `.ci/run` made on a clean clone of commit b6db34b (`signoff run signoff/eskbq6.toml`, one ngspice thread a run, verdict SIGNOFF OPEN). Gains are at the post-filter output, measured by the tone fit from 400-cycle records. Nothing here comes from a layout or from the model, neither of which exists yet.
 
 | Row | Limit | tt 20 kHz | tt 2 kHz | slow_cold 20 kHz | slow_cold 2 kHz | fast_hot 20 kHz | fast_hot 2 kHz |
 |---|---|---|---|---|---|---|---|
@@ -30,14 +30,18 @@ The figures below come from the schematic (leaf netlists from xschem with estima
 | thd (dBc, stretch) | at most -60 | -74.6 | | | | | |
 | clock_tone (uVrms, stretch) | at most 100 | 0.51 | 38.2 | | | | |
 
-"Stopped" marks a run in which ngspice stops with "timestep too small" on a clock edge (see the design notes). Those rows stay on the pending list.
+"Stopped" marks a run in which ngspice stops with "timestep too small" on a clock edge (see the design notes). Those rows stay on the pending list. The whole-filter operating point converges only through ngspice's transient fallback, which signoff notes, and the integrator reset holds the filter at zero state through it.
+
+That CI run took 50 minutes on 8 cores, of which the sign-off took 3001 s. The longest runs were the two slow_cold loop runs (36 and 38 minutes).
 
 The phase margins come from the loop bench in the same run. Each figure is the lowest of the 18 integrator opamps (pm) or of the post-filter and vcm followers (pm_buffers), both limits at every corner and both bias levels.
 
 | Row | Limit | tt full | tt quarter | slow_cold full | slow_cold quarter | fast_hot full | fast_hot quarter |
 |---|---|---|---|---|---|---|---|
-| pm (deg) | at least 55 | 97.4 | 92.1 | SC_FULL_PM | SC_QUARTER_PM | 90.4 | 84.8 |
-| pm_buffers (deg) | at least 45 | 72.9 | 72.7 | SC_FULL_BUF | SC_QUARTER_BUF | 65.8 | 66.0 |
+| pm (deg) | at least 55 | 97.4 | 92.1 | 104.8 | 99.4 | 90.4 | 84.8 |
+| pm_buffers (deg) | at least 45 | 72.9 | 72.7 | 80.6 | 79.9 | 65.8 | 66.0 |
+
+Two plots of the same run, written by `python/plots.py`, show the response records at tt in both ranges (`doc/response_tt.png`) and the loop gain of the integrator opamp with the lowest margin at each bias level (`doc/loop_tt.png`).
 
 The rows on the model (gain_fc_mismatch, offset_sigma, offset_mean, model_agreement), on the range-control logic and on its flow are not built yet and are listed in `signoff/pending`.
 
@@ -69,5 +73,7 @@ The table below lists where each part of the design lives.
 | `python/filter_design.py` | z-domain design, capacitor ratios and design poles (`make ratios`) |
 | `python/tonefit.py` | Tone-fitting DFT with the filter's start-up modes, post script of the transient benches |
 | `python/loopgain.py` | Phase margins from the loop bench's Tian probes |
+| `python/records.py` | Reader of the benches' wrdata records, shared by both post scripts |
+| `python/plots.py` | Datasheet plots from a sign-off run (`make plots`) |
 | `signoff/` | Sign-off configuration, locked limits and the pending list |
 | `doc/` | Design review and design notes |
