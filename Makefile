@@ -27,17 +27,6 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
 # ----------------------------------------------------------------------------
-# Leaf schematics from their cell descriptions
-# ----------------------------------------------------------------------------
-
-SCHEMATIC_GENERATOR := python/schematic/generate.py
-
-.PHONY: schematics
-
-schematics:
-	$(PYTHON) $(SCHEMATIC_GENERATOR)
-
-# ----------------------------------------------------------------------------
 # Capacitor ratios
 # ----------------------------------------------------------------------------
 
