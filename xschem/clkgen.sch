@@ -100,16 +100,16 @@ T {fast fall ends the phase} 752 355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1050 280 0 0 {name=M1PA l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1070 250 1070 220 {lab=vdd}
 C {lab_pin.sym} 1070 220 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1030 280 0 0 {name=l30 sig_type=std_logic lab=p2}
+C {lab_pin.sym} 1030 280 0 0 {name=l30 sig_type=std_logic lab=ckb}
 N 1070 310 1070 340 {lab=n1}
 C {lab_pin.sym} 1070 340 0 1 {name=l31 sig_type=std_logic lab=n1}
 N 1070 280 1150 280 {lab=vdd}
 C {lab_pin.sym} 1150 280 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {slow rise sets the gap} 1002 355 0 0 0.2 0.2 {}
+T {slow rise sets the gap, clock gate at vdd so n1 never floats high} 1002 355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1300 280 0 0 {name=M1PB l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1320 250 1320 220 {lab=n1}
 C {lab_pin.sym} 1320 220 0 1 {name=l33 sig_type=std_logic lab=n1}
-C {lab_pin.sym} 1280 280 0 0 {name=l34 sig_type=std_logic lab=ckb}
+C {lab_pin.sym} 1280 280 0 0 {name=l34 sig_type=std_logic lab=p2}
 N 1320 310 1320 340 {lab=a1}
 C {lab_pin.sym} 1320 340 0 1 {name=l35 sig_type=std_logic lab=a1}
 N 1320 280 1400 280 {lab=vdd}
@@ -342,16 +342,16 @@ T {fast fall ends the phase} 742 1315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1040 1240 0 0 {name=M2PA l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1060 1210 1060 1180 {lab=vdd}
 C {lab_pin.sym} 1060 1180 0 1 {name=l139 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1020 1240 0 0 {name=l140 sig_type=std_logic lab=p1}
+C {lab_pin.sym} 1020 1240 0 0 {name=l140 sig_type=std_logic lab=ck}
 N 1060 1270 1060 1300 {lab=n2}
 C {lab_pin.sym} 1060 1300 0 1 {name=l141 sig_type=std_logic lab=n2}
 N 1060 1240 1140 1240 {lab=vdd}
 C {lab_pin.sym} 1140 1240 0 1 {name=l142 sig_type=std_logic lab=vdd}
-T {slow rise sets the gap} 992 1315 0 0 0.2 0.2 {}
+T {slow rise sets the gap, clock gate at vdd so n2 never floats high} 992 1315 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1240 0 0 {name=M2PB l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1300 1210 1300 1180 {lab=n2}
 C {lab_pin.sym} 1300 1180 0 1 {name=l143 sig_type=std_logic lab=n2}
-C {lab_pin.sym} 1260 1240 0 0 {name=l144 sig_type=std_logic lab=ck}
+C {lab_pin.sym} 1260 1240 0 0 {name=l144 sig_type=std_logic lab=p1}
 N 1300 1270 1300 1300 {lab=a2}
 C {lab_pin.sym} 1300 1300 0 1 {name=l145 sig_type=std_logic lab=a2}
 N 1300 1240 1380 1240 {lab=vdd}
