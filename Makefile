@@ -43,9 +43,9 @@ test: netlists
 signoff: netlists
 	signoff run signoff/eskbq6.toml
 
+# Both ranges run at once, one ngspice process each.
 response: netlists
-	signoff sim signoff/eskbq6.toml response --corner tt --at fclk=2e5
-	signoff sim signoff/eskbq6.toml response --corner tt --at fclk=2e6
+	signoff sim signoff/eskbq6.toml response --corner tt --at fclk=2e5,2e6
 
 # The plots need matplotlib and a finished sign-off run.
 plots:

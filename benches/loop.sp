@@ -4,6 +4,7 @@
 * ============================================================================
 
 .param lowbias = {quarter}
+.options klu
 
 * ----------------------------------------------------------------------------
 * Probed amplifiers

@@ -147,7 +147,7 @@ def thd(time, vin, vout, fclk, cycles, harmonics=5):
 def feedthrough(time, vin, vout, fclk, cycles):
     check_length(time, fclk, cycles)
     grid, uout = uniform(time, vout, fclk, cycles)
-    amplitudes, level, _ = fit(grid, uout, [fclk], pole_rates(fclk), SKIP_CYCLES / fclk)
+    amplitudes, _, _ = fit(grid, uout, [fclk], pole_rates(fclk), SKIP_CYCLES / fclk)
     return {"tone_fclk_uvrms": abs(amplitudes[0]) / math.sqrt(2) * 1e6}
 
 

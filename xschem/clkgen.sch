@@ -643,3 +643,21 @@ C {devices/capa.sym} 2850 2200 0 0 {name=Cw4 m=1 value=3f device="wire load"}
 C {lab_pin.sym} 2850 2170 0 0 {name=l275 sig_type=std_logic lab=rsy}
 C {lab_pin.sym} 2850 2230 0 0 {name=l276 sig_type=std_logic lab=vss}
 T {wire load estimate} 2812 2275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 480 0 0 {name=M1NN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1520 450 1520 420 {lab=n1}
+C {lab_pin.sym} 1520 420 0 1 {name=l501 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 1480 480 0 0 {name=l502 sig_type=std_logic lab=ckb}
+N 1520 510 1520 540 {lab=vss}
+C {lab_pin.sym} 1520 540 0 1 {name=l503 sig_type=std_logic lab=vss}
+N 1520 480 1600 480 {lab=vss}
+C {lab_pin.sym} 1600 480 0 1 {name=l504 sig_type=std_logic lab=vss}
+T {holds n1 low while M1PA is off, so n1 never floats} 1452 555 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1440 0 0 {name=M2NN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1520 1410 1520 1380 {lab=n2}
+C {lab_pin.sym} 1520 1380 0 1 {name=l511 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 1480 1440 0 0 {name=l512 sig_type=std_logic lab=ck}
+N 1520 1470 1520 1500 {lab=vss}
+C {lab_pin.sym} 1520 1500 0 1 {name=l513 sig_type=std_logic lab=vss}
+N 1520 1440 1600 1440 {lab=vss}
+C {lab_pin.sym} 1600 1440 0 1 {name=l514 sig_type=std_logic lab=vss}
+T {holds n2 low while M2PA is off, so n2 never floats} 1452 1515 0 0 0.2 0.2 {}
