@@ -6,6 +6,8 @@
 .param lowbias = {quarter}
 .options klu
 
+.include $ROOT/netlist/vcm_filter.sp
+
 * ----------------------------------------------------------------------------
 * Probed amplifiers
 * ----------------------------------------------------------------------------
@@ -58,11 +60,7 @@ vqtrb quarter_b 0 {(1-lowbias)*vddl}
 xbias vdd 0 vddl ibias quarter quarter_b vbn vcm_div bias
 
 xbuf_vcm vdd 0 vcm_div vcm_buf vbn probed_follower
-xrvcm   vcm_buf vcm 0 rppd w=2u l=25.4u
-xcvcm1  vcm 0 cap_cmim w=57.7u l=57.7u
-xcvcm2  vcm 0 cap_cmim w=57.7u l=57.7u
-xcvcm3  vcm 0 cap_cmim w=57.7u l=57.7u
-xcvcm4  vcm 0 cap_cmim w=57.7u l=57.7u
+xvcmflt  vcm_buf vcm 0 vcm_filter
 
 * ----------------------------------------------------------------------------
 * Held clock states

@@ -11,14 +11,8 @@
 xbias  vdd vss vddl ibias quarter quarter_b vbn vcm_div bias
 xclock vdd vss vddl fclk fclk_b reset p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b clkgen
 
-* The follower drives the decoupling through 3.3 kOhm, so switch charge is
-* taken by the 20 pF and the follower stays stable.
 xvcmbuf vdd vss vcm_div vcm_buf vcm_buf vbn opamp
-xrvcm   vcm_buf vcm vss rppd w=2u l=25.4u
-xcvcm1  vcm vss cap_cmim w=57.7u l=57.7u
-xcvcm2  vcm vss cap_cmim w=57.7u l=57.7u
-xcvcm3  vcm vss cap_cmim w=57.7u l=57.7u
-xcvcm4  vcm vss cap_cmim w=57.7u l=57.7u
+xvcmflt vcm_buf vcm vss vcm_filter
 
 * ----------------------------------------------------------------------------
 * Signal path, lowest Q first

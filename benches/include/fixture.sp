@@ -8,6 +8,7 @@
 .include $ROOT/netlist/biquad_b.sp
 .include $ROOT/netlist/biquad_c.sp
 .include $ROOT/netlist/postfilter.sp
+.include $ROOT/netlist/vcm_filter.sp
 .include $ROOT/netlist/eskbq6_core.sp
 
 .param period  = {1/fclk}
