@@ -16,6 +16,11 @@ vsig src 0 {vdd/2}
 .control
 set num_threads=1
 let time_step = period/64
+* At 200 kHz the step stays at or below 40 ns, because a 78 ns step led into
+* NaN at a clock edge at slow_cold (the 2 MHz limit is 7.8 ns).
+if time_step > 40e-9
+  let time_step = 40e-9
+end
 let time_stop = 200*period
 tran $&time_step $&time_stop
 set wr_singlescale

@@ -20,14 +20,20 @@ vdoubl src   src_2 sin(0 {tone} {fclk/50})
 .control
 set num_threads=1
 let time_step = period/64
-let time_stop = 400*period
+* At 200 kHz the step stays at or below 40 ns, because a 78 ns step led into
+* NaN at a clock edge at slow_cold (the 2 MHz limit is 7.8 ns).
+if time_step > 40e-9
+  let time_step = 40e-9
+end
+let time_stop = 250*period
 tran $&time_step $&time_stop
-let settled = 300*period
-let record_end = 400*period
+* one whole period of the fc/2 tone
+let settled = 50*period
+let record_end = 250*period
 meas tran idd_a avg i(vdd) from=$&settled to=$&record_end
 let idd_ma = -idd_a*1000
 echo "idd_ma = $&idd_ma"
-let steps_per_cycle = length(time)/400
+let steps_per_cycle = length(time)/250
 echo "steps_per_cycle = $&steps_per_cycle"
 set wr_singlescale
 set wr_vecnames

@@ -151,7 +151,7 @@ def feedthrough(time, vin, vout, fclk, cycles):
     return {"tone_fclk_uvrms": abs(amplitudes[0]) / math.sqrt(2) * 1e6}
 
 
-MEASUREMENTS = {"response": (response, 400), "thd": (thd, 600), "feedthrough": (feedthrough, 200)}
+MEASUREMENTS = {"response": (response, 250), "thd": (thd, 600), "feedthrough": (feedthrough, 200)}
 
 
 def main(argv=None):

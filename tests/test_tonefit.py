@@ -16,7 +16,7 @@ import tonefit  # noqa: E402
 
 FCLK   = 2e6
 FC     = FCLK / 100
-CYCLES = 400
+CYCLES = 250
 SCRIPT = os.path.join(HERE, "..", "python", "tonefit.py")
 
 
@@ -126,7 +126,7 @@ def test_truncated_record_fails(tmp_path):
     write_record(tmp_path / "response.dat", time, vin, vin)
     result = run_cli("response", "--dir", str(tmp_path), "--fclk", str(FCLK))
     assert result.returncode != 0
-    assert "400 cycles" in result.stderr
+    assert "250 cycles" in result.stderr
     assert "gain_fc_db" not in result.stdout
 
 
