@@ -1,6 +1,6 @@
-==================
+===================
 eskbq6 design notes
-==================
+===================
 
 1. Filter design
 ================
@@ -94,15 +94,9 @@ No  Cause                                                       Fix
     cycle and did not finish in 30 minutes.                     comparison with 1e-4 was started and not completed,
                                                                 so the effect of the tolerance on the gain is not
                                                                 measured.
-12  Runs stopped with "timestep too small" on a clock edge    Not fixed. itl4 = 100 with a step limit of period/64
-    (2 kHz at tt and slow_cold, 20 kHz at fast_hot, thd), at   carries every tt run, thd and fast_hot 2 kHz through.
-    the node that the bench's ideal 10 uA source drives. The   fast_hot 20 kHz (54.6 us) and slow_cold 2 kHz
-    circuit is quiet there: ibias and vbn move by under 1 mV.  (136.25 us) still stop and are pending. rshunt = 1e12,
-    With a bench PMOS mirror feeding the pin, the trouble      gmin = 1e-11, trapezoidal integration, vntol = 1e-5,
-    moved to the mirror's own current-driven node.             1 pF and 100 MOhm on the pin, 2 pF on vbn, an ideal
-                                                                resistor or a true diode in the bias cell, and a
-                                                                resistor-fed reference each failed on at least one of
-                                                                the failing runs.
+12  Runs stopped with "timestep too small" on a clock edge (2   See rows 16 to 18. The named node is only the first node
+    MHz at fast_hot, 200 kHz at slow_cold), and ngspice named   that no source drives, which ngspice reports for a NaN
+    the node driven by the bench's 10 uA source each time.      anywhere in the solution.
 13  ``linearize`` padded an aborted transient to its stop       Records are written as simulated, so the tone fit's
     time, so a truncated record passed the length check.        length check sees the real end.
 14  Netlist .meas results are not vectors inside .control.      Measurements run in .control.
@@ -110,6 +104,21 @@ No  Cause                                                       Fix
     and quarter bias (loop bench), because the zero of its      and the decoupling still recovers with 66 ns against a
     1 kOhm isolation and 20 pF decoupling lay above its         250 ns phase.
     3.2 MHz crossover.
+16  The middle node of each NOR stack in clkgen floated         The clock-gated PMOS sits at vdd and a 0.5/0.45 um NMOS
+    whenever its top PMOS was off, and the other PMOS           gated by the same clock holds the middle node low while
+    switching off coupled it to 3.47 V at a 3.0 V supply        that PMOS is off, so the node is driven at all times. It
+    (block bench clkgen_phases, slow_cold), forward-biasing     now peaks 71 to 77 mV above vdd at the three corners, and
+    its junction to the well.                                   the gap and lead moved by less than 0.5 ns.
+17  With the default solver the whole filter had no operating   rshunt = 1e12 (1 pS on every node) in the sign-off
+    point at slow_cold 200 kHz: the first Newton iteration      options. The operating point then converges by gmin
+    gave NaN, gmin and source stepping failed and the run       stepping at every corner. The shunt draws 1.5 pA from a
+    began from the transient fallback.                          summing node at vcm, 7.5 aC a clock at 200 kHz.
+18  With rows 16 and 17 in place the slow_cold 200 kHz          The step limit is period/64 but at most 40 ns, so 39 ns at
+    response still stopped on a NaN at the clock edge at        200 kHz. A scratch run at slow_cold 200 kHz then passed
+    156.25 us. A scratch copy with every cap_cmim replaced by   the edge, at 332 steps a cycle against 266. The 2 MHz
+    an ideal capacitor stopped at the same edge, and one with   limit stays 7.8 ns.
+    trapezoidal integration stopped at 76 us. KLU had stopped
+    at this edge before row 16.
 ==  ==========================================================  ==========================================================
 
 4. Simulation cost

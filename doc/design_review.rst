@@ -136,3 +136,79 @@ that review. The table gives what was done with each.
        change. The logic bench must check both edges and the polling delay.
      - Not built yet: the logic is listed in ``signoff/pending`` with this
        rule.
+
+3. Review of the first landing
+==============================
+
+The landed filter was read as netlists and benches, and short runs were made
+on scratch copies at the corner named. The table below gives each case, the
+fix and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 3.1
+     - Runs stop on a NaN in the Newton solution, not on a time step
+       (response at fast_hot 2 MHz and slow_cold 200 kHz). ``ibias`` is only
+       the first undriven node, so ngspice names it whatever fails. The
+       whole filter's operating point was found only by the transient
+       fallback at slow_cold.
+     - high
+     - FIX_31
+     - COVER_31
+   * - 3.2
+     - CI took 50 minutes against an aim of 30.
+     - high
+     - FIX_32
+     - COVER_32
+   * - 3.3
+     - The tracking Rz was sized for about 2.2 pF of load while the opamps
+       drive 0.5 to 1.2 pF in place, so the zero sat near half the second
+       pole and a fixed rppd gave nearly the same margin.
+     - high
+     - FIX_33
+     - COVER_33
+   * - 3.4
+     - The replica sink M10 was 57 mV from triode at slow_cold.
+     - medium
+     - FIX_34
+     - COVER_34
+   * - 3.5
+     - The charge-injection bench ran on ideal clocks and ideal summing
+       nodes, and read 0.03 mV at the output where the startup rows read 0.8
+       to 1.3 mV.
+     - medium
+     - FIX_35
+     - COVER_35
+   * - 3.6
+     - The post-filter follower's tail leaves saturation by 49 mV at
+       slow_cold for a full-scale step with its overshoot.
+     - medium
+     - FIX_36
+     - COVER_36
+   * - 3.7
+     - The schematics were written by a script and marked as not to be
+       edited.
+     - medium
+     - The xschem schematics are the source of every leaf cell, with the
+       reason for each size beside its device. The writer and its make target
+       are removed.
+     - ``tests/test_arrays.py`` checks that the built array netlists hold the
+       capacitor units of the ratio design.
+   * - 3.8
+     - Smaller cases: the vcm isolation and decoupling were written twice,
+       the tone fit's feedthrough figure kept an unused DC level, and
+       ``make response`` ran the two ranges one after the other.
+     - low
+     - ``netlist/vcm_filter.sp`` serves the core and the loop bench, the
+       unused value is gone, and ``make response`` runs both ranges at once.
+       The README explains why ``signoff sim`` shows idd_low as missed on
+       the 2 MHz run.
+     - Bench ``loop`` and every whole-filter bench include the shared
+       netlist.
