@@ -4,10 +4,9 @@
 * ============================================================================
 
 .include $ROOT/benches/include/fixture.sp
-.param reset_cycles = 5
+.include $ROOT/benches/include/power_up.sp
 
-vdd  vdd 0 {vdd}
-vsig src 0 {vdd/2}
+vsig src mid 0
 
 .save v(in) v(out)
 

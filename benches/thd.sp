@@ -4,10 +4,9 @@
 * ============================================================================
 
 .include $ROOT/benches/include/fixture.sp
-.param reset_cycles = 5
+.include $ROOT/benches/include/power_up.sp
 
-vdd  vdd 0 {vdd}
-vsig src 0 sin({vdd/2} 0.5 {fclk/500})
+vsig src mid sin(0 0.5 {fclk/500} {ramp})
 
 .save v(in) v(out)
 
