@@ -4,9 +4,10 @@
 * ============================================================================
 
 .include $ROOT/benches/include/fixture.sp
-.include $ROOT/benches/include/power_up.sp
+.param reset_cycles = 5
 
-vsig src mid 0
+vdd  vdd 0 {vdd}
+vsig src 0 {vdd/2}
 
 .save v(in) v(out)
 

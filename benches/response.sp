@@ -4,13 +4,15 @@
 * ============================================================================
 
 .include $ROOT/benches/include/fixture.sp
+.param reset_cycles = 5
 .param tone = 0.15
-.include $ROOT/benches/include/power_up.sp
+
+vdd vdd 0 {vdd}
 
 * three tones about mid-supply, 0.45 V peak together
-vhalf  src_1 mid   sin(0 {tone} {fclk/200} {ramp})
-vfull  src_2 src_1 sin(0 {tone} {fclk/100} {ramp})
-vdoubl src   src_2 sin(0 {tone} {fclk/50} {ramp})
+vhalf  src_1 0     sin({vdd/2} {tone} {fclk/200})
+vfull  src_2 src_1 sin(0 {tone} {fclk/100})
+vdoubl src   src_2 sin(0 {tone} {fclk/50})
 
 .save v(in) v(out) i(vdd)
 .csparam period = {period}

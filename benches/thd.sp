@@ -4,9 +4,10 @@
 * ============================================================================
 
 .include $ROOT/benches/include/fixture.sp
-.include $ROOT/benches/include/power_up.sp
+.param reset_cycles = 5
 
-vsig src mid sin(0 0.5 {fclk/500} {ramp})
+vdd  vdd 0 {vdd}
+vsig src 0 sin({vdd/2} 0.5 {fclk/500})
 
 .save v(in) v(out)
 

@@ -2,8 +2,7 @@
 * fixture.sp   Clocks, bias, reset and load around the core
 * ============================================================================
 * Shared by the whole-filter decks. The deck supplies node vdd and the signal
-* source node src, and sets .param reset_cycles (power_up.sp gives vdd and
-* reset_cycles).
+* source node src, and sets .param reset_cycles.
 
 .include $ROOT/netlist/biquad_a.sp
 .include $ROOT/netlist/biquad_b.sp
