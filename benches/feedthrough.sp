@@ -21,6 +21,14 @@ let time_step = period/64
 if time_step > 40e-9
   let time_step = 40e-9
 end
+* Solver by range, chosen from runs at every corner. KLU finds the operating
+* point at 2 MHz. At 200 kHz the default solver is four times faster, and 1 pS
+* on every node lets it find the operating point at slow_cold.
+if period < 1e-6
+  option klu
+else
+  option rshunt=1e12
+end
 let time_stop = 200*period
 tran $&time_step $&time_stop
 set wr_singlescale
