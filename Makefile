@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists ratios test signoff response plots clean
+.PHONY: all netlists ratios test signoff response plots crossings clean
 
 all: netlists
 
@@ -46,6 +46,29 @@ signoff: netlists
 response: netlists
 	signoff sim signoff/eskbq6.toml response --corner tt --at fclk=2e5
 	signoff sim signoff/eskbq6.toml response --corner tt --at fclk=2e6
+
+# ----------------------------------------------------------------------------
+# Corner crossings
+# ----------------------------------------------------------------------------
+# Each block bench runs its crossings one after another in its own folder,
+# so make -j2 crossings runs two benches at once and never one bench twice.
+
+CROSSINGS      := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
+BLOCK_BENCHES  := opamp_loop opamp_settle bias_levels clkgen_phases \
+                  array_charge postfilter_swing
+AT_clkgen_phases := --at fclk=2e6
+AT_array_charge  := --at fclk=2e6
+
+crossings: $(BLOCK_BENCHES:%=build/crossings/%.txt)
+
+build/crossings/%.txt: netlists FORCE
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml $* --corner $(CROSSINGS) $(AT_$*) -j 1 \
+	  --out build/crossings/$* > $@.part 2>&1 || { cat $@.part; exit 1; }
+	@mv $@.part $@
+	@cat $@
+
+FORCE:
 
 # The plots need matplotlib and a finished sign-off run.
 plots:
