@@ -52,22 +52,28 @@ cload out 0 2p
 .control
 set num_threads=1
 tran 100n 40u
-meas tran rst_v    avg v(xdut.rst)                        from=38u to=40u
-let vos_a1_t = (v(xdut.xbqa.out1) - v(vcm))*1e3
-meas tran vos_a1_mv avg vos_a1_t from=38u to=40u
-let vos_a2_t = (v(xdut.out_a) - v(vcm))*1e3
-meas tran vos_a2_mv avg vos_a2_t from=38u to=40u
-let vos_b1_t = (v(xdut.xbqb.out1) - v(vcm))*1e3
-meas tran vos_b1_mv avg vos_b1_t from=38u to=40u
-let vos_b2_t = (v(xdut.out_b) - v(vcm))*1e3
-meas tran vos_b2_mv avg vos_b2_t from=38u to=40u
-let vos_c1_t = (v(xdut.xbqc.out1) - v(vcm))*1e3
-meas tran vos_c1_mv avg vos_c1_t from=38u to=40u
-let vos_c2_t = (v(xdut.out_c) - v(vcm))*1e3
-meas tran vos_c2_mv avg vos_c2_t from=38u to=40u
-let vos_post_t = (v(out) - v(xdut.out_c))*1e3
-meas tran vos_post_mv avg vos_post_t from=38u to=40u
-let vos_vcm_t = (v(vcm) - v(xdut.vcm_div))*1e3
-meas tran vos_vcm_mv avg vos_vcm_t from=38u to=40u
+
+* ----------------------------------------------------------------------------
+* Offsets, last 2 us
+* ----------------------------------------------------------------------------
+
+let a1   = (v(xdut.xbqa.out1) - v(vcm))*1e3
+let a2   = (v(xdut.out_a)     - v(vcm))*1e3
+let b1   = (v(xdut.xbqb.out1) - v(vcm))*1e3
+let b2   = (v(xdut.out_b)     - v(vcm))*1e3
+let c1   = (v(xdut.xbqc.out1) - v(vcm))*1e3
+let c2   = (v(xdut.out_c)     - v(vcm))*1e3
+let post = (v(out)            - v(xdut.out_c))*1e3
+let buf  = (v(vcm)            - v(xdut.vcm_div))*1e3
+
+meas tran rst_v       avg v(xdut.rst) from=38u to=40u
+meas tran vos_a1_mv   avg a1          from=38u to=40u
+meas tran vos_a2_mv   avg a2          from=38u to=40u
+meas tran vos_b1_mv   avg b1          from=38u to=40u
+meas tran vos_b2_mv   avg b2          from=38u to=40u
+meas tran vos_c1_mv   avg c1          from=38u to=40u
+meas tran vos_c2_mv   avg c2          from=38u to=40u
+meas tran vos_post_mv avg post        from=38u to=40u
+meas tran vos_vcm_mv  avg buf         from=38u to=40u
 .endc
 .end
