@@ -31,8 +31,8 @@ vsrc src vcm {vin_offset}
 
 * The unit is the kit's 10 x 10 um cap_cmim at this corner (area and fringe),
 * so the charge scales with the capacitor corner.
-.csparam period    = {period}
-.csparam unit_farad = {cap_carea*100 + 40e-18*40}
+.csparam period      = {period}
+.csparam unit_farad  = {cap_carea*100 + 40e-18*40}
 .csparam record_from = {(reset_cycles + 2)*period}
 .csparam record_to   = {(reset_cycles + 2 + cycles)*period}
 
