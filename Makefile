@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists ratios test signoff response plots clean
+.PHONY: all netlists ratios test signoff response plots clean layout layout-png
 
 all: netlists
 
@@ -25,6 +25,32 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist --netlist_filename $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Drawn biquad C
+# ----------------------------------------------------------------------------
+# The drawn cell's leaves are copies of the schematics without their wire
+# loads, which the extraction replaces. Every other user of these leaves keeps
+# the schematics with their wire loads.
+
+MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN_LEAVES := build/netlist/opamp_drawn.spice build/netlist/bqc_array_drawn.spice
+
+build/netlist/%_drawn.spice: build/netlist/%.spice xschem/%.sch scripts/strip_wire_loads.py
+	$(PYTHON) scripts/strip_wire_loads.py xschem/$*.sch $< $@
+
+build/netlist/biquad_c_cell.spice: netlist/biquad_c_cell.sp $(DRAWN_LEAVES)
+	cat $^ > $@
+
+layout: build/layout/biquad_c_cell.gds build/netlist/biquad_c_cell.spice
+
+build/layout/biquad_c_cell.gds: layout/biquad_c_cell.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1
+	@grep -q '^cell extent' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
+
+layout-png: build/layout/biquad_c_cell.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/biquad_c_layout.png
 
 # ----------------------------------------------------------------------------
 # Capacitor ratios
