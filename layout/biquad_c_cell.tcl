@@ -133,6 +133,16 @@ proc draw_row {row x y0 devices} {
     return $x
 }
 
+proc row_width {devices} {
+    global FINGER_GAP
+    set x 0
+    foreach device $devices {
+        lassign [lindex $device 1] w l n
+        set x [expr {$x + $n * ($l + 0.68 + $FINGER_GAP)}]
+    }
+    return $x
+}
+
 proc row_height {devices} {
     set h 0
     foreach device $devices {
@@ -209,7 +219,7 @@ set switch_pmos [list \
 set amp_sd_n   {vss tail rb d x out}
 set amp_gate_n {vcm inn vbn vss}
 set amp_sd_p   {vdd c ra rb out d x}
-set amp_gate_p {d x ra rb vdd}
+set amp_gate_p {d x ra rb vdd c out}
 
 proc amp_tracks {list} {
     set out {}
@@ -226,7 +236,9 @@ proc amp_tracks {list} {
     return $unique
 }
 
-set array_nets {in vcm out1 out2 sum1 sum2 right1 right2 c1_left c2_left c3_left c4_left}
+# Driven nets and virtual grounds are kept apart by the vcm track, so no
+# driven track lies next to a summing node.
+set array_nets {in c1_left c3_left c2_left c4_left out1 out2 vcm sum1 sum2 right1 right2}
 set clocks_n   {p1 p2 p1e p2e rst p1e_b p2e_b}
 set clocks_p   {p1_b p2_b p1e_b p2e_b rst_b p1e p2e}
 
@@ -235,7 +247,10 @@ set channels [list \
     ch1 [amp_tracks $amp_gate_n]           [amp_tracks $amp_sd_p] \
     ch2 [amp_tracks $amp_gate_p]           [concat vss $array_nets] \
     ch3 $clocks_n                          [concat vdd $array_nets] \
-    ch4 $clocks_p                          {vss sum1 sum2 right1 right2 out1 out2 c1_left c2_left c3_left c4_left}]
+    ch4 $clocks_p                          {vss c1_left c3_left c2_left c4_left out1 out2 vcm sum1 sum2 right1 right2}]
+
+# shield tracks run the whole width of their channel
+set shields {ch2,upper,vcm ch3,upper,vcm ch4,upper,vcm}
 
 # rows: name, channel below, channel above
 set rows {an ch0 ch1 ap ch1 ch2 sn ch2 ch3 sp ch3 ch4}
@@ -302,10 +317,18 @@ foreach row {an ap} {
     set end2($row) [draw_row $row $x_amp2 $row_y($row) $second]
 }
 set amp2_zone [expr {max($end2(an), $end2(ap)) + 1.0}]
-foreach row {sn sp} {
-    set end_row($row) [draw_row $row $x_left $row_y($row) $row_devices($row)]
-}
 set rows_right [expr {$amp2_zone + $amp_zone}]
+
+# The switch rows end at the spines, which keeps the array nets' tracks short.
+# The array's extent is known before it is drawn.
+set cell_p    [expr {$UNIT / 2.0 + $PLATE_GROW}]
+set col_pitch [expr {2 * $cell_p + $COL_CHANNEL}]
+set array_right [expr {$x_left + $cell_p + 12 * $col_pitch + $cell_p + 4.5}]
+set global_x [expr {max($rows_right, $array_right) + 2.0}]
+set x_switch [expr {$global_x - 3.0 - max([row_width $switch_nmos], [row_width $switch_pmos])}]
+foreach row {sn sp} {
+    set end_row($row) [draw_row $row $x_switch $row_y($row) $row_devices($row)]
+}
 
 foreach s $amp_spines {
     set i [lsearch $amp_spines $s]
@@ -369,19 +392,19 @@ proc well_ring {row chan x0 x1} {
 
 set extra {}
 nwell_over ap ch1 $x_left [expr {$amp2_zone - 1.0}]
-nwell_over sp ch3 $x_left $end_row(sp)
+nwell_over sp ch3 $x_switch $end_row(sp)
 tap_strip p ch0 vss $x_left [expr {$amp2_zone - 1.0}]
 tap_strip n ch1 vdd $x_left [expr {$amp2_zone - 1.0}]
 well_ring ap ch1 $x_left [expr {$amp2_zone - 1.0}]
-tap_strip p ch2 vss $x_left $end_row(sn)
-tap_strip n ch3 vdd $x_left $end_row(sp)
-well_ring sp ch3 $x_left $end_row(sp)
+tap_strip p ch2 vss $x_switch $end_row(sn)
+tap_strip n ch3 vdd $x_switch $end_row(sp)
+well_ring sp ch3 $x_switch $end_row(sp)
 
 # ----------------------------------------------------------------------------
-# Miller capacitors, left of the amplifier rows
+# Miller capacitors, above their amplifiers
 # ----------------------------------------------------------------------------
-# Each plate reaches its amplifier's track in ch1 through a via stack placed
-# right of the capacitor.
+# Each plate drops to its amplifier's track in ch2 through a via stack under
+# the capacitor: the bottom plate on metal5, the top plate on TopMetal1.
 
 proc stack_to_m3 {x y top} {
     square via3 $x $y $::VIA_W
@@ -405,23 +428,23 @@ proc mim {x y w top_net bottom_net} {
 }
 
 set cc_p [expr {$CC_W / 2.0 + $PLATE_GROW}]
-set cc_y [expr {$upper_y(ch1) + 3.0}]
-set cc_x(a2.) [expr {$x_left - 3.0 - $cc_p}]
-set cc_x(a1.) [expr {$cc_x(a2.) - 2 * $cc_p - 5.0}]
+set cc_y [expr {$track(ch2,lower,out2_amp) + 3.0 + $cc_p}]
+set cc_x(a1.) [expr {($x_left + $amp1_zone) / 2.0}]
+set cc_x(a2.) [expr {($x_amp2 + $amp2_zone) / 2.0}]
 foreach {p out} {a1. out1_amp a2. out2_amp} {
     set x $cc_x($p)
     mim $x $cc_y $CC_W ${p}c $out
-    set xs [expr {$x + $cc_p + 2.0}]
-    foreach {net top} [list ${p}c tm1 $out m5] {
-        set yt $track(ch1,upper,$net)
-        stack_to_m3 $xs $yt $top
-        if {$top eq "tm1"} {
-            rect metal6 [expr {$x}] [expr {$yt - 1.0}] $xs [expr {$yt + 1.0}]
-        } else {
-            rect metal5 [expr {$x}] [expr {$yt - 0.3}] $xs [expr {$yt + 0.3}]
-        }
-        lappend extra [list ch1 upper $net $xs]
-    }
+    set bottom [expr {$cc_y - $cc_p}]
+    set xs [expr {$x - 6.0}]
+    set yt $track(ch2,lower,$out)
+    stack_to_m3 $xs $yt m5
+    rect metal5 [expr {$xs - 0.4}] $yt [expr {$xs + 0.4}] [expr {$bottom + 1.0}]
+    lappend extra [list ch2 lower $out $xs]
+    set xs [expr {$x + 6.0}]
+    set yt $track(ch2,lower,${p}c)
+    stack_to_m3 $xs $yt tm1
+    rect metal6 [expr {$xs - 1.0}] $yt [expr {$xs + 1.0}] [expr {$bottom + 2.0}]
+    lappend extra [list ch2 lower ${p}c $xs]
 }
 
 # ----------------------------------------------------------------------------
@@ -460,8 +483,6 @@ proc unit_at {col row} {
     return [list CA $UNIT]
 }
 
-set cell_p    [expr {$UNIT / 2.0 + $PLATE_GROW}]
-set col_pitch [expr {2 * $cell_p + $COL_CHANNEL}]
 set row_pitch [expr {2 * $cell_p + $ROW_GAP}]
 set array_x0  [expr {$x_left + $cell_p}]
 set array_y0  [expr {$bus_top + 8.0 + $cell_p}]
@@ -573,7 +594,6 @@ rect metal4 [expr {$xv - 0.3}] [expr {$yt - 0.3}] [expr {$xv + 0.3}] [expr {$ry0
 square via4 $xv [expr {$ry0 - $ring_out + 0.5}] $VIA_W
 square via3 $xv $yt $VIA_W
 lappend extra [list ch4 upper vss $xv]
-set array_right [expr {$rx1 + $ring_out}]
 set array_top   [expr {$ry1 + $ring_out}]
 
 # ----------------------------------------------------------------------------
@@ -630,13 +650,30 @@ foreach key [array names span] {
     lappend net_tracks($net) $key
 }
 
-set global_x [expr {max($rows_right, $array_right) + 2.0}]
+# Spines in a fixed order: clocks, then driven nets, then virtual grounds,
+# each group fenced by a quiet net. Each opamp output sits beside the array
+# node that it drives.
+set spine_order {p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b vdd
+                 in c1_left c3_left c2_left c4_left out1 out1_amp out2 out2_amp
+                 vcm sum1 sum2 right1 right2 vss vbn}
 set i 0
-foreach net [lsort [array names net_tracks]] {
-    if {[info exists spine_x($net)]} continue
-    if {[llength $net_tracks($net)] < 2 && [lsearch $ports $net] < 0} continue
+foreach net $spine_order {
+    if {![info exists net_tracks($net)]} {error "no tracks for spine $net"}
     set spine_x($net) [expr {$global_x + $i * $SPINE_PITCH}]
     incr i
+}
+foreach net [array names net_tracks] {
+    if {![info exists spine_x($net)] && [llength $net_tracks($net)] > 1} {
+        error "net $net has no spine"
+    }
+}
+
+# shields cover every other track of their channel
+foreach shield $shields {
+    lassign [split $shield ,] chan part
+    foreach key [array names span $chan,$part,*] {
+        widen $shield [lindex $span($key) 0]
+    }
 }
 set cell_right [expr {$global_x + $i * $SPINE_PITCH + 1.0}]
 

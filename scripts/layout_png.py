@@ -18,7 +18,7 @@ def main(gds, png):
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    box = view.box()
+    box = view.cellview(0).layout().top_cell().dbbox()
     height = int(WIDTH * box.height() / box.width())
     view.save_image(png, WIDTH, height)
 
