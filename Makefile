@@ -9,7 +9,7 @@ PYTHON   ?= python3
 
 .PHONY: all netlists ratios test signoff response plots clean layout layout-png
 
-all: netlists
+all: netlists layout
 
 # ----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -66,10 +66,10 @@ ratios:
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run signoff/eskbq6.toml
 
-response: netlists
+response: netlists layout
 	signoff sim signoff/eskbq6.toml response --corner tt --at fclk=2e5
 	signoff sim signoff/eskbq6.toml response --corner tt --at fclk=2e6
 

@@ -39,10 +39,20 @@ xi1  vdd vss vcm sum1 out1 vbn probed_integrator
 xi2  vdd vss vcm sum2 out vbn probed_integrator
 .ends
 
+* Biquad c is the drawn cell, so its loops are broken at the joints between
+* each opamp pin and its array node. vf gives the opamp side a local name f.
+.subckt joint_probe out amp sum
+vt   out f 0 ac 0
+vf   f amp 0
+it   0 out 0 ac 0
+rdc  out sum 100meg
+.ends
+
 .subckt loop_c vdd vss in out vcm vbn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b
-xarr vdd vss in out1 sum1 out sum2 vcm p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b bqc_array
-xi1  vdd vss vcm sum1 out1 vbn probed_integrator
-xi2  vdd vss vcm sum2 out vbn probed_integrator
+xcell vdd vss in vcm vbn sum1 sum2 out1 amp1 out amp2 p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
++ rst rst_b biquad_c_cell
+xi1   out1 amp1 sum1 joint_probe
+xi2   out  amp2 sum2 joint_probe
 .ends
 
 * ----------------------------------------------------------------------------

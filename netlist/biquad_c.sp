@@ -1,13 +1,12 @@
 * ============================================================================
 * biquad_c.sp   SC biquad c of the cascade, Q 1.932
 * ============================================================================
+* The drawn cell holds both opamps and the array. Each opamp output is joined
+* to the array node that it drives here, at the cell's pins.
 
 .subckt biquad_c vdd vss in out vcm vbn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b
 
-xarray vdd vss in out1 sum1 out sum2 vcm p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b bqc_array
-
-* integrator 1 on p2, integrator 2 on p1
-xamp1  vdd vss vcm sum1 out1 vbn opamp
-xamp2  vdd vss vcm sum2 out  vbn opamp
+xcell vdd vss in vcm vbn sum1 sum2 out1 out1 out out p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
++ rst rst_b biquad_c_cell
 
 .ends biquad_c

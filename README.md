@@ -68,12 +68,15 @@ The table below lists where each part of the design lives.
 | Path | Content |
 |---|---|
 | `xschem/` | Leaf schematics, the source of every leaf cell |
-| `netlist/` | Hand-written levels above the leaves: biquads, post-filter, core |
+| `netlist/` | Hand-written levels above the leaves: biquads, post-filter, core, the drawn biquad C cell |
+| `layout/biquad_c_cell.tcl` | Magic script of the drawn biquad C: both opamps, bqc_array and their routing (`make layout`) |
 | `benches/` | Whole-filter benches (`response`, `loop`, `startup`, `thd`, `feedthrough`) and block benches in `benches/blocks/` |
 | `python/filter_design.py` | z-domain design, capacitor ratios and design poles (`make ratios`) |
 | `python/tonefit.py` | Tone-fitting DFT with the filter's start-up modes, post script of the transient benches |
 | `python/loopgain.py` | Phase margins from the loop bench's Tian probes |
+| `python/bqc_loopgain.py` | Phase margins of the drawn biquad C's own loop bench |
 | `python/records.py` | Reader of the benches' wrdata records, shared by both post scripts |
 | `python/plots.py` | Datasheet plots from a sign-off run (`make plots`) |
-| `signoff/` | Sign-off configuration, locked limits and the pending list |
+| `signoff/` | Sign-off configurations (whole filter, drawn biquad C), locked limits and the pending list |
+| `scripts/` | Test driver, wire-load stripping of the drawn cell's leaves, layout picture |
 | `doc/` | Design review and design notes |
