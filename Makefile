@@ -34,6 +34,7 @@ build/netlist/%.spice: xschem/%.sch
 # the schematics with their wire loads.
 
 MAGICRC      := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 DRAWN_LEAVES := build/netlist/opamp_drawn.spice build/netlist/bqc_array_drawn.spice
 
 build/netlist/%_drawn.spice: build/netlist/%.spice xschem/%.sch scripts/strip_wire_loads.py
@@ -50,7 +51,7 @@ build/layout/biquad_c_cell.gds: layout/biquad_c_cell.tcl
 	@grep -q '^cell extent' build/layout/magic.log || { cat build/layout/magic.log; exit 1; }
 
 layout-png: build/layout/biquad_c_cell.gds
-	$(PYTHON_EXE) scripts/layout_png.py $< doc/biquad_c_layout.png
+	$(KLAYOUT_PY) scripts/layout_png.py $< doc/biquad_c_layout.png
 
 # ----------------------------------------------------------------------------
 # Capacitor ratios

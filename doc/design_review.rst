@@ -108,8 +108,9 @@ that review. The table gives what was done with each.
      - biquad_c is to be drawn as one Magic cell holding both opamps, the
        array and their routing, and that cell's extraction is used in the
        response and loop benches.
-     - Not built yet: the layout is listed in ``signoff/pending`` with this
-       rule.
+     - ``signoff/biquad_c.toml`` (DRC, LVS, extraction and the row pm on
+       bench ``bqc_loop``), and the whole-filter benches through the cell's
+       ``layout`` key in ``signoff/eskbq6.toml``.
    * - 2.2
      - The post-filter follower's NMOS pair may run out of input headroom at
        3.0 V and -40 C for a full-scale input with overshoot (0.86 V).

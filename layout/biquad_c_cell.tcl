@@ -1,8 +1,6 @@
 # ============================================================================
 # biquad_c_cell.tcl   Layout of biquad C: two opamps, array, routing
 # ============================================================================
-# Run by magic -dnull -noconsole with the kit's magicrc, from the project root.
-# Writes build/layout/biquad_c_cell.mag and .gds.
 
 # ----------------------------------------------------------------------------
 # Device sizes (um), from the opamp and bqc_array schematics
@@ -71,10 +69,8 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-proc snap {v} {expr {round($v * 200.0) / 200.0}}
-
-# Terminals are {net side x y}: side down runs a strap to the channel below,
-# side up to the channel above, starting at y.
+# Terminals are {row net side x y}: side down runs a strap to the channel
+# below, side up to the channel above, starting at y.
 set terminals {}
 
 proc terminal {row net side x y} {
@@ -272,9 +268,7 @@ set amp_spines {x d rb ra c tail}
 set amp_zone [expr {[llength $amp_spines] * $SPINE_PITCH + 2.0}]
 
 set y 0.0
-set chan_index 0
 foreach {name lower upper} $channels {
-    set chan_y($name) $y
     set i 0
     foreach net $lower {
         set track($name,lower,$net) [expr {$y + $i * $TRACK_PITCH}]
@@ -305,7 +299,6 @@ proc split_amp {devices} {
     return [list [lrange $devices 0 [expr {$half - 1}]] [lrange $devices $half end]]
 }
 
-set x_row_end 0
 foreach row {an ap} {
     lassign [split_amp $row_devices($row)] first second
     set end1($row) [draw_row $row $x_left $row_y($row) $first]
@@ -417,7 +410,7 @@ proc stack_to_m3 {x y top} {
     }
 }
 
-proc mim {x y w top_net bottom_net} {
+proc mim {x y w} {
     # x y is the centre; returns the plate's half width
     set h [expr {$w / 2.0}]
     set p [expr {$h + $::PLATE_GROW}]
@@ -433,7 +426,7 @@ set cc_x(a1.) [expr {($x_left + $amp1_zone) / 2.0}]
 set cc_x(a2.) [expr {($x_amp2 + $amp2_zone) / 2.0}]
 foreach {p out} {a1. out1_amp a2. out2_amp} {
     set x $cc_x($p)
-    mim $x $cc_y $CC_W ${p}c $out
+    mim $x $cc_y $CC_W
     set bottom [expr {$cc_y - $cc_p}]
     set xs [expr {$x - 6.0}]
     set yt $track(ch2,lower,$out)
@@ -517,7 +510,7 @@ for {set col 1} {$col <= 11} {incr col} {
         lassign [unit_at $col $row] group w
         lassign [unit_xy $col $row] xc yc
         lassign $groups($group) top bottom
-        set p [mim $xc $yc $w $top $bottom]
+        set p [mim $xc $yc $w]
         set side [expr {$group in {CA CB} ? "left" : "right"}]
         set dir  [expr {$side eq "left" ? -1 : 1}]
         set xt [side_x $col $side top 0]
@@ -574,7 +567,7 @@ for {set col 0} {$col <= 12} {incr col} {
     for {set row 0} {$row <= 6} {incr row} {
         if {$col > 0 && $col < 12 && $row > 0 && $row < 6} continue
         lassign [unit_xy $col $row] xc yc
-        mim $xc $yc $UNIT vss vss
+        mim $xc $yc $UNIT
         # outward direction
         if {$row == 0} {set dx 0; set dy -1} elseif {$row == 6} {set dx 0; set dy 1} \
         elseif {$col == 0} {set dx -1; set dy 0} else {set dx 1; set dy 0}
@@ -675,7 +668,6 @@ foreach shield $shields {
         widen $shield [lindex $span($key) 0]
     }
 }
-set cell_right [expr {$global_x + $i * $SPINE_PITCH + 1.0}]
 
 foreach net [array names net_tracks] {
     set ys {}

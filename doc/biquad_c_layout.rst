@@ -1,0 +1,116 @@
+===============
+Biquad C layout
+===============
+
+Biquad C (Q 1.932) is drawn as one Magic cell, ``biquad_c_cell``, holding
+both opamps, bqc_array and the routing between them. The script
+``layout/biquad_c_cell.tcl`` places and wires every device, and ``make
+layout`` writes the cell and its GDS under ``build/layout``. The device
+sizes are constants at the top of the script. Every position is computed from
+them, so a wider replica, Rz, tail or second-stage device only widens its row.
+
+.. image:: biquad_c_layout.png
+   :width: 100%
+
+1. Floorplan
+============
+
+The cell is built bottom to top from rows of MOS fingers and the routing
+channels between them: the NMOS row of both opamps, their PMOS row in one
+well, the two Miller capacitors above their opamps, the NMOS and PMOS switch
+rows of the array, and the capacitor array on top. Each finger is drawn as its
+own device with its gate contact on top. Its source and drain go down on
+metal2 to metal3 tracks in the channel below, and its gate goes up to a track
+in the channel above. Each net has one track in each channel that it uses.
+Metal4 spines at the right-hand edge join a net's tracks, and the spines of
+each opamp's inner nodes sit beside that opamp. Every port is labelled on its
+spine.
+
+2. Matching
+===========
+
+Each opamp's input pair is interdigitated as ABBAABBAAB (ten 10 um fingers)
+and its mirror as ABBA (four 4 um fingers), both with a dummy finger at each
+end whose terminals are all tied to the rail.
+
+The array holds 11 columns by 5 rows of 10 x 10 um units inside a ring of
+36 dummy units, whose plates are tied together to vss. A column holds units of
+one integrator only, so at most two top-plate nets run in each channel.
+Integrator 2 takes columns 1, 3, 4, 6, 8, 9 and 11 and integrator 1 columns 2,
+5, 7 and 10. Both sets are symmetric about column 6. The table below gives the
+placement of the groups.
+
+=====  =====================================================  ====================
+Group  Units                                                  Centroid
+=====  =====================================================  ====================
+CB     30 in the integrator 2 columns, fraction in (9, 3)     array centre
+C2     (6, 2) and (6, 4), fraction in (3, 3)                  centre, fraction off
+C4     (6, 3)                                                 array centre
+CA     17 in the integrator 1 columns, fraction in (2, 3)     0.24 pitch right
+C1     (5, 3)                                                 one pitch left
+C3     (7, 3)                                                 one pitch right
+=====  =====================================================  ====================
+
+A single unit cannot share the centroid of the array, so C1 and C3 sit either
+side of the centre, mirrored. The top plate of every unit is on its summing
+side (sum or right node), the bottom plate on its driven side.
+
+3. Routing
+==========
+
+Driven nets (in, the left plates, out1, out2) and virtual grounds (sum1,
+sum2, right1, right2) are kept apart in every channel by a vcm track that runs
+the whole width of the channel. The spines follow a fixed order: clocks,
+vdd, driven nets, vcm, virtual grounds, vss and vbn. Each opamp output has its
+own spine beside the array node that it drives, and the level above joins the
+two (``netlist/biquad_c.sp``), which leaves room for a Tian probe at that
+joint.
+
+4. Ports
+========
+
+The ports of ``biquad_c_cell`` are listed below in the order of
+``netlist/biquad_c_cell.sp``.
+
+===========================  ====================================================
+Port                         Use
+===========================  ====================================================
+vdd, vss                     Supplies; vss also ties the dummy ring
+in                           Input from biquad B
+vcm, vbn                     Analog ground and opamp bias
+sum1, sum2                   Summing nodes, for the loop bench's DC paths only
+out1, out2                   Array nodes driven by opamp 1 and opamp 2
+out1_amp, out2_amp           Opamp outputs, joined to out1 and out2 one level up
+p1 ... p2e_b, rst, rst_b     Clock phases and integrator reset
+===========================  ====================================================
+
+5. Results
+==========
+
+The figures below come from ``signoff run signoff/biquad_c.toml -j 2`` on the
+layout script as committed with this page, so the phase margins are those of
+the extracted cell.
+
+=============================  ======================================
+Item                           Result
+=============================  ======================================
+DRC (kit KLayout deck)         no violation
+LVS                            115 devices and 21 ports match
+Area                           69,095 um2
+Wiring capacitance             1588 fF
+=============================  ======================================
+
+The phase margin of both opamps inside the extracted cell, over the three held
+clock states (bench ``bqc_loop``), is given below in degrees.
+
+===========  ===========  ============
+Corner       Full bias    Quarter bias
+===========  ===========  ============
+tt           92.8         86.4
+slow_cold    101.3        94.2
+fast_hot     85.2         79.2
+===========  ===========  ============
+
+The bench takes bias and vcm from the bias block and the vcm follower and
+loads each output with the post-filter, all from their schematics, which
+have no layout. signoff therefore holds the row open until they are drawn.

@@ -79,4 +79,4 @@ The table below lists where each part of the design lives.
 | `python/plots.py` | Datasheet plots from a sign-off run (`make plots`) |
 | `signoff/` | Sign-off configurations (whole filter, drawn biquad C), locked limits and the pending list |
 | `scripts/` | Test driver, wire-load stripping of the drawn cell's leaves, layout picture |
-| `doc/` | Design review and design notes |
+| `doc/` | Design review, design notes and the biquad C layout |
