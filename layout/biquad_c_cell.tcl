@@ -7,6 +7,8 @@
 # ----------------------------------------------------------------------------
 # Each MOS is {finger_width length fingers}. The layout may split a device into
 # more fingers than the schematic's ng, because LVS adds parallel widths.
+# Every position follows from these sizes, so resizing the replica branch,
+# MZ, the tail or the second stage is a change here only.
 
 set M1    {10   1    5}
 set M2    {10   1    5}
