@@ -114,3 +114,29 @@ fast_hot     85.2         79.2
 The bench takes bias and vcm from the bias block and the vcm follower and
 loads each output with the post-filter, all from their schematics, which
 have no layout. signoff therefore holds the row open until they are drawn.
+
+6. In the filter
+================
+
+The cell's ``layout`` key in ``signoff/eskbq6.toml`` puts its extraction in
+place of biquad C in every whole-filter bench, and ``benches/loop.sp`` breaks
+its loops at the joints of ``netlist/biquad_c.sp``. The table below compares
+single ``signoff sim`` runs of the whole filter with the extracted biquad C
+(the other blocks from their schematics) against the schematic figures of
+the README. Phase margins are the lowest of the integrator opamps.
+
+========================  =================  =========  =========
+Figure                    Run                Schematic  Extracted
+========================  =================  =========  =========
+gain_fc (dB)              tt, 2 MHz          -3.056     -3.061
+stop_2fc (dB)             tt, 2 MHz          -35.94     -35.81
+gain at fc/2 (dB)         tt, 2 MHz          +0.002     -0.007
+gain_fc (dB)              tt, 200 kHz        -3.023     -3.029
+stop_2fc (dB)             tt, 200 kHz        -36.08     -35.99
+gain at fc/2 (dB)         tt, 200 kHz        +0.002     -0.012
+pm (deg)                  tt, full           97.4       93.4
+pm (deg)                  tt, quarter        92.1       87.0
+pm (deg)                  fast_hot, quarter  84.8       79.7
+========================  =================  =========  =========
+
+In every loop run the lowest margin belongs to an opamp of biquad C.
