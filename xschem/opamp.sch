@@ -93,7 +93,7 @@ C {lab_pin.sym} 570 620 0 1 {name=l31 sig_type=std_logic lab=ra}
 N 570 560 650 560 {lab=vdd}
 C {lab_pin.sym} 650 560 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {replica of M6 at 10 uA, same density, so VSG8 = VSG6} 502 635 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 920 560 0 0 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 920 560 0 0 {name=M9 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 940 530 940 500 {lab=ra}
 C {lab_pin.sym} 940 500 0 1 {name=l33 sig_type=std_logic lab=ra}
 C {lab_pin.sym} 900 560 0 0 {name=l34 sig_type=std_logic lab=rb}
@@ -101,7 +101,7 @@ N 940 590 940 620 {lab=rb}
 C {lab_pin.sym} 940 620 0 1 {name=l35 sig_type=std_logic lab=rb}
 N 940 560 1020 560 {lab=vdd}
 C {lab_pin.sym} 1020 560 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {sets VSG of MZ, bulk at vdd like MZ} 872 635 0 0 0.2 0.2 {}
+T {sets VSG of MZ, bulk at vdd like MZ, wide for M10 headroom at slow_cold} 872 635 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 560 0 0 {name=M10 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1220 530 1220 500 {lab=rb}
 C {lab_pin.sym} 1220 500 0 1 {name=l37 sig_type=std_logic lab=rb}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1220 620 0 1 {name=l39 sig_type=std_logic lab=vss}
 N 1220 560 1300 560 {lab=vss}
 C {lab_pin.sym} 1300 560 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {replica sink, 1 unit (10 uA)} 1142 635 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 560 0 0 {name=MZ l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=2.65p ad=2.65p ps=16.06u pd=16.06u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 560 0 0 {name=MZ l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X as=4.55p ad=4.55p ps=26.82u pd=26.82u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1460 530 1460 500 {lab=c}
 C {lab_pin.sym} 1460 500 0 1 {name=l41 sig_type=std_logic lab=c}
 C {lab_pin.sym} 1420 560 0 0 {name=l42 sig_type=std_logic lab=rb}
@@ -119,7 +119,7 @@ N 1460 590 1460 620 {lab=x}
 C {lab_pin.sym} 1460 620 0 1 {name=l43 sig_type=std_logic lab=x}
 N 1460 560 1540 560 {lab=vdd}
 C {lab_pin.sym} 1540 560 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {triode Rz, 4.9 kOhm at tt, puts the zero near gm6/CL} 1392 635 0 0 0.2 0.2 {}
+T {triode Rz, zero on the second pole for 0.82 pF in place (Rz gm6 1.44)} 1392 635 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 540 840 0 0 {name=CC model=cap_cmim w=35.1e-6 l=35.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 540 810 0 0 {name=l45 sig_type=std_logic lab=c}
 C {lab_pin.sym} 540 870 0 0 {name=l46 sig_type=std_logic lab=out}
