@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists ratios test signoff response plots clean
+.PHONY: all netlists ratios test signoff response rz_compare plots clean
 
 all: netlists
 
@@ -46,6 +46,11 @@ signoff: netlists
 response: netlists
 	signoff sim signoff/eskbq6.toml response --corner tt --at fclk=2e5
 	signoff sim signoff/eskbq6.toml response --corner tt --at fclk=2e6
+
+# Loop bench with the triode, fixed and no Rz, each in a patched copy under
+# build/rz_compare. Eighteen loop runs, about an hour on one core.
+rz_compare:
+	scripts/rz_compare $(VARIANTS)
 
 # The plots need matplotlib and a finished sign-off run.
 plots:

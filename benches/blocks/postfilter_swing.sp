@@ -68,6 +68,10 @@ meas tran tail_vds_low_v find v(xlow.xamp.tail) at=12m
 meas tran tail_margin_low_v find margin_low at=12m
 let tail_margin_min_v = min(margin_sine_v, margin_step_v)
 echo "tail_margin_min_v = $&tail_margin_min_v"
+
+* worst of the three, the lowest input included
+let tail_margin_v = min(tail_margin_min_v, tail_margin_low_v)
+echo "tail_margin_v = $&tail_margin_v"
 .endc
 
 .end
