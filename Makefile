@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists ratios test signoff response plots crossings clean layout layout-png
+.PHONY: all netlists ratios test signoff response rz_compare plots crossings clean layout layout-png
 
 all: netlists layout
 
@@ -96,6 +96,11 @@ build/crossings/%.txt: netlists FORCE
 	@cat $@
 
 FORCE:
+
+# Loop bench with the triode, fixed and no Rz, each in a patched copy under
+# build/rz_compare. Eighteen loop runs, about an hour on one core.
+rz_compare:
+	scripts/rz_compare $(VARIANTS)
 
 # The plots need matplotlib and a finished sign-off run.
 plots:
