@@ -124,34 +124,48 @@ No  Cause                                                       Fix
 4. Simulation cost
 ==================
 
-The table below gives the cost of the runs in the sign-off run that ``.ci/run``
-made on a clean clone of commit b6db34b, with reltol = 1e-3, itl4 = 100 and a step limit of period/64.
-Each run had one ngspice thread, with eight runs sharing the machine's eight
-cores. Each process kept its core at about 100% (5.0 CPU minutes in 5.3
-minutes of wall time for a sample taken with ps), so the wall times given are
-close to the CPU times. Time steps are counted over
-the whole record, reset cycles included.
+4.1 Solver and step
+-------------------
 
-=======================  ================  ==========
-Run                      Steps per cycle   Wall time
-=======================  ================  ==========
-response tt 20 kHz       251               663 s
-response tt 2 kHz        266               681 s
-response slow_cold 20k   257               1678 s
-response fast_hot 2k     253               647 s
-thd tt (600 cycles)      not printed       1013 s
-startup, each corner     not printed       348 to 602 s
-feedthrough, each range  not printed       323 to 342 s
-loop, tt and fast_hot    AC                428 to 499 s
-loop, slow_cold          AC                2133 to 2300 s
-=======================  ================  ==========
+The solver settings were chosen from response runs of 250 cycles on the
+schematic, one ngspice thread each, with reltol = 1e-3, gear integration and
+itl4 = 100 throughout. The runs were made with ``signoff sim`` on commit
+1fa911d (2 MHz with KLU), 85736ed (200 kHz with a 40 ns step), 5980dae (the
+400-cycle slow_cold run and the 78 ns step) and 8b4f323 (fast_hot without a
+shunt), and on scratch copies where the table says so. Wall times were taken
+with four to ten other runs sharing the eight cores, so they are upper
+bounds. The table below gives each setting that was measured.
 
-An earlier 20 kHz run at tt with reltol = 1e-4 took 478 steps a cycle and did
-not finish within 30 minutes. The clock generator alone costs about 550 steps a
-cycle at reltol = 1e-4 in its block bench and 264 at 1e-3, so its edges set
-most of the cost. The loop bench needs one operating point and one AC sweep for
-each of its 40 injections, and the operating point of its roughly 800 devices
-dominates.
+============  =======  ================================  ===========  =========  ==============
+Corner        Clock    Setting                           Steps/cycle  Wall time  gain_fc (dB)
+============  =======  ================================  ===========  =========  ==============
+tt            2 MHz    KLU                               253          7.3 m      -3.059
+tt            200 kHz  default, 1 pS shunt, 40 ns step   326          9.7 m      -3.025
+slow_cold     2 MHz    KLU                               257          7.1 m      -3.078
+slow_cold     2 MHz    default, 1 pS shunt (400 cycles)  257          24.7 m     -3.080
+slow_cold     200 kHz  default, 1 pS shunt, 40 ns step   329          9.7 m      -3.031
+slow_cold     200 kHz  default, 1 pS shunt, 78 ns step   stopped      \          NaN at 156 us
+slow_cold     200 kHz  KLU, 1 pS shunt (scratch)         not done     over 10 m  stopped by hand
+fast_hot      2 MHz    KLU                               242          6.9 m      -3.052
+fast_hot      2 MHz    default, 1 pS shunt               no OP        \          \
+fast_hot      2 MHz    default, no shunt (400 cycles)    242          16.8 m     -3.048
+fast_hot      200 kHz  default, 1 pS shunt, 40 ns step   315          9.1 m      -3.019
+============  =======  ================================  ===========  =========  ==============
+
+Each transient deck therefore switches to KLU at 2 MHz and stays on the
+default solver with a 1 pS shunt on every node at 200 kHz, where KLU had not
+covered 33 cycles of the slow_cold run in 10 minutes. The step limit is
+period/64 but at most 40 ns. Every run in the table that completed began from
+an operating point found by gmin stepping.
+
+4.2 Record length
+-----------------
+
+The tone fit read 400-cycle records of the tt, slow_cold and fast_hot runs
+again over their first N cycles. The gain at fc moved from its 400-cycle
+figure by at most 0.008 dB at 250 cycles (tt 2 MHz) and by up to 0.027 dB at
+225 cycles, so the response bench records 250 cycles. Its supply current is
+averaged over cycles 50 to 250, one whole period of the fc/2 tone.
 
 5. Post-filter input headroom
 =============================
