@@ -119,6 +119,24 @@ No  Cause                                                       Fix
     an ideal capacitor stopped at the same edge, and one with   limit stays 7.8 ns.
     trapezoidal integration stopped at 76 us. KLU had stopped
     at this edge before row 16.
+19  The charge-injection bench drove the arrays with ideal      The bench runs the whole core with its real clocks, bias
+    phases and held the summing nodes with ideal sources, so    and opamps and reads the charge from each integrator's
+    it read -0.005 fC a clock while the startup rows read       balance (section 6).
+    about 1 mV at out.
+20  At reltol = 1e-3 that charge read up to 0.017 fC away from  The charge deck sets reltol = 1e-4 (within 0.001 fC, 670
+    a run at 1e-5.                                              steps a clock).
+21  The operating point of the held core failed in 6 of 30      The offset bench ramps the supply and averages the last 2
+    mismatch samples of the offset bench, and the transient     us of 40 us.
+    fallback left the post-filter about 30 mV from its settled
+    level.
+22  In the first drawing every finger's poly stopped flush      A 0.18 um poly end cap, a ring of well ties around each
+    with its diffusion (122 Gat.c and Act.c errors), PMOS       PMOS row with the n-well grown 3 um, and tap vias only at
+    fingers lay up to 23 um from a well tie (LU.a), and tap     the strip ends.
+    vias between vss straps left metal2 notches.
+23  The first routing ran c1_left beside right2 for 250 um      A vcm shield track in every channel, a fixed spine order
+    (31.5 fF into the second integrator on p1e).                and the switch rows beside the spines. The wiring
+                                                                capacitance fell from 2220 to 1588 fF and the area from
+                                                                84,509 to 69,095 um2.
 ==  ==========================================================  ==========================================================
 
 4. Simulation cost
@@ -198,3 +216,75 @@ Unit 4x, pair 100u/0.5u    +28 mV        DC gain 63.6 dB, margin 58.9 deg
 
 Longer sinks, a PMOS-input follower or a level-shifted post-filter remain to be
 studied.
+
+6. Switch charge and offset
+===========================
+
+The block bench ``array_charge`` runs the whole core at tt and 2 MHz with the
+input held at the IP's own vcm through 1 kOhm, so the arrays see the real
+clock generator with its line loads, the real bias and vcm follower and each
+biquad's own opamps. ``python/charge.py`` reads the charge that enters each
+summing node once a clock from the integrator's charge balance, sampled 3 ns
+before the phase edges, with the summing node's error from vcm taken as the
+opamp's offset in place. The deck sets reltol = 1e-4, which reads within
+0.001 fC of a run at 1e-5. A run with 5 mV added at the input read 0.7582 fC
+more into biquad A's first summing node, against C1 times 5 mV = 0.7580 fC.
+
+The table below gives the figures of that bench on branch commit 825edca (the
+schematic, before the opamp resize of the replica and Rz devices, which does
+not touch the input pair).
+
+========================  =======  =======  =======
+Figure                    A        B        C
+========================  =======  =======  =======
+Charge into sum1 (fC)     0.033    0.055    0.076
+Charge into sum2 (fC)     0.106    0.101    0.078
+Offset at biquad output   -0.54    -0.14    -0.69
+(mV)
+========================  =======  =======  =======
+
+The charge and offset predict -0.85 mV at out, of which the switch charge
+gives -0.36 mV and the opamps' offsets -0.49 mV. A startup run at tt and
+2 MHz on the same commit read -0.99 mV from vcm. The remaining 0.15 mV has
+not been accounted for.
+
+7. Mismatch spreads
+===================
+
+Three block benches ran 30 fixed-seed samples at tt on branch commit 825edca,
+on the schematic. ``opamp_offset`` holds the core in reset with the clock
+stopped, so every opamp sits at unity gain inside its array, and reports the
+offset of all eight opamps. ``array_charge`` gives the charge per clock into
+each summing node. ``cap_ratio`` measures each array's capacitors through the
+held switches, and ``python/capratio.py`` turns their ratios into gain at fc
+through the z-domain response of ``python/filter_design.py``. The kit draws
+one cap_cmim mismatch factor per instance (0.1% for a 10 x 10 um unit), and
+each sample of signoff loads that draw.
+
+The spreads are given in the table below.
+
+=====================================  ====================  ===================
+Figure                                 Mean                  Sigma
+=====================================  ====================  ===================
+Opamp offset in place, full bias       -0.14 mV              1.63 mV
+Opamp offset in place, quarter bias    -0.08 mV              1.67 mV
+Charge into sum1, A, B, C (2 MHz)      0.022, 0.069, 0.074   0.045, 0.039, 0.036
+                                       fC                    fC
+Charge into sum2, A, B, C (2 MHz)      0.104, 0.100, 0.070   0.051, 0.048, 0.035
+                                       fC                    fC
+Capacitor ratios                       as designed           0.07 to 0.13%
+Gain at fc from the ratios             -3.005 dB             0.028 dB
+=====================================  ====================  ===================
+
+The opamp offset sigma lies above the 1.5 mV of the opamp budget. Between 0.4
+and 0.7 of each charge spread follows the opamp offset through 10 to 22 fF of
+right-plate parasitics, so charge and offset must not be drawn independently
+in the model. Every C1/CA and C2/CB ratio moves the gain at fc by +0.087 dB per
+percent and every C4/CB ratio by -0.087 dB per percent.
+
+From these spreads, as estimates and not as model figures, the output offset
+has a mean of -1.1 mV and a sigma of 4.7 mV over the 30 ``array_charge``
+samples (sqrt(13) times 1.63 mV gives 5.9 mV), against 3 mV and 10 mV. The
+gain at fc of every sample should lie within about -3.2 to -2.9 dB, against
+-3.0 dB +/-0.6 dB. The mean of 30 samples has a spread of its own of about
+1.1 mV, so a 30-sample draw can exceed the 3 mV mean in about 3% of draws.
