@@ -161,13 +161,22 @@ fix and the run or test that covers it.
        whole filter's operating point was found only by the transient
        fallback at slow_cold.
      - high
-     - FIX_31
-     - COVER_31
+     - No clkgen node floats: the clock-gated PMOS of each NOR stack sits at
+       vdd and an NMOS holds the stack's middle node while that PMOS is off.
+       Each transient deck picks its solver by range (KLU at 2 MHz, the
+       default solver with 1 pS on every node at 200 kHz) and limits the step
+       to period/64 but at most 40 ns. The measurements behind the choice are
+       in the design notes, simulation cost.
+     - Every response, startup and loop run of the sign-off completing from
+       an operating point found by gmin stepping.
    * - 3.2
      - CI took 50 minutes against an aim of 30.
      - high
-     - FIX_32
-     - COVER_32
+     - The loop benches run on KLU, the response record is 250 cycles (fc
+       within 0.008 dB of a 400-cycle record in both ranges), and the two
+       sign-off configurations run side by side.
+     - The time of each stage and of each configuration, printed by
+       ``scripts/check``.
    * - 3.3
      - The tracking Rz was sized for about 2.2 pF of load while the opamps
        drive 0.5 to 1.2 pF in place, so the zero sat near half the second
