@@ -194,8 +194,13 @@ fix and the run or test that covers it.
        nodes, and read 0.03 mV at the output where the startup rows read 0.8
        to 1.3 mV.
      - medium
-     - FIX_35
-     - COVER_35
+     - The bench runs the whole core with its clock generator and line
+       loads, the real bias and vcm follower and each biquad's own opamps,
+       and reads the charge from each integrator's balance. It reads 0.03 to
+       0.11 fC a clock and predicts -0.85 mV at out, against -0.99 mV from a
+       startup run at tt.
+     - Block bench ``array_charge`` with its reader's known-answer tests
+       (``tests/test_charge.py``), design notes sections 6 and 7.
    * - 3.6
      - The post-filter follower's tail leaves saturation by 49 mV at
        slow_cold for a full-scale step with its overshoot.
