@@ -83,8 +83,9 @@ response: netlists layout
 CROSSINGS      := ss_cold_high,ff_hot_low,ss_bcs,ff_wcs
 BLOCK_BENCHES  := opamp_loop opamp_settle bias_levels clkgen_phases \
                   array_charge postfilter_swing
-AT_clkgen_phases := --at fclk=2e6
-AT_array_charge  := --at fclk=2e6
+AT_clkgen_phases    := --at fclk=2e6
+AT_array_charge     := --at fclk=2e6
+AT_postfilter_swing := --at quarter=0,1
 
 crossings: $(BLOCK_BENCHES:%=build/crossings/%.txt)
 

@@ -71,8 +71,7 @@ vddl  vddl 0 {vddl}
 ibias vdd ibias 10u
 vqtr  quarter   0 {lowbias*vddl}
 vqtrb quarter_b 0 {(1-lowbias)*vddl}
-xbias vdd 0 vddl ibias quarter quarter_b vbn vcm_div bias
-
+xbias vdd 0 vddl ibias quarter quarter_b vbn vcm_div vbn_pf bias
 xbuf_vcm vdd 0 vcm_div vcm_buf vbn probed_follower
 xvcmflt  vcm_buf vcm 0 vcm_filter
 
@@ -101,7 +100,7 @@ xs3c vdd 0 s3_b  s3_c vcm vbn hi 0 hi 0 0 hi 0 hi hi 0 loop_c
 * ----------------------------------------------------------------------------
 
 xsk    s2_c pf_mid pf_out 0 sk_network
-xbuf_pf vdd 0 pf_mid pf_out vbn probed_follower
+xbuf_pf vdd 0 pf_mid pf_out vbn_pf probed_follower
 cload  pf_out 0 2p
 
 cw_s1 s1_c 0 20f

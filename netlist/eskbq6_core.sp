@@ -8,7 +8,7 @@
 * Bias, clocks and analog ground
 * ----------------------------------------------------------------------------
 
-xbias  vdd vss vddl ibias quarter quarter_b vbn vcm_div bias
+xbias  vdd vss vddl ibias quarter quarter_b vbn vcm_div vbn_pf bias
 xclock vdd vss vddl fclk fclk_b reset p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b clkgen
 
 xvcmbuf vdd vss vcm_div vcm_buf vcm_buf vbn opamp
@@ -21,7 +21,7 @@ xvcmflt vcm_buf vcm vss vcm_filter
 xbqa  vdd vss in    out_a vcm vbn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b biquad_a
 xbqb  vdd vss out_a out_b vcm vbn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b biquad_b
 xbqc  vdd vss out_b out_c vcm vbn p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b biquad_c
-xpost vdd vss out_c out vbn postfilter
+xpost vdd vss out_c out vbn_pf postfilter
 
 * ----------------------------------------------------------------------------
 * Wire load estimates

@@ -16,6 +16,7 @@ C {ipin.sym} 150 130 0 0 {name=p5 lab=quarter}
 C {ipin.sym} 150 170 0 0 {name=p6 lab=quarter_b}
 C {opin.sym} 150 210 0 0 {name=p7 lab=vbn}
 C {opin.sym} 150 250 0 0 {name=p8 lab=vcm_div}
+C {opin.sym} 150 290 0 0 {name=p9 lab=vbn_pf}
 L 4 460 -90 3600 -90 {}
 T {Bias mirror} 460 -80 0 0 0.3 0.3 {}
 L 4 460 190 3600 190 {}
@@ -130,3 +131,80 @@ C {devices/capa.sym} 1400 1150 0 0 {name=Cw5 m=1 value=10f device="wire load"}
 C {lab_pin.sym} 1400 1120 0 0 {name=l47 sig_type=std_logic lab=vcm_div}
 C {lab_pin.sym} 1400 1180 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {wire load estimate} 1323 1225 0 0 0.2 0.2 {}
+L 4 460 1310 3600 1310 {}
+T {Post-filter bias at quarter density in both ranges} 460 1320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 1450 0 0 {name=MC l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 580 1420 580 1390 {lab=pcopy}
+C {lab_pin.sym} 580 1390 0 1 {name=l901 sig_type=std_logic lab=pcopy}
+C {lab_pin.sym} 540 1450 0 0 {name=l902 sig_type=std_logic lab=vbn}
+N 580 1480 580 1510 {lab=vss}
+C {lab_pin.sym} 580 1510 0 1 {name=l903 sig_type=std_logic lab=vss}
+N 580 1450 660 1450 {lab=vss}
+C {lab_pin.sym} 660 1450 0 1 {name=l904 sig_type=std_logic lab=vss}
+T {copy of one reference unit} 502 1525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 840 1450 0 0 {name=MP1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 860 1420 860 1390 {lab=vdd}
+C {lab_pin.sym} 860 1390 0 1 {name=l905 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 820 1450 0 0 {name=l906 sig_type=std_logic lab=pcopy}
+N 860 1480 860 1510 {lab=pcopy}
+C {lab_pin.sym} 860 1510 0 1 {name=l907 sig_type=std_logic lab=pcopy}
+N 860 1450 940 1450 {lab=vdd}
+C {lab_pin.sym} 940 1450 0 1 {name=l908 sig_type=std_logic lab=vdd}
+T {mirror diode, long for DIBL} 782 1525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 1450 0 0 {name=MP2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1140 1420 1140 1390 {lab=vdd}
+C {lab_pin.sym} 1140 1390 0 1 {name=l909 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 1450 0 0 {name=l910 sig_type=std_logic lab=pcopy}
+N 1140 1480 1140 1510 {lab=vbn_pf}
+C {lab_pin.sym} 1140 1510 0 1 {name=l911 sig_type=std_logic lab=vbn_pf}
+N 1140 1450 1220 1450 {lab=vdd}
+C {lab_pin.sym} 1220 1450 0 1 {name=l912 sig_type=std_logic lab=vdd}
+T {matched to MP1} 1062 1525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1450 0 0 {name=MD1 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1420 1420 1420 1390 {lab=vbn_pf}
+C {lab_pin.sym} 1420 1390 0 1 {name=l913 sig_type=std_logic lab=vbn_pf}
+C {lab_pin.sym} 1380 1450 0 0 {name=l914 sig_type=std_logic lab=vbn_pf}
+N 1420 1480 1420 1510 {lab=vss}
+C {lab_pin.sym} 1420 1510 0 1 {name=l915 sig_type=std_logic lab=vss}
+N 1420 1450 1500 1450 {lab=vss}
+C {lab_pin.sym} 1500 1450 0 1 {name=l916 sig_type=std_logic lab=vss}
+T {post-filter reference unit} 1342 1525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1680 1450 0 0 {name=MD2 l=1u w=30u ng=3 m=1 model=sg13_hv_nmos spiceprefix=X as=7.2p ad=7.2p ps=41.44u pd=41.44u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1700 1420 1700 1390 {lab=vbn_pf}
+C {lab_pin.sym} 1700 1390 0 1 {name=l917 sig_type=std_logic lab=vbn_pf}
+C {lab_pin.sym} 1660 1450 0 0 {name=l918 sig_type=std_logic lab=vqpf}
+N 1700 1480 1700 1510 {lab=vss}
+C {lab_pin.sym} 1700 1510 0 1 {name=l919 sig_type=std_logic lab=vss}
+N 1700 1450 1780 1450 {lab=vss}
+C {lab_pin.sym} 1780 1450 0 1 {name=l920 sig_type=std_logic lab=vss}
+T {3 units switched in at full bias} 1622 1525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1960 1450 0 0 {name=MS1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1980 1420 1980 1390 {lab=vbn_pf}
+C {lab_pin.sym} 1980 1390 0 1 {name=l921 sig_type=std_logic lab=vbn_pf}
+C {lab_pin.sym} 1940 1450 0 0 {name=l922 sig_type=std_logic lab=qbh}
+N 1980 1480 1980 1510 {lab=vqpf}
+C {lab_pin.sym} 1980 1510 0 1 {name=l923 sig_type=std_logic lab=vqpf}
+N 1980 1450 2060 1450 {lab=vss}
+C {lab_pin.sym} 2060 1450 0 1 {name=l924 sig_type=std_logic lab=vss}
+T {gate switch, no DC current} 1902 1525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 1450 0 0 {name=MS2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 2260 1420 2260 1390 {lab=vqpf}
+C {lab_pin.sym} 2260 1390 0 1 {name=l925 sig_type=std_logic lab=vqpf}
+C {lab_pin.sym} 2220 1450 0 0 {name=l926 sig_type=std_logic lab=qh}
+N 2260 1480 2260 1510 {lab=vss}
+C {lab_pin.sym} 2260 1510 0 1 {name=l927 sig_type=std_logic lab=vss}
+N 2260 1450 2340 1450 {lab=vss}
+C {lab_pin.sym} 2340 1450 0 1 {name=l928 sig_type=std_logic lab=vss}
+T {holds MD2 off at quarter bias} 2182 1525 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2520 1450 0 0 {name=Cw6 m=1 value=20f device="wire load"}
+C {lab_pin.sym} 2520 1420 0 0 {name=l929 sig_type=std_logic lab=vbn_pf}
+C {lab_pin.sym} 2520 1480 0 0 {name=l930 sig_type=std_logic lab=vss}
+T {wire load estimate, vbn_pf runs to the post-filter} 2482 1525 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2840 1450 0 0 {name=Cw7 m=1 value=3f device="wire load"}
+C {lab_pin.sym} 2840 1420 0 0 {name=l931 sig_type=std_logic lab=pcopy}
+C {lab_pin.sym} 2840 1480 0 0 {name=l932 sig_type=std_logic lab=vss}
+T {wire load estimate} 2802 1525 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3100 1450 0 0 {name=Cw8 m=1 value=5f device="wire load"}
+C {lab_pin.sym} 3100 1420 0 0 {name=l933 sig_type=std_logic lab=vqpf}
+C {lab_pin.sym} 3100 1480 0 0 {name=l934 sig_type=std_logic lab=vss}
+T {wire load estimate} 3062 1525 0 0 0.2 0.2 {}

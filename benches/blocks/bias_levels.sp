@@ -4,7 +4,7 @@
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Bias and one opamp as a follower at vcm
+* Bias, one opamp on vbn and one on vbn_pf, both followers at vcm
 * ----------------------------------------------------------------------------
 * quarter is asserted at 10 us, so full bias is read before and quarter bias
 * after.
@@ -16,21 +16,24 @@ vquart  quarter   0   pulse(0 {vddl} 10u 2n 2n 1 2)
 vquartb quarter_b 0   pulse({vddl} 0 10u 2n 2n 1 2)
 ibias   vdd       ibias  10u
 
-xbias   vdd  0  vddl  ibias  quarter  quarter_b  vbn  vcm_div  bias
+xbias   vdd  0  vddl  ibias  quarter  quarter_b  vbn  vcm_div  vbn_pf  bias
 xamp    vdd  0  vcm   out    out      vbn  opamp
 cl      out  0  1p
+xpf     vdd  0  vcm   outpf  outpf    vbn_pf  opamp
+clpf    outpf  0  2p
 
 .control
 set num_threads=1
 save v(vbn) v(vcm_div) v(out) v(xbias.qh) v(xbias.qbh) i(vdd)
 + @n.xamp.xm5.nsg13_hv_nmos[ids] @n.xamp.xm6.nsg13_hv_pmos[ids]
-+ @n.xamp.xm10.nsg13_hv_nmos[ids]
++ @n.xamp.xm10.nsg13_hv_nmos[ids] @n.xpf.xm5.nsg13_hv_nmos[ids]
 tran 10n 20u
 
 let i_tail   = @n.xamp.xm5.nsg13_hv_nmos[ids]*1e6
 let i_second = abs(@n.xamp.xm6.nsg13_hv_pmos[ids])*1e6
 let i_rz     = @n.xamp.xm10.nsg13_hv_nmos[ids]*1e6
 let i_supply = -i(vdd)*1e6
+let i_pf     = @n.xpf.xm5.nsg13_hv_nmos[ids]*1e6
 
 * full bias
 meas tran vbn_full_v         avg v(vbn)       from=8u  to=10u
@@ -40,6 +43,7 @@ meas tran second_full_ua     avg i_second     from=8u  to=10u
 meas tran replica_full_ua    avg i_rz         from=8u  to=10u
 meas tran supply_full_ua     avg i_supply     from=8u  to=10u
 meas tran qh_full_v          avg v(xbias.qh)  from=8u  to=10u
+meas tran tail_pf_full_ua    avg i_pf         from=8u  to=10u
 
 * quarter bias
 meas tran vbn_quarter_v      avg v(vbn)       from=18u to=20u
@@ -50,6 +54,7 @@ meas tran replica_quarter_ua avg i_rz         from=18u to=20u
 meas tran supply_quarter_ua  avg i_supply     from=18u to=20u
 meas tran qh_quarter_v       avg v(xbias.qh)  from=18u to=20u
 meas tran qbh_quarter_v      avg v(xbias.qbh) from=18u to=20u
+meas tran tail_pf_quarter_ua avg i_pf         from=18u to=20u
 .endc
 
 .end

@@ -13,7 +13,7 @@
 
 .subckt loop_cell vdd vddl vcm quarter quarter_b ci=3p cin=0.95p cl=1p rsw=1t
 ibias   vdd  ibias      10u
-xbias   vdd  0  vddl  ibias  quarter  quarter_b  vbn  vcm_div  bias
+xbias   vdd  0  vddl  ibias  quarter  quarter_b  vbn  vcm_div  vbn_pf  bias
 xamp    vdd  0  vcm   inn    amp_out  vbn  opamp
 vt      out  amp_out    dc 0 ac {vinj}
 ii      0    out        dc 0 ac {iinj}

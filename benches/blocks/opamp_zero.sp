@@ -14,7 +14,7 @@
 
 .subckt zero_cell vdd vddl vcm quarter quarter_b
 ibias   vdd  ibias  10u
-xbias   vdd  0  vddl  ibias  quarter  quarter_b  vbn  vcm_div  bias
+xbias   vdd  0  vddl  ibias  quarter  quarter_b  vbn  vcm_div  vbn_pf  bias
 xamp    vdd  0  vcm  inn  amp_out  vbn  opamp
 lbrk    amp_out  out  1k
 xcf     inn  out  cap_cmim w=55.1u l=55.1u

@@ -15,28 +15,27 @@
 
 vdd     vdd       0   {vdd}
 vddl    vddl      0   {vddl}
-vquart  quarter   0   0
-vquartb quarter_b 0   {vddl}
+vquart  quarter   0   {quarter*vddl}
+vquartb quarter_b 0   {(1-quarter)*vddl}
 ibias   vdd       ibias  10u
 
-xbias   vdd  0  vddl  ibias  quarter  quarter_b  vbn  vcm_div  bias
-
+xbias   vdd  0  vddl  ibias  quarter  quarter_b  vbn  vcm_div  vbn_pf  bias
 * slow sine, vcm +- 0.5 V
 vsine   src_sine  0   sin({vdd/2} 0.5 100)
 rsine   src_sine  in_sine  1k
-xsine   vdd  0  in_sine  out_sine  vbn  postfilter
+xsine   vdd  0  in_sine  out_sine  vbn_pf  postfilter
 clsine  out_sine  0  2p
 
 * full-scale step, vcm + 0.5 V to vcm - 0.5 V
 vstep   src_step  0   pulse({vdd/2+0.5} {vdd/2-0.5} 100u 100n 100n 200u 400u)
 rstep   src_step  in_step  1k
-xstep   vdd  0  in_step  out_step  vbn  postfilter
+xstep   vdd  0  in_step  out_step  vbn_pf  postfilter
 clstep  out_step  0  2p
 
 * lowest input
 vlow    src_low   0   pulse({vdd/2} {vdd/2-0.64} 100u 100n 100n 20m 40m)
 rlow    src_low   in_low  1k
-xlow    vdd  0  in_low  out_low  vbn  postfilter
+xlow    vdd  0  in_low  out_low  vbn_pf  postfilter
 cllow   out_low   0  2p
 
 .control
