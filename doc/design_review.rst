@@ -227,3 +227,57 @@ fix and the run or test that covers it.
        the 2 MHz run.
      - Bench ``loop`` and every whole-filter bench include the shared
        netlist.
+
+4. Review of the post-filter bias change
+========================================
+
+The post-filter follower was moved to its own bias line at quarter current
+density in both ranges (case 3.6). Before the change was built, a reviewer who
+had only the specification and the changed plan worked cases through it by
+hand and with small ngspice decks of a stand-in opamp on the kit's devices.
+The table gives what it showed and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 4.1
+     - At quarter bias the follower's output impedance rises, and the leak
+       through the Sallen-Key network's first capacitor sets a floor on the
+       rejection at 2 MHz: -44 to -49 dB against -52 dB at full bias (stand-in
+       opamp, four corners).
+     - low
+     - No change. The rejection at fclk is what the stretch row clock_tone
+       measures at the output, on transistors.
+     - Bench ``feedthrough`` (row ``clock_tone``) in both ranges.
+   * - 4.2
+     - The plan showed the headroom at slow_cold only. At slow process,
+       3.0 V and 125 C the pair's VGS is lower but the tail's saturation
+       voltage higher, and a long pair was worse there than at -40 C.
+     - low to medium
+     - The project row ``postfilter_headroom`` runs at slow process and
+       3.0 V at both -40 and 125 C and at both bias levels. The follower's
+       pair is 50u/1u, which the reviewer found 58 mV better hot.
+     - Row ``postfilter_headroom``.
+   * - 4.3
+     - The plan still drew vbn to every opamp, and did not say that the
+       loop bench biases the follower from the new line.
+     - low
+     - The README's block diagram shows vbn_pf. The loop bench biases the
+       post-filter probe from vbn_pf, so row ``pm_buffers`` at quarter = 0
+       and 1 covers the follower in both ranges.
+     - Bench ``loop`` (row ``pm_buffers``).
+
+The reviewer found sound the headroom at the other crossings and at the top of
+the swing, the new mirror devices' headroom, the branch's start-up (it has no
+self-biased loop), the follower's slew (4 V/us against about 0.06 V/us
+needed) and distortion (about -87 dBc at 4 kHz and 1 Vpp), the Sallen-Key
+response and the supply current. It estimated the copy's current density 6 to
+19% high from DIBL, because the copy runs at about 2 V of drain voltage. The
+block bench ``bias_levels`` read the follower's tail at 11.6 uA (full bias)
+and 12.8 uA (quarter bias) against 10 uA at tt, 16 and 28% high.
