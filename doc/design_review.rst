@@ -205,8 +205,13 @@ fix and the run or test that covers it.
      - The post-filter follower's tail leaves saturation by 49 mV at
        slow_cold for a full-scale step with its overshoot.
      - medium
-     - FIX_36
-     - COVER_36
+     - The follower keeps the Sallen-Key topology and the one opamp cell,
+       and runs at quarter current density in both ranges from its own bias
+       line, vbn_pf (section 4). The tail margin is +23 mV or more at slow
+       process and 3.0 V, -40 and 125 C, both bias levels, where it was
+       -49 mV.
+     - Project row ``postfilter_headroom`` (block bench
+       ``postfilter_swing``).
    * - 3.7
      - The schematics were written by a script and marked as not to be
        edited.
