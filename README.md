@@ -8,9 +8,9 @@ Every amplifier is the same two-stage Miller opamp. Its nulling resistor is a tr
 
 ```
  fclk, fclk_b, reset --> clkgen --p1 p1e p2 p2e (+ complements), rst--+
- quarter, quarter_b  --> bias --vbn--> biquad and vcm opamps         |
- ibias (10 uA in)    -->      --vbn_pf--> post-filter follower         |
-                              --vcm_div--> vcm follower --> vcm        v
+ quarter, quarter_b  --> bias --vbn--> biquad and vcm opamps          |
+ ibias (10 uA in)    -->      --vbn_pf--> post-filter follower        |
+                              --vcm_div--> vcm follower --> vcm       v
  in (through 1 kOhm) --> biquad A --> biquad B --> biquad C --> post-filter --> out (2 pF)
                          Q 0.518      Q 0.707      Q 1.932      Sallen-Key 100 kHz
 ```
