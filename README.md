@@ -73,13 +73,14 @@ The table below lists where each part of the design lives.
 | `xschem/` | Leaf schematics, the source of every leaf cell |
 | `netlist/` | Hand-written levels above the leaves: biquads, post-filter, core, the drawn biquad C cell |
 | `layout/biquad_c_cell.tcl` | Magic script of the drawn biquad C: both opamps, bqc_array and their routing (`make layout`) |
-| `benches/` | Whole-filter benches (`response`, `loop`, `startup`, `thd`, `feedthrough`) and block benches in `benches/blocks/` |
+| `benches/` | Whole-filter benches (`response`, `loop`, `startup`, `thd`, `feedthrough`), block benches in `benches/blocks/`, the crossing corners (`benches/crossings.toml`, `make crossings`) and the Rz variants of `make rz_compare` |
 | `python/filter_design.py` | z-domain design, capacitor ratios and design poles (`make ratios`) |
 | `python/tonefit.py` | Tone-fitting DFT with the filter's start-up modes, post script of the transient benches |
 | `python/loopgain.py` | Phase margins from the loop bench's Tian probes |
 | `python/bqc_loopgain.py` | Phase margins of the drawn biquad C's own loop bench |
+| `python/charge.py`, `python/capratio.py` | Switch charge and offset from `array_charge`, capacitor ratios and their gain at fc from `cap_ratio` |
 | `python/records.py` | Reader of the benches' wrdata records, shared by both post scripts |
 | `python/plots.py` | Datasheet plots from a sign-off run (`make plots`) |
 | `signoff/` | Sign-off configurations (whole filter, drawn biquad C), locked limits and the pending list |
-| `scripts/` | Test driver, wire-load stripping of the drawn cell's leaves, layout picture |
+| `scripts/` | Test driver, Rz comparison, wire-load stripping of the drawn cell's leaves, layout picture |
 | `doc/` | Design review, design notes and the biquad C layout |
