@@ -29,6 +29,10 @@ vsrc src vcm {vin_offset}
 
 .option reltol=1e-4
 
+* KLU, as in the 2 MHz whole-filter runs: the default solver found no
+* operating point at the ss crossing with best-case passives.
+.option klu
+
 * The unit is the kit's 10 x 10 um cap_cmim at this corner (area and fringe),
 * so the charge scales with the capacitor corner.
 .csparam period      = {period}
