@@ -288,3 +288,44 @@ samples (sqrt(13) times 1.63 mV gives 5.9 mV), against 3 mV and 10 mV. The
 gain at fc of every sample should lie within about -3.2 to -2.9 dB, against
 -3.0 dB +/-0.6 dB. The mean of 30 samples has a spread of its own of about
 1.1 mV, so a 30-sample draw can exceed the 3 mV mean in about 3% of draws.
+
+8. Corner crossings
+===================
+
+Each block's shortest bench ran once at the crossings that the specification's
+ranges allow, outside CI, with ``make -j2 crossings`` on commit a900f8e (the
+schematic). The corners are defined in ``benches/crossings.toml``: ss at
+-40 C and 3.6 V, ff at 125 C and 3.0 V, and passives against transistors (ss
+with bcs resistors and capacitors, ff with wcs, both at the sign-off corners'
+supply and temperature). vddl is 1.08 V at the ss crossings and 1.32 V at the
+ff ones. The whole run took 4.5 minutes on two cores. The table below gives
+the main figures in the order ss -40 C 3.6 V, ff 125 C 3.0 V, ss bcs, ff wcs.
+
+==================  ==============================================  ======
+Bench               Main figures                                    Works
+==================  ==============================================  ======
+opamp_loop          margin in integrator load, full bias: 72.3,     yes
+                    63.6, 69.6, 67.5 deg; at unity gain 59.0,
+                    50.2, 56.3, 54.3 deg; DC gain 73.9 dB or more
+opamp_settle        slew 17.1, 21.2, 21.0, 17.2 V/us; 0.1%          yes
+                    settling 98, 125, 109, 132 ns (192 ns window)
+bias_levels         tail 40.0, 40.5, 38.7, 41.5 uA; replica 10.07,  yes
+                    10.11, 9.22, 10.62 uA; post-filter tail 11.9,
+                    11.5, 10.8, 12.3 uA
+clkgen_phases       gap 5.99, 8.62, 6.53, 7.88 ns; lead 3.74 to     yes
+                    5.67 ns; edges 1.73 ns or faster
+array_charge        charge into sum1 of C 0.114, 0.100, 0.066,      yes
+                    0.145 fC; into sum2 of A 0.131, 0.109, 0.056,
+                    0.172 fC; offset at out -1.03, -1.01, -0.94,
+                    -1.09 mV
+postfilter_swing    tail margin at both bias levels, -40 and 125    yes
+                    C: 256, 97, 23 and 335 mV or more
+==================  ==============================================  ======
+
+The charge into the second summing node of biquads A and B reaches 0.172 and
+0.166 fC at ff with wcs passives, above the 0.15 fC that the offset budget
+allows a node, and the offset at out reaches -1.09 mV against the 1 mV budget
+for systematic offset. Both stay far inside the 3 mV limit on the mean
+offset. The unity-gain margin of the block bench falls to 50.2 deg at ff,
+125 C and 3.0 V. The integrators see a feedback factor near one only with
+their reset closed, which the whole filter's loop bench covers in place.
