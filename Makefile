@@ -48,7 +48,7 @@ response: netlists
 	signoff sim signoff/eskbq6.toml response --corner tt --at fclk=2e6
 
 # Loop bench with the triode, fixed and no Rz, each in a patched copy under
-# build/rz_compare. Eighteen loop runs, about an hour on one core.
+# build/rz_compare. Eighteen loop runs, about 100 minutes on one core.
 rz_compare:
 	scripts/rz_compare $(VARIANTS)
 

@@ -56,10 +56,8 @@ foreach case full quarter
   let rz_kohm = rz/1e3
   let gm6_us  = gm6*1e6
   let rz_gm6  = rz*gm6
-  let vds10_v = vds10
-  let vdsat10_v = vdsat10
-  echo "replica_vds_{$case}_v = $&vds10_v"
-  echo "replica_vdsat_{$case}_v = $&vdsat10_v"
+  echo "replica_vds_{$case}_v = $&vds10"
+  echo "replica_vdsat_{$case}_v = $&vdsat10"
   echo "replica_margin_{$case}_v = $&margin"
   echo "replica_{$case}_ua = $&replica"
   echo "unit_{$case}_ua = $&unit"
@@ -75,6 +73,9 @@ foreach case full quarter
 end
 
 * load and Cc at 1 MHz
+* CL is the network load plus the opamp's own drain junctions and wire load.
+* fp2 = gm6/CL neglects node x, so the zero lies on the pole exactly when
+* Rz gm6 equals (Cc + CL)/Cc.
 alter @v.xfull.vprobe[acmag] = 1
 alter @v.xquarter.vprobe[acmag] = 1
 alter @vcc[acmag] = 1
