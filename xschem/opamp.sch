@@ -123,7 +123,7 @@ T {triode Rz, zero on the second pole for 0.82 pF in place (Rz gm6 1.44)} 1392 6
 C {sg13g2_pr/cap_cmim.sym} 540 840 0 0 {name=CC model=cap_cmim w=35.1e-6 l=35.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 540 810 0 0 {name=l45 sig_type=std_logic lab=c}
 C {lab_pin.sym} 540 870 0 0 {name=l46 sig_type=std_logic lab=out}
-T {Miller cap 1.85 pF, 18 V/us slew at slow_cold} 502 915 0 0 0.2 0.2 {}
+T {Miller cap 1.85 pF, 16.9 V/us slew at slow_cold} 502 915 0 0 0.2 0.2 {}
 C {devices/capa.sym} 870 840 0 0 {name=Cw1 m=1 value=120f device="wire load"}
 C {lab_pin.sym} 870 810 0 0 {name=l47 sig_type=std_logic lab=out}
 C {lab_pin.sym} 870 870 0 0 {name=l48 sig_type=std_logic lab=vss}
