@@ -99,7 +99,7 @@ build/crossings/%.txt: netlists FORCE
 FORCE:
 
 # Loop bench with the triode, fixed and no Rz, each in a patched copy under
-# build/rz_compare. Eighteen loop runs, about an hour on one core.
+# build/rz_compare. Eighteen loop runs, about 100 minutes on one core.
 rz_compare:
 	scripts/rz_compare $(VARIANTS)
 
