@@ -41,24 +41,51 @@ device's. The device-ratio equation
 the second pole independently of process, temperature and bias current. Cc is
 1.85 pF, the smallest that keeps the slew rate above 16 V/us at slow_cold.
 
-The table below gives the phase margin of the opamp in an integrator load
-(feedback factor 0.76, then near 1 with the reset switch closed) at tt process
-against temperature, for the triode Rz, for a fixed rppd Rz of the same value
-at 27 C and full bias, and without Rz. It was run on the schematic with the
-block bench ``opamp_loop`` and scratch copies of the opamp.
+CL is the load that each opamp drives in place. The integrator networks load
+their opamps with 0.22 to 0.71 pF at the summing-node feedback factors, and
+each opamp adds about 0.14 pF of its own drain and wire load, so MZ is sized
+for the heaviest, 0.82 pF. The measured Rz gm6 falls about 15% short of the
+square law because M6 and M9 sit in moderate inversion, so MZ is 20u/1u and
+M9 4u/1u. The block bench ``opamp_zero`` puts one opamp into that load and
+prints Rz gm6 against (Cc + CL)/Cc and the zero against the second pole. On
+the schematic at branch commit 2f7423e it read the values in the table below
+(full / quarter bias).
 
-=====================  ===========================  ===========================  ===========================
-Rz                     -40 C (full/quarter, unity)  27 C                         125 C
-=====================  ===========================  ===========================  ===========================
-Triode MOS, replica    83.8 / 82.4, 70.6 / 70.9     81.9 / 80.3, 68.9 / 69.2     79.4 / 77.7, 66.8 / 66.8
-Fixed rppd 4.87 kOhm   87.4 / 65.4, 74.1 / 52.0     82.3 / 62.5, 69.2 / 49.0     75.7 / 59.5, 62.9 / 45.7
-None                   29.9 / 38.3, 12.0 / 19.8     29.2 / 39.0, 11.1 / 20.8     29.4 / 40.1, 11.1 / 22.2
-=====================  ===========================  ===========================  ===========================
+==========  ===============  ================  ===============
+Corner      Rz gm6           (Cc + CL)/Cc      fz / fp2
+==========  ===============  ================  ===============
+tt          1.536 / 1.427    1.440 / 1.433     0.82 / 1.01
+slow_cold   1.724 / 1.622    1.430 / 1.424     0.59 / 0.68
+fast_hot    1.397 / 1.268    1.452 / 1.443     1.14 / 1.66
+==========  ===============  ================  ===============
 
-A fixed resistor sized at full bias fails the 55 degree limit at quarter bias
-at every temperature, because Rz must scale with 1/gm6 when the current drops
-by four. The replica-biased device holds the margin within 4 degrees over
-both bias levels and the whole temperature range.
+Before the resize the zero sat at 0.29 to 0.60 of the second pole. The same
+bench prints the replica sink's margin from triode at slow_cold: M10 has
+0.185 V of VDS above Vdsat (0.057 V before), and the replica carries 9.22 uA
+against 9.68 uA a unit.
+
+The comparison below was made in place, in the whole filter's loop bench, by
+``make rz_compare`` on patched copies of branch commit 2f7423e (schematic,
+KLU). Each figure is the lowest margin of the 18 integrator opamps in three
+held clock states, then the lower margin of the post-filter and vcm
+followers, in degrees. The fixed resistor is an rppd of 3.44 kOhm, the triode
+device's value at 27 C and full bias. The post-filter follower was then still
+on the shared bias line.
+
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+Rz                  tt full      tt quarter   slow_cold    slow_cold    fast_hot     fast_hot
+                                              full         quarter      full         quarter
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+Triode, replica     80.4 / 59.2  78.0 / 61.5  87.9 / 66.8  84.9 / 68.1  73.9 / 52.9  72.1 / 56.0
+Fixed rppd          81.2 / 59.6  59.1 / 45.3  92.1 / 70.1  65.2 / 51.0  68.8 / 48.4  52.9 / 39.9
+None                23.4 / 13.2  35.7 / 25.1  26.3 / 15.2  37.1 / 25.9  21.6 / 12.3  34.8 / 25.0
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+
+A fixed resistor sized at full bias fails the 55 degree limit at fast_hot and
+quarter bias (52.9 deg), where Rz must scale with 1/gm6 as the current drops
+by four, while the replica-biased device keeps 72.1 deg or more at every
+corner and bias level. Each loop run took 157 to 617 s of wall time on one
+thread with about twelve runs sharing the machine.
 
 3. Design failures
 ==================
@@ -137,6 +164,19 @@ No  Cause                                                       Fix
     (31.5 fF into the second integrator on p1e).                and the switch rows beside the spines. The wiring
                                                                 capacitance fell from 2220 to 1588 fF and the area from
                                                                 84,509 to 69,095 um2.
+24  The replica sink M10 sat 57 mV from triode at slow_cold,    M9 at 4u/1u. M10 now keeps 185 mV of margin and the
+    because VSG8 and VSG9 took 2.8 V of the 3.0 V supply.       replica carries 9.22 uA against 9.68 uA a unit
+                                                                (opamp_zero, slow_cold).
+25  Rz was sized for the 2.2 pF of the unity-feedback block     MZ at 20u/1u, sized for 0.82 pF in place (section 2). The
+    bench, so in place the zero sat at 0.29 to 0.60 of the      lowest in-place margin is 72.1 deg, against 52.9 deg for a
+    second pole and a fixed rppd gave nearly the triode's       fixed rppd.
+    margin.
+26  The post-filter follower's tail left saturation by 49 mV    The follower runs at quarter current density in both
+    at slow_cold for a full-scale step with its overshoot. No   ranges from its own bias line vbn_pf (design review,
+    resize of the opamp closed it without breaking the phase    section 4). Its tail margin is 23 mV or more at slow
+    margin in place or the second stage's budget (pair          process and 3.0 V, -40 and 125 C.
+    400u/1u: 46.5 deg at fast_hot; bias units doubled with a
+    200u/1u pair: pm 54.7 and pm_buffers 43.1 deg in place).
 ==  ==========================================================  ==========================================================
 
 4. Simulation cost

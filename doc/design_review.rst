@@ -182,13 +182,19 @@ fix and the run or test that covers it.
        drive 0.5 to 1.2 pF in place, so the zero sat near half the second
        pole and a fixed rppd gave nearly the same margin.
      - high
-     - FIX_33
-     - COVER_33
+     - MZ is sized by the device-ratio equation for the 0.82 pF that the
+       most heavily loaded integrator drives in place (20u/1u, M9 4u/1u).
+       In place the triode device keeps 72.1 deg or more, where a fixed rppd
+       falls to 52.9 deg at fast_hot and quarter bias.
+     - Block bench ``opamp_zero`` (Rz gm6 against (Cc + CL)/Cc at every
+       corner and bias level), ``make rz_compare`` (design notes, section 2)
+       and the planted fault ``rz_gate_to_rail`` on row ``pm``.
    * - 3.4
      - The replica sink M10 was 57 mV from triode at slow_cold.
      - medium
-     - FIX_34
-     - COVER_34
+     - M9 widened to 4u/1u. M10 keeps 185 mV above saturation at slow_cold.
+     - Block bench ``opamp_zero``, which prints the margin and the replica
+       current against a unit.
    * - 3.5
      - The charge-injection bench ran on ideal clocks and ideal summing
        nodes, and read 0.03 mV at the output where the startup rows read 0.8
