@@ -18,9 +18,9 @@ set M5    {10   1    4}
 set M6    {9    1    4}
 set M7    {10   1    9}
 set M8    {4    1    1}
-set M9    {2    1    1}
+set M9    {4    1    1}
 set M10   {10   1    1}
-set MZ    {5    1    2}
+set MZ    {5    1    4}
 set CC_W  35.1
 
 set SW_N       {2    0.45 1}
