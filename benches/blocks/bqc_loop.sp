@@ -6,6 +6,8 @@
 .options klu
 .param lowbias = {quarter}
 
+.include $ROOT/netlist/vcm_filter.sp
+
 * ----------------------------------------------------------------------------
 * Drawn cell with both loops broken at its output joints
 * ----------------------------------------------------------------------------
@@ -28,22 +30,23 @@ xt2   out  amp2 sum2 tian
 .ends
 
 * ----------------------------------------------------------------------------
-* Supplies, bias and vcm
+* Supply, bias reference and vcm
 * ----------------------------------------------------------------------------
+* The reference is one unit of the bias cell's mirror with that cell's 20 kOhm
+* gate filter. At quarter bias it takes 2.5 uA, the current density of the
+* bias cell's four units at 10 uA.
 
-vdd   vdd  0 {vdd}
-vddl  vddl 0 {vddl}
-ibias vdd ibias 10u
-vqtr  quarter   0 {lowbias*vddl}
-vqtrb quarter_b 0 {(1-lowbias)*vddl}
-xbias vdd 0 vddl ibias quarter quarter_b vbn vcm_div bias
+vdd   vdd 0 {vdd}
 
-xvcmbuf vdd 0 vcm_div vcm_buf vcm_buf vbn opamp
-xrvcm   vcm_buf vcm 0 rppd w=2u l=25.4u
-xcvcm1  vcm 0 cap_cmim w=57.7u l=57.7u
-xcvcm2  vcm 0 cap_cmim w=57.7u l=57.7u
-xcvcm3  vcm 0 cap_cmim w=57.7u l=57.7u
-xcvcm4  vcm 0 cap_cmim w=57.7u l=57.7u
+iref  vdd ref {10u - 7.5u*lowbias}
+xmref ref vbn 0 0 sg13_hv_nmos w=10u l=1u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrref ref vbn 0 rppd w=0.5e-6 l=38.6e-6 m=1 b=0
+cw_bias vbn 0 50f
+cw_vbn  vbn 0 80f
+
+vmid    vmid 0 {vdd/2}
+xvcmflt vmid vcm 0 vcm_filter
+cw_vcm  vcm 0 80f
 
 * ----------------------------------------------------------------------------
 * Held clock states
@@ -59,23 +62,17 @@ xs2 vdd 0 in s2 vcm vbn 0 hi 0 hi hi 0 hi 0 0 hi bqc_held
 xs3 vdd 0 in s3 vcm vbn hi 0 hi 0 0 hi 0 hi hi 0 bqc_held
 
 * ----------------------------------------------------------------------------
-* Post-filter load on each output
+* Post-filter input on each output
 * ----------------------------------------------------------------------------
+* The Sallen-Key network's first resistor, returned to vmid. In the filter
+* its far end sees the follower output through C1, which sits at vcm.
 
-xpf1 vdd 0 s1 pf1 vbn postfilter
-xpf2 vdd 0 s2 pf2 vbn postfilter
-xpf3 vdd 0 s3 pf3 vbn postfilter
-cpf1 pf1 0 2p
-cpf2 pf2 0 2p
-cpf3 pf3 0 2p
+xpf1  s1 vmid 0 rppd w=0.5e-6 l=972e-6 m=1 b=0
+xpf2  s2 vmid 0 rppd w=0.5e-6 l=972e-6 m=1 b=0
+xpf3  s3 vmid 0 rppd w=0.5e-6 l=972e-6 m=1 b=0
 cw_s1 s1 0 20f
 cw_s2 s2 0 20f
 cw_s3 s3 0 20f
-
-.subckt postfilter vdd vss in out vbn
-xnetwork  in   mid  out  vss  sk_network
-xamp      vdd  vss  mid  out  out  vbn  opamp
-.ends postfilter
 
 * ----------------------------------------------------------------------------
 * Loop gain of each probe
