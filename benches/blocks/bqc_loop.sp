@@ -3,8 +3,13 @@
 * bqc_loop.sp   Loop gain of both opamps inside the drawn biquad C
 * ============================================================================
 
-.options klu
 .param lowbias = {quarter}
+.options klu
+
+* Without the 1 pS shunt the operating point of the held copies falls back to
+* a transient one at tt and slow_cold, which leaves their outputs up to 70 mV
+* off their DC level. With it, gmin stepping converges at every corner.
+.options rshunt=1e12
 
 .include $ROOT/netlist/vcm_filter.sp
 
