@@ -87,9 +87,10 @@ p1 ... p2e_b, rst, rst_b     Clock phases and integrator reset
 5. Results
 ==========
 
-The figures below come from ``signoff run signoff/biquad_c.toml -j 2`` on the
-layout script as committed with this page, so the phase margins are those of
-the extracted cell.
+The figures below come from ``signoff run signoff/biquad_c.toml -j 2`` on
+the layout script as committed with this page (opamp with M9 at 4u/1u and MZ
+at 20u/1u in four fingers), which ended SIGNOFF PASS. The phase margins are
+those of the extracted cell.
 
 =============================  ======================================
 Item                           Result
@@ -97,23 +98,59 @@ Item                           Result
 DRC (kit KLayout deck)         no violation
 LVS                            115 devices and 21 ports match
 Area                           69,095 um2
-Wiring capacitance             1588 fF
+Wiring capacitance             1604 fF
+Planted fault (unit in C1)     caught by LVS
 =============================  ======================================
 
+The two added MZ fingers lengthen each opamp's PMOS row by 6.6 um, and the
+wider M9 finger stays within the row's height. The array sets the width of the
+cell, so the area is unchanged.
+
 The phase margin of both opamps inside the extracted cell, over the three held
-clock states (bench ``bqc_loop``), is given below in degrees.
+clock states (bench ``bqc_loop``), is given below in degrees. The lowest
+margin at every corner is that of opamp 2 with the integrator reset closed.
 
 ===========  ===========  ============
 Corner       Full bias    Quarter bias
 ===========  ===========  ============
-tt           92.8         86.4
-slow_cold    101.3        94.2
-fast_hot     85.2         79.2
+tt           76.2         73.6
+slow_cold    84.3         80.4
+fast_hot     69.5         67.6
 ===========  ===========  ============
 
-The bench takes bias and vcm from the bias block and the vcm follower and
-loads each output with the post-filter, all from their schematics, which
-have no layout. signoff therefore holds the row open until they are drawn.
+The margins are 12 to 17 degrees below those of the earlier opamp sizes
+(M9 2u/1u, MZ 10u/1u), because the wider MZ halves Rz. A scratch ngspice run
+of the earlier testbench, with the bias block, the vcm follower and the
+post-filter from their schematics, gave 76.0 and 73.2 degrees on the same
+extraction at tt, so the change of testbench moves the figures by less than
+0.5 degree.
+
+The testbench feeds the cell from fixtures of kit devices and bench sources,
+so the row depends on the drawn cell alone. They are listed in the table
+below.
+
+==============  =============================================================
+Net             Fixture
+==============  =============================================================
+vbn             One 10u/1u sg13_hv_nmos diode, the bias block's reference
+                unit, with its 20 kOhm rppd gate filter and 130 fF of wire.
+                It takes 10 uA at full bias and 2.5 uA at quarter bias, the
+                current density of the bias block's four units at 10 uA.
+vcm             A vdd/2 source through the filter's vcm isolation and
+                decoupling (3.3 kOhm rppd, 20 pF cap_cmim) and 80 fF of wire
+out             The post-filter's first rppd (972/0.5 um) returned to vdd/2,
+                and 20 fF of wire
+in              vcm through 1 kOhm
+Clocks          Held high or low by bench sources, in three states
+==============  =============================================================
+
+At tt the fixture's vbn equals that of the bias block within 1 uV at both
+bias levels. Every node of the testbench is shunted by 1 pS. Without the
+shunt the operating point falls back to a transient one at tt and slow_cold
+and leaves the held outputs up to 70 mV off their DC level. With it, the held
+outputs sit 1.4 to 6.8 mV above vcm. The lowest margins, those of the reset
+state, are the same as in the fallback runs, and the others move by at most
+0.5 degree.
 
 6. In the filter
 ================

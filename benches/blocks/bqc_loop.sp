@@ -8,7 +8,9 @@
 
 * Without the 1 pS shunt the operating point of the held copies falls back to
 * a transient one at tt and slow_cold, which leaves their outputs up to 70 mV
-* off their DC level. With it, gmin stepping converges at every corner.
+* off their DC level. With it, gmin stepping converges at every corner, and the
+* shunt current through the 100 MOhm paths lifts the held outputs by up to 7 mV.
+* 10 fS and 100 fS each failed at one corner.
 .options rshunt=1e12
 
 .include $ROOT/netlist/vcm_filter.sp
