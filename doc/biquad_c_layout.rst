@@ -177,3 +177,9 @@ pm (deg)                  fast_hot, quarter  84.8       79.7
 ========================  =================  =========  =========
 
 In every loop run the lowest margin belongs to an opamp of biquad C.
+
+The table was made with the earlier opamp sizes and has not been repeated in
+full. After the resize, a run of ``signoff sim signoff/eskbq6.toml loop
+--corner tt --at quarter=0,1`` gave 76.4 degrees at full bias and 73.6 at
+quarter bias with the extracted biquad C, again the lowest in biquad C (opamp
+2 with the reset closed). The response figures have not been rerun.
