@@ -4,7 +4,6 @@
 * ============================================================================
 
 .param lowbias = {quarter}
-.options klu
 
 .include $ROOT/netlist/vcm_filter.sp
 
