@@ -65,6 +65,27 @@ def output_levels(path):
     return levels
 
 
+def probe_figures(record, name, level, vcm):
+    """Unity-gain frequency, margin and DC offset of one probe, if its output sits near vcm."""
+    offset = level - vcm
+    if abs(offset) > LEVEL_WINDOW:
+        raise LoopError(f"{name} output sits {offset:+.3f} V from vcm, outside "
+                        f"{LEVEL_WINDOW} V, so its margin does not count")
+    frequency, gain = read_loop(record)
+    try:
+        unity, margin = phase_margin(frequency, gain)
+    except LoopError as error:
+        raise LoopError(f"{name}: {error}")
+    return unity, margin, offset
+
+
+def print_figures(figures):
+    for name, (unity, margin, offset) in figures.items():
+        print(f"pm_{name}_deg = {margin:.4g}")
+        print(f"ugb_{name}_mhz = {unity / 1e6:.4g}")
+        print(f"level_{name}_mv = {offset * 1000:.4g}")
+
+
 def margins(folder):
     levels = output_levels(os.path.join(folder, "loop_op.dat"))
     vcm = levels["v(vcm)"]
@@ -73,16 +94,8 @@ def margins(folder):
         column = f"v({probe}.f)"
         if column not in levels:
             raise LoopError(f"loop_op.dat: no column {column}")
-        offset = levels[column] - vcm
-        if abs(offset) > LEVEL_WINDOW:
-            raise LoopError(f"{probe} output sits {offset:+.3f} V from vcm, outside "
-                            f"{LEVEL_WINDOW} V, so its margin does not count")
-        frequency, gain = read_loop(os.path.join(folder, f"loop_{probe}.dat"))
-        try:
-            unity, margin = phase_margin(frequency, gain)
-        except LoopError as error:
-            raise LoopError(f"{probe}: {error}")
-        figures[probe] = (unity, margin, offset)
+        record = os.path.join(folder, f"loop_{probe}.dat")
+        figures[probe] = probe_figures(record, probe, levels[column], vcm)
     return figures
 
 
@@ -98,11 +111,7 @@ def main(argv=None):
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
 
-    for probe, (unity, margin, offset) in figures.items():
-        name = probe.replace(".", "_")
-        print(f"pm_{name}_deg = {margin:.4g}")
-        print(f"ugb_{name}_mhz = {unity / 1e6:.4g}")
-        print(f"level_{name}_mv = {offset * 1000:.4g}")
+    print_figures({probe.replace(".", "_"): values for probe, values in figures.items()})
     worst = min(INTEGRATORS, key=lambda probe: figures[probe][1])
     print(f"pm_deg = {figures[worst][1]:.4g}")
     print(f"pm_buffer_deg = {min(figures[probe][1] for probe in BUFFERS):.4g}")
