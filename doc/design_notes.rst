@@ -368,4 +368,6 @@ allows a node, and the offset at out reaches -1.09 mV against the 1 mV budget
 for systematic offset. Both stay far inside the 3 mV limit on the mean
 offset. The unity-gain margin of the block bench falls to 50.2 deg at ff,
 125 C and 3.0 V. The integrators see a feedback factor near one only with
-their reset closed, which the whole filter's loop bench covers in place.
+their reset closed, which the whole filter's loop bench covers in place. That
+bench, run at the same crossing on the same commit, read pm 75.4 deg and
+pm_buffers 56.6 deg as the lowest over both bias levels.
