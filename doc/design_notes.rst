@@ -225,6 +225,32 @@ figure by at most 0.008 dB at 250 cycles (tt 2 MHz) and by up to 0.027 dB at
 225 cycles, so the response bench records 250 cycles. Its supply current is
 averaged over cycles 50 to 250, one whole period of the fc/2 tone.
 
+4.3 Sign-off run
+----------------
+
+The table below gives the wall time of each run in the sign-off run that
+``.ci/run`` made on a clean clone of commit 75e8593, with eight runs sharing
+the eight cores (biquad C's own configuration ran beside it for its first 277
+seconds).
+
+==========================  ============================================
+Runs                        Wall time
+==========================  ============================================
+thd, tt 2 MHz (600 cycles)  1286 s
+response, 200 kHz           697 to 721 s (323 steps a cycle at most)
+response, 2 MHz             586 to 607 s (238 to 250 steps a cycle)
+loop, six runs              553 to 777 s
+startup, three corners      477 to 851 s
+feedthrough, both ranges    391 and 483 s
+postfilter_swing, four      3 to 4 s
+Rz fault, six loop runs     395 to 1052 s, in the faults stage
+==========================  ============================================
+
+The spec stage took 1777 s and the faults stage 1055 s, so the whole CI took
+47 minutes against an aim of 30. The spec stage is close to its CPU total
+divided by eight, and the faults stage is set by the slowest loop run of the
+planted fault.
+
 5. Post-filter input headroom
 =============================
 

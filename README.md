@@ -19,30 +19,32 @@ The range-control logic (prescaler, glitch-free clock switch, settle flag) is no
 
 ## 2. Results
 
-The figures below come from the schematic (leaf netlists from xschem with estimated wire and plate loads), in the sign-off run that `.ci/run` made on a clean clone of commit b6db34b (`signoff run signoff/eskbq6.toml`, one ngspice thread a run, verdict SIGNOFF OPEN). Gains are at the post-filter output, measured by the tone fit from 400-cycle records. Nothing here comes from a layout or from the model, neither of which exists yet.
+The figures below come from the sign-off run that `.ci/run` made on a clean clone of commit 75e8593 (`signoff run`, one ngspice thread a run). The whole-filter benches simulate biquad C from its drawn layout (Magic extraction, capacitance only) and every other block from its schematic with estimated wire loads. Gains are at the post-filter output, read by the tone fit from 250-cycle records. Nothing here comes from the model, which does not exist yet.
 
 | Row | Limit | tt 20 kHz | tt 2 kHz | slow_cold 20 kHz | slow_cold 2 kHz | fast_hot 20 kHz | fast_hot 2 kHz |
 |---|---|---|---|---|---|---|---|
-| gain_fc (dB) | -3.5 to -2.5 | -3.056 | -3.023 | -3.081 | stopped | stopped | -3.023 |
-| stop_2fc (dB) | at most -33 | -35.94 | -36.08 | -35.99 | stopped | stopped | -36.09 |
-| passband, passband_tt (dB) | -0.3 to 0.3 | +0.002 | +0.002 | +0.003 | stopped | stopped | +0.002 |
-| idd_high, idd_low (mA) | 1.5, 0.5 | 1.218 | 0.332 | | | | |
-| startup (mV) | at most 20 | 1.0 | | 0.8 | | 1.3 | |
-| thd (dBc, stretch) | at most -60 | -74.6 | | | | | |
-| clock_tone (uVrms, stretch) | at most 100 | 0.51 | 38.2 | | | | |
+| gain_fc (dB) | -3.5 to -2.5 | -3.040 | -3.016 | -3.061 | -3.020 | -3.028 | -3.013 |
+| stop_2fc (dB) | at most -33 | -35.82 | -36.01 | -35.91 | -36.01 | -35.80 | -36.00 |
+| passband, passband_tt (dB) | -0.3 to 0.3 | +0.004 | -0.005 | +0.001 | -0.007 | +0.003 | -0.005 |
+| idd_high, idd_low (mA) | 1.5, 0.5 | 1.138 | 0.348 | | | | |
+| startup (mV) | at most 20 | 1.04 | | 0.91 | | 1.34 | |
+| thd (dBc, stretch) | at most -60 | -77.6 | | | | | |
+| clock_tone (uVrms, stretch) | at most 100 | 1.02 | 36.2 | | | | |
 
-"Stopped" marks a run in which ngspice stops with "timestep too small" on a clock edge (see the design notes). Those rows stay on the pending list. The whole-filter operating point converges only through ngspice's transient fallback, which signoff notes, and the integrator reset holds the filter at zero state through it.
-
-That CI run took 50 minutes on 8 cores, of which the sign-off took 3001 s. The longest runs were the two slow_cold loop runs (36 and 38 minutes).
-
-The phase margins come from the loop bench in the same run. Each figure is the lowest of the 18 integrator opamps (pm) or of the post-filter and vcm followers (pm_buffers), both limits at every corner and both bias levels.
+The phase margins come from the loop bench in the same run. Each figure is the lowest of the 18 integrator opamps in three held clock states (pm) or of the post-filter and vcm followers (pm_buffers). In every run the lowest integrator is one of biquad C's, inside the drawn cell.
 
 | Row | Limit | tt full | tt quarter | slow_cold full | slow_cold quarter | fast_hot full | fast_hot quarter |
 |---|---|---|---|---|---|---|---|
-| pm (deg) | at least 55 | 97.4 | 92.1 | 104.8 | 99.4 | 90.4 | 84.8 |
-| pm_buffers (deg) | at least 45 | 72.9 | 72.7 | 80.6 | 79.9 | 65.8 | 66.0 |
+| pm (deg) | at least 55 | 76.5 | 73.6 | 84.5 | 80.6 | 69.6 | 67.5 |
+| pm_buffers (deg) | at least 45 | 60.7 | 60.6 | 67.4 | 67.2 | 55.0 | 55.1 |
 
-Two plots of the same run, written by `python/plots.py`, show the response records at tt in both ranges (`doc/response_tt.png`) and the loop gain of the integrator opamp with the lowest margin at each bias level (`doc/loop_tt.png`).
+Two plots of the same run, written by `python/plots.py` (`make plots`), show the response records at tt in both ranges (`doc/response_tt.png`) and the loop gain of the integrator opamp with the lowest margin at each bias level (`doc/loop_tt.png`).
+
+The drawn biquad C has its own configuration, `signoff/biquad_c.toml`, which ended SIGNOFF PASS in the same CI run: no DRC violation, an LVS match of 115 devices and 21 ports, 69,095 um2 of area and 1603.8 fF of extracted wiring capacitance. Its one row, the phase margin of both opamps inside the extracted cell with the block fed by bench fixtures, read 67.6 deg at the lowest (fast_hot, quarter bias) against 55 deg. The layout is shown in `doc/biquad_c_layout.png` and described in `doc/biquad_c_layout.rst`.
+
+The project's own row on the post-filter follower's input headroom (postfilter_headroom, tail margin at slow process and 3.0 V, -40 and 125 C, both bias levels) read 23 to 85 mV against a minimum of 0. The corner crossings, the mismatch spreads on transistors and the in-place comparison of the triode Rz with a fixed resistor and with none are in the design notes, each with the run that made it.
+
+That CI run took 47 minutes on 8 cores against an aim of 30, and both configurations ended with exit code 0 (biquad_c SIGNOFF PASS in 277 s, eskbq6 SIGNOFF OPEN in 2833 s with every open item on the pending list). The spec stage of eskbq6 took 1777 s, set by the 600-cycle thd run (1286 s) and by the six loop runs (553 to 777 s), which start after the response runs. The faults stage took 1055 s, set by the six loop runs of the planted Rz fault, of which slow_cold at quarter bias took 1052 s. The fault read pm 39.1 to 47.5 deg at five of the six corner and bias settings and 61.1 deg at slow_cold full bias, so it fails the row. The design notes give the cost of each run.
 
 The rows on the model (gain_fc_mismatch, offset_sigma, offset_mean, model_agreement), on the range-control logic and on its flow are not built yet and are listed in `signoff/pending`.
 
