@@ -50,13 +50,13 @@ The rows on the model (gain_fc_mismatch, offset_sigma, offset_mean, model_agreem
 
 ## 3. Use
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45, xschem, make and Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which the test command prints.
+The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45, xschem, Magic, make and Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which the test command prints.
 
 The main job, the response bench at typical in both ranges:
 
     make response
 
-It runs the two ranges side by side, one ngspice process each, and takes about 11 minutes on two free cores. `signoff sim` judges each printed figure against every row that reads it, so the 2 MHz run's supply current is also held to idd_low (0.5 mA) and printed as missed. That row belongs to the 200 kHz run alone, and `signoff run` applies it only there.
+It builds the leaf netlists and the drawn biquad C, then runs the two ranges side by side, one ngspice process each, which took 10 to 12 minutes each in the sign-off run. `signoff sim` judges each printed figure against every row that reads it, so the 2 MHz run's supply current is also held to idd_low (0.5 mA) and printed as missed. That row belongs to the 200 kHz run alone, and `signoff run` applies it only there.
 
 The tests (build, measurement tests, sign-off of every configuration, the pending list and the time of each stage), which CI runs through `.ci/run` after installing what is missing:
 
@@ -65,6 +65,8 @@ The tests (build, measurement tests, sign-off of every configuration, the pendin
 The datasheet plots, after a sign-off run, need matplotlib:
 
     make plots
+
+Runs outside CI, each of whose results is recorded in the design notes: `make crossings` (the block benches at the corner crossings, about 5 minutes on two cores), `make rz_compare` (the loop bench with the triode Rz, a fixed resistor and none, about 100 CPU minutes) and `make layout-png` (the layout picture, with KLayout's Python module).
 
 ## 4. Contents
 
