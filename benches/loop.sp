@@ -71,6 +71,7 @@ ibias vdd ibias 10u
 vqtr  quarter   0 {lowbias*vddl}
 vqtrb quarter_b 0 {(1-lowbias)*vddl}
 xbias vdd 0 vddl ibias quarter quarter_b vbn vcm_div vbn_pf bias
+
 xbuf_vcm vdd 0 vcm_div vcm_buf vbn probed_follower
 xvcmflt  vcm_buf vcm 0 vcm_filter
 
