@@ -7,7 +7,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists ratios test signoff response rz_compare plots crossings clean layout layout-png
+.PHONY: all netlists ratios test signoff response rz_compare plots crossings clean layout layout-png \
+        model_sweep model_mismatch
 
 all: netlists layout
 
@@ -102,6 +103,24 @@ FORCE:
 # build/rz_compare. Eighteen loop runs, about 100 minutes on one core.
 rz_compare:
 	scripts/rz_compare $(VARIANTS)
+
+# ----------------------------------------------------------------------------
+# Real-number model
+# ----------------------------------------------------------------------------
+# The model's magnitude response from fc/10 to 10 fc at tt in both ranges,
+# characterised without mismatch, and its gain at fc over 300 mismatch
+# samples in both ranges (600 characterisations of about 40 s each).
+
+model_sweep: netlists layout
+	signoff sim signoff/eskbq6.toml model_sweep --corner tt --at fclk=2e5,2e6 -j 2 \
+	  --out build/model/sweep
+	@for f in 200000.0 2000000.0; do \
+	  cp build/model/sweep/spec/model_sweep/tt_fclk_$$f/model_response.csv \
+	    build/model/response_fclk_$$f.csv || exit 1; done
+
+model_mismatch: netlists layout
+	signoff sim signoff/eskbq6.toml model --corner tt --samples 300 --at fclk=2e5,2e6 -j 3 \
+	  --out build/model/mismatch
 
 # The plots need matplotlib and a finished sign-off run.
 plots:

@@ -131,6 +131,12 @@ def response(time, vin, vout, fclk, cycles):
     return {"gain_half_fc_db": half, "gain_fc_db": full, "gain_2fc_db": double}
 
 
+def tone(time, vin, vout, fclk, cycles):
+    fc = fclk / CLOCK_RATIO
+    (gain,) = tone_gains(time, vin, vout, fclk, cycles, [fc])
+    return {"gain_fc_db": gain}
+
+
 def thd(time, vin, vout, fclk, cycles, harmonics=5):
     check_length(time, fclk, cycles)
     f0 = fclk / (5 * CLOCK_RATIO)
@@ -151,7 +157,8 @@ def feedthrough(time, vin, vout, fclk, cycles):
     return {"tone_fclk_uvrms": abs(amplitudes[0]) / math.sqrt(2) * 1e6}
 
 
-MEASUREMENTS = {"response": (response, 250), "thd": (thd, 600), "feedthrough": (feedthrough, 200)}
+MEASUREMENTS = {"response": (response, 250), "tone": (tone, 200), "thd": (thd, 600),
+                "feedthrough": (feedthrough, 200)}
 
 
 def main(argv=None):

@@ -157,3 +157,36 @@ def test_whole_record_passes_through_the_command(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["gain_fc_db"]) == pytest.approx(-6.0206, abs=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Single tone at fc
+# ----------------------------------------------------------------------------
+
+def test_single_tone_of_ideal_filter_from_zero_state():
+    time = clock_time(cycles=200)
+    vin = tones(time, [(0.15, FC, 0.0)], level=0.0)
+    vout = bilinear_butterworth(vin)
+    assert tonefit.tone(time, vin, vout, FCLK, 200)["gain_fc_db"] == pytest.approx(-3.010, abs=0.01)
+
+
+@pytest.mark.parametrize("scale, expected", [(0.5, -6.0206), (-2.0, 6.0206)])
+def test_single_tone_scaled_copy_through_the_command(tmp_path, scale, expected):
+    time = clock_time(cycles=200, per_cycle=16)
+    vin = tones(time, [(0.15, FC, 0.3)])
+    vout = 1.65 + (vin - 1.65) * scale
+    write_record(tmp_path / "tone.dat", time, vin, vout)
+    result = run_cli("tone", "--dir", str(tmp_path), "--fclk", str(FCLK))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["gain_fc_db"]) == pytest.approx(expected, abs=1e-3)
+
+
+def test_single_tone_truncated_record_fails(tmp_path):
+    time = clock_time(cycles=190, per_cycle=16)
+    vin = tones(time, [(0.15, FC, 0.0)])
+    write_record(tmp_path / "tone.dat", time, vin, vin)
+    result = run_cli("tone", "--dir", str(tmp_path), "--fclk", str(FCLK))
+    assert result.returncode != 0
+    assert "200 cycles" in result.stderr
+    assert "gain_fc_db" not in result.stdout

@@ -18,6 +18,7 @@ opamp_offset: input offset of every opamp of the core as placed
 .include $ROOT/netlist/biquad_b.sp
 .include $ROOT/netlist/biquad_c.sp
 .include $ROOT/netlist/postfilter.sp
+.include $ROOT/netlist/vcm_filter.sp
 .include $ROOT/netlist/eskbq6_core.sp
 
 .param lowbias = {quarter}

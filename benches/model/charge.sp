@@ -1,0 +1,45 @@
+model charge: switch charge, offsets in place and phase widths of the core
+* ============================================================================
+* charge.sp   Switch charge and opamp offsets of one sample
+* ============================================================================
+
+* The core runs as in the filter with its input held at vcm through the
+* source resistor. Charge and offset come from this one run, because about
+* half of each charge spread follows the opamp offset through the plate
+* parasitics. The characterisation sets reset_cycles, cycles and reltol.
+
+.include $ROOT/benches/include/fixture.sp
+
+vdd  vdd 0 {vdd}
+vsrc src vcm 0
+
+.save v(xdut.p1e) v(xdut.p2e) v(xdut.rst) v(vcm) v(in) v(out) v(xdut.xpost.mid)
++ v(xdut.xbqa.sum1) v(xdut.xbqa.sum2) v(xdut.xbqa.out1) v(xdut.out_a)
++ v(xdut.xbqb.sum1) v(xdut.xbqb.sum2) v(xdut.xbqb.out1) v(xdut.out_b)
++ v(xdut.xbqc.sum1) v(xdut.xbqc.sum2) v(xdut.xbqc.out1) v(xdut.out_c)
+
+* KLU in both ranges. The 1 pS shunt that the 200 kHz response runs use
+* would leak about 8 fC a clock from each summing node at vcm.
+.option reltol=$RELTOL
+.option klu
+
+.param reset_cycles = $RESET_CYCLES
+.csparam period      = {period}
+.csparam unit_farad  = {cap_carea*100 + 40e-18*40}
+.csparam record_from = {(reset_cycles + 1)*period}
+.csparam record_to   = {(reset_cycles + 1 + $CYCLES)*period}
+
+.control
+set num_threads=1
+let time_step = period/256
+tran $&time_step $&record_to $&record_from
+let steps_per_cycle = length(time)/(record_to - record_from)*period
+echo "steps_per_cycle = $&steps_per_cycle"
+
+let unit_ff = v(vcm)*0 + unit_farad*1e15
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata charge.dat unit_ff v(xdut.p1e) v(xdut.p2e) v(xdut.rst) v(vcm) v(in) v(out) v(xdut.xpost.mid) v(xdut.xbqa.sum1) v(xdut.xbqa.sum2) v(xdut.xbqa.out1) v(xdut.out_a) v(xdut.xbqb.sum1) v(xdut.xbqb.sum2) v(xdut.xbqb.out1) v(xdut.out_b) v(xdut.xbqc.sum1) v(xdut.xbqc.sum2) v(xdut.xbqc.out1) v(xdut.out_c)
+.endc
+.end

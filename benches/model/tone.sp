@@ -1,0 +1,39 @@
+model tone: gain at fc of the whole filter on transistors
+* ============================================================================
+* tone.sp   Single tone at fclk/100 through the whole filter
+* ============================================================================
+
+.include $ROOT/benches/include/fixture.sp
+.param reset_cycles = 5
+.param tone = 0.15
+
+vdd  vdd 0 {vdd}
+vfc  src 0 sin({vdd/2} {tone} {fclk/100})
+
+.save v(in) v(out)
+.csparam period = {period}
+
+.control
+set num_threads=1
+let time_step = period/64
+* Solver and step limit as in the response bench, whose runs chose them at
+* every corner: KLU at 2 MHz, and at 200 kHz the default solver with 1 pS
+* on every node and a step of at most 40 ns.
+if time_step > 40e-9
+  let time_step = 40e-9
+end
+if period < 1e-6
+  option klu
+else
+  option rshunt=1e12
+end
+let time_stop = $CYCLES*period
+tran $&time_step $&time_stop
+let steps_per_cycle = length(time)/$CYCLES
+echo "steps_per_cycle = $&steps_per_cycle"
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata tone.dat v(in) v(out)
+.endc
+.end
