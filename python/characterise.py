@@ -36,6 +36,11 @@ RESET_CYCLES  = 2
 CHARGE_CYCLES = 4
 CHARGE_RELTOL = "1e-4"
 
+# A sample whose operating point fails is run again from a supply ramp, with
+# two more cycles of reset for the bias to settle.
+RAMP_RESET_CYCLES = 4
+NO_OPERATING_POINT = "operating point could not be simulated"
+
 CHECK_CYCLES  = 200
 
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
@@ -69,7 +74,8 @@ class Sample:
             if not os.path.isfile(path):
                 raise CharacteriseError(f"no file {path}")
         self.quarter = 0 if self.fclk > HIGH_RANGE else 1
-        self.costs = []
+        self.costs = {}
+        self.retried = []
 
     def path(self, name):
         return os.path.join(self.folder, name)
@@ -79,26 +85,37 @@ class Sample:
             lines = handle.read().split("\n")
         body = "\n".join(lines[1:])
         for key, value in values.items():
-            body = body.replace(f"${key}", str(value))
+            if key.startswith("."):
+                body = body.replace(key, str(value))
+            else:
+                body = body.replace(f"${key}", str(value))
         text = (f"{lines[0]}\n.include {self.header}\n.include {self.netlist}\n{body}")
         path = self.path(name + ".sp")
         with open(path, "w") as handle:
             handle.write(text)
         return path
 
-    def spice(self, name, template, values=None):
-        """Run one deck, one thread, and return its log. Any error stops the sample."""
-        deck = self.deck(name, template, values or {})
+    def spice(self, name, template, values=None, retry=None):
+        """Run one deck, one thread, and return its log. Any error stops the sample.
+
+        With retry, a run whose operating point failed is run once more with
+        those values changed."""
+        values = dict(values or {})
+        deck = self.deck(name, template, values)
         log = self.path(name + ".log")
         environment = dict(os.environ, ROOT=ROOT)
         start = time.time()
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, env=environment,
                                   stdout=handle, stderr=subprocess.STDOUT)
-        self.costs.append((name, time.time() - start))
+        self.costs[name] = self.costs.get(name, 0.0) + time.time() - start
         with open(log) as handle:
             text = handle.read()
         found = ERROR.search(text)
+        if retry and NO_OPERATING_POINT in text:
+            self.retried.append(name)
+            os.replace(log, self.path(name + "_first.log"))
+            return self.spice(name, template, {**values, **retry})
         if done.returncode != 0 or found:
             reason = found.group(0).strip() if found else f"exit code {done.returncode}"
             raise CharacteriseError(f"{name}: ngspice failed ({reason}), see {log}")
@@ -196,8 +213,9 @@ def phase_time(record):
 def characterise(sample):
     """Run the block benches of this sample and return the model's parameters."""
     sample.spice("charge", "benches/model/charge.sp",
-                 {"RELTOL": CHARGE_RELTOL,
-                  "RESET_CYCLES": RESET_CYCLES, "CYCLES": CHARGE_CYCLES})
+                 {"RELTOL": CHARGE_RELTOL, "RESET_CYCLES": RESET_CYCLES, "CYCLES": CHARGE_CYCLES},
+                 retry={".param supply_ramp = 0": ".param supply_ramp = 1",
+                        "RESET_CYCLES": RAMP_RESET_CYCLES})
     try:
         record = charge.Record(sample.path("charge.dat"))
         result = charge.analyse(record)
@@ -271,8 +289,9 @@ def model_bench():
     lines = [("gain_fc_db", gain), ("offset_mv", offset),
              ("opamp_gain_db", parameters["opamp_gain_db"]),
              ("opamp_gbw_mhz", parameters["opamp_gbw_mhz"]),
-             ("phase_ns", parameters["phase_ns"])]
-    lines += [(f"{name}_seconds", cost) for name, cost in sample.costs]
+             ("phase_ns", parameters["phase_ns"]),
+             ("charge_ramped", float("charge" in sample.retried))]
+    lines += [(f"{name}_seconds", cost) for name, cost in sample.costs.items()]
     return lines
 
 
@@ -292,8 +311,9 @@ def check_bench():
     model, _ = run_model(sample.folder, path, sample.fclk, fc)
     lines = [("gain_error_db", abs(model - transistors)),
              ("gain_fc_model_db", model),
-             ("gain_fc_transistor_db", transistors)]
-    lines += [(f"{name}_seconds", cost) for name, cost in sample.costs]
+             ("gain_fc_transistor_db", transistors),
+             ("charge_ramped", float("charge" in sample.retried))]
+    lines += [(f"{name}_seconds", cost) for name, cost in sample.costs.items()]
     return lines
 
 

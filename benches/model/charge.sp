@@ -8,9 +8,14 @@ model charge: switch charge, offsets in place and phase widths of the core
 * half of each charge spread follows the opamp offset through the plate
 * parasitics. The characterisation sets reset_cycles, cycles and reltol.
 
+* With supply_ramp = 1 the supply rises from zero over the first clock period. The
+* characterisation reruns a sample so when its operating point fails, as it
+* did in one 200 kHz sample at tt.
+
 .include $ROOT/benches/include/fixture.sp
 
-vdd  vdd 0 {vdd}
+.param supply_ramp = 0
+vdd  vdd 0 pwl(0 {vdd*(1 - supply_ramp)} {period} {vdd})
 vsrc src vcm 0
 
 .save v(xdut.p1e) v(xdut.p2e) v(xdut.rst) v(vcm) v(in) v(out) v(xdut.xpost.mid)
@@ -18,8 +23,9 @@ vsrc src vcm 0
 + v(xdut.xbqb.sum1) v(xdut.xbqb.sum2) v(xdut.xbqb.out1) v(xdut.out_b)
 + v(xdut.xbqc.sum1) v(xdut.xbqc.sum2) v(xdut.xbqc.out1) v(xdut.out_c)
 
-* KLU in both ranges. The 1 pS shunt that the 200 kHz response runs use
-* would leak about 8 fC a clock from each summing node at vcm.
+* KLU in both ranges. At 200 kHz the default solver with the response
+* bench's 1 pS shunt read up to 0.28 fC a clock away from KLU, far more
+* than the shunt's own 0.008 fC.
 .option reltol=$RELTOL
 .option klu
 
