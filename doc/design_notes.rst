@@ -177,6 +177,17 @@ No  Cause                                                       Fix
     margin in place or the second stage's budget (pair          process and 3.0 V, -40 and 125 C.
     400u/1u: 46.5 deg at fast_hot; bias units doubled with a
     200u/1u pair: pm 54.7 and pm_buffers 43.1 deg in place).
+27  At 200 kHz the charge deck on the default solver with the   The model's charge deck runs on KLU in both ranges. The
+    response bench's 1 pS shunt read -0.25 fC a clock into      cause of the difference was not found.
+    sum1 of biquad A, against 0.034 fC on KLU at the same
+    tolerance. The shunt's own leak is 0.008 fC a clock.
+28  In one 200 kHz mismatch sample at tt (the coupling          The characterisation reruns such a sample with the supply
+    capacitor fault's copy) the charge deck found no operating  ramped from zero over the first clock period and four
+    point: gmin stepping, source stepping and the transient     cycles of reset. That rerun converged (54 s). It has not
+    fallback all failed on KLU.                                 been compared with a plain run of a sample that converges.
+29  The opamp offset bench did not include the vcm filter       The bench includes it. It has not been run since.
+    netlist after the core began to instantiate it, so
+    ngspice could not build the core.
 ==  ==========================================================  ==========================================================
 
 4. Simulation cost
@@ -397,3 +408,106 @@ offset. The unity-gain margin of the block bench falls to 50.2 deg at ff,
 their reset closed, which the whole filter's loop bench covers in place. That
 bench, run at the same crossing on the same commit, read pm 75.4 deg and
 pm_buffers 56.6 deg as the lowest over both bias levels.
+
+9. Real-number model
+====================
+
+9.1 Equations
+-------------
+
+``model/eskbq6_model.sv`` updates each integrator once a clock from its charge
+balance, with voltages taken from vcm. Integrator 1 of each biquad transfers
+on p2 and integrator 2 on p1. With the summing node at ``s = vos - out/A``,
+
+* integrator 1: ``CA (s - out1) + C1 (s - in) + C3 (s - out2) = qa + Q1``,
+* integrator 2: ``(CB + C4)(s - out2) + C2 s = qb - C2 out1 + Q2``,
+
+where qa and qb are the charges left on the integrating capacitors and out1
+is the value that C2 sampled at the end of p2. Each output settles towards its
+balance by ``exp(-t/tau)`` with ``tau = 1/(beta GBW)`` over the phase time t,
+where beta is the integrating capacitor over the whole island. Between
+transfers each output relaxes with the integrating capacitor alone in
+feedback. The held output of biquad C drives the Sallen-Key post-filter, a
+two-pole section solved exactly over each step of a twentieth of the clock
+period, and the follower's offset is added at out.
+
+With the design capacitors, 300 dB of gain and full settling, the model
+reproduces the z-domain response of ``python/filter_design.py`` times the
+hold's sinc within 0.001 dB at fc/2, fc and 2fc in both ranges
+(``tests/test_model.py``).
+
+9.2 Parameters
+--------------
+
+``python/characterise.py`` runs three short decks through the sample's own
+models and netlist, one ngspice thread each, and writes the parameters
+below into the run folder. The charge, the opamp offsets in place and the
+phase time come from one transistor run of the whole core, because about half
+of each charge spread follows the opamp offset through the plate parasitics.
+
+==========================  ==============================================================
+Parameter                   Source
+==========================  ==============================================================
+C1 to C4, CA, CB            ``cap_ratio`` block deck, through the held switches. Each must
+                            lie within 5% of its drawn cap_cmim size in the netlist.
+Q1, Q2 a clock              ``benches/model/charge.sp``, the core at the sample's clock
+                            with its input at vcm, read as in section 6
+vos1, vos2, post offset     the same run, each summing node and the follower from vcm
+Phase time                  the same run, the shorter mean width of p1e and p2e
+Opamp gain, GBW             ``benches/model/opamp.sp``, open loop at the range's bias
+Post-filter f0, Q           the same deck, from 1/H at 50 kHz
+==========================  ==============================================================
+
+The charge deck records 2 cycles of reset, 1 to settle and 4 to read, at
+reltol = 1e-4, on KLU in both ranges. At tt and 2 MHz without mismatch it
+read the charge within 0.0007 fC and the offset at out within 0.004 mV of the
+14-cycle deck of section 6, in 34 s against 56 s. At reltol = 1e-3 it moved
+the charge by up to 0.024 fC and the offset by 0.18 mV, so that setting was
+not kept. The model itself runs 800 clock periods to let the start-up modes
+decay and reads the gain and mean over the next 400, in under 0.5 s.
+
+9.3 Results
+-----------
+
+The figures below come from the model fed by schematic block benches,
+``signoff sim`` of the benches ``model`` and ``model_check`` on branch
+commit b5ae93f, one thread a run and three runs at once. A sample cost 33 s
+on average and 39 s at most, of which the charge deck took all but 1.5 s.
+
+The mismatch rows were read over 30 fixed-seed samples at tt, as given in
+the table below.
+
+=========================  ==================  ==================  ==============
+Figure                     2 MHz               200 kHz             Limit
+=========================  ==================  ==================  ==============
+Gain at fc, mean           -3.063 dB           -3.023 dB
+Gain at fc, range          -3.129 to -2.991    -3.089 to -2.951    -3.6 to -2.4
+Gain at fc, sigma          0.028 dB            0.028 dB
+Offset at out, mean        0.63 mV             1.03 mV             -3 to 3
+Offset at out, sigma       5.01 mV             5.27 mV             at most 10
+Wall time, 30 samples      16.8 min            17.1 min
+=========================  ==================  ==================  ==============
+
+The agreement with the transistors was read by ``model_check``, which runs
+the whole filter (schematic) for 200 cycles with a 0.15 V tone at fc and
+characterises the model at the same corner. Its results are given in the
+table below.
+
+===========  =======  ============  ==========  =========  =========
+Corner       Clock    Transistors   Model       Error      Wall time
+===========  =======  ============  ==========  =========  =========
+tt           2 MHz    -3.0517 dB    -3.0646 dB  0.013 dB   7.1 min
+tt           200 kHz  -3.0242 dB    -3.0245 dB  0.0003 dB  8.0 min
+slow_cold    2 MHz    -3.0691 dB    -3.0828 dB  0.014 dB   6.2 min
+===========  =======  ============  ==========  =========  =========
+
+The model's magnitude response at tt without mismatch, from ``make
+model_sweep`` (59 s), reads -0.008, -0.010, -3.065, -36.35 and -132.5 dB at
+fc/10, fc/2, fc, 2fc and 10 fc at 2 MHz, and -0.005, +0.000, -3.024, -36.12
+and -119.3 dB at 200 kHz. The CSV files are written under ``build/model``.
+
+With biquad A's C2 at half its area (the planted fault), the model bench at
+tt read -9.33 dB at fc at 2 MHz in two samples and -9.29 dB at 200 kHz in one,
+against -9.38 dB from the z-domain design. The second 200 kHz sample of that
+run found no operating point (section 3, row 28).
+
