@@ -182,9 +182,10 @@ No  Cause                                                       Fix
     sum1 of biquad A, against 0.034 fC on KLU at the same
     tolerance. The shunt's own leak is 0.008 fC a clock.
 28  In one 200 kHz mismatch sample at tt (the coupling          The characterisation reruns such a sample with the supply
-    capacitor fault's copy) the charge deck found no operating  ramped from zero over the first clock period and four
-    point: gmin stepping, source stepping and the transient     cycles of reset. That rerun converged (54 s). It has not
-    fallback all failed on KLU.                                 been compared with a plain run of a sample that converges.
+    capacitor fault's copy) and at fast_hot 2 MHz without       ramped from zero over the first clock period and four
+    mismatch the charge deck found no operating point: gmin     cycles of reset. Both reruns converged. The rerun has not
+    stepping, source stepping and the transient fallback all    been compared with a plain run of a sample that converges.
+    failed on KLU.
 29  The opamp offset bench did not include the vcm filter       The bench includes it. It has not been run since.
     netlist after the core began to instantiate it, so
     ngspice could not build the core.
@@ -471,7 +472,8 @@ decay and reads the gain and mean over the next 400, in under 0.5 s.
 
 The figures below come from the model fed by schematic block benches,
 ``signoff sim`` of the benches ``model`` and ``model_check`` on branch
-commit b5ae93f, one thread a run and three runs at once. A sample cost 33 s
+commit b5ae93f (the fast_hot and 200 kHz slow_cold checks on the next commit,
+which adds the rerun), one thread a run and three runs at once. A sample cost 33 s
 on average and 39 s at most, of which the charge deck took all but 1.5 s.
 
 The mismatch rows were read over 30 fixed-seed samples at tt, as given in
@@ -499,7 +501,14 @@ Corner       Clock    Transistors   Model       Error      Wall time
 tt           2 MHz    -3.0517 dB    -3.0646 dB  0.013 dB   7.1 min
 tt           200 kHz  -3.0242 dB    -3.0245 dB  0.0003 dB  8.0 min
 slow_cold    2 MHz    -3.0691 dB    -3.0828 dB  0.014 dB   6.2 min
+slow_cold    200 kHz  -3.0245 dB    -3.0271 dB  0.0025 dB  7.5 min
+fast_hot     2 MHz    -3.0401 dB    -3.0517 dB  0.012 dB   6.3 min
+fast_hot     200 kHz  -3.0204 dB    -3.0219 dB  0.0015 dB  7.5 min
 ===========  =======  ============  ==========  =========  =========
+
+At fast_hot and 2 MHz the charge deck found no operating point and the
+characterisation reran it from the supply ramp (section 3, row 28). That run
+read -6.5 mV at out without mismatch.
 
 The model's magnitude response at tt without mismatch, from ``make
 model_sweep`` (59 s), reads -0.008, -0.010, -3.065, -36.35 and -132.5 dB at
