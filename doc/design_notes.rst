@@ -520,3 +520,10 @@ tt read -9.33 dB at fc at 2 MHz in two samples and -9.29 dB at 200 kHz in one,
 against -9.38 dB from the z-domain design. The second 200 kHz sample of that
 run found no operating point (section 3, row 28).
 
+``make model_mismatch`` (300 samples in each range, three runs at once) was
+stopped by hand after 22 minutes, when it had finished 121 samples at
+200 kHz and none at 2 MHz. Over those 121 samples the gain at fc read
+-3.024 dB on average, with a sigma of 0.025 dB and a range of -3.094 to
+-2.951 dB, and the offset at out read 0.16 mV with a sigma of 6.80 mV. No
+sample needed the supply ramp.
+
