@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
-.PHONY: all netlists ratios test signoff response rz_compare plots crossings clean layout layout-png
+.PHONY: all netlists ratios test signoff response rz_compare plots crossings clean layout layout-png noise
 
 all: netlists layout
 
@@ -102,6 +102,12 @@ FORCE:
 # build/rz_compare. Eighteen loop runs, about 100 minutes on one core.
 rz_compare:
 	scripts/rz_compare $(VARIANTS)
+
+# Output noise estimate at tt in both ranges, from .noise of the opamp and
+# the post-filter and the capacitors' kT/C.
+noise: netlists
+	signoff sim signoff/eskbq6.toml noise --corner tt --at quarter=0,1 -j 2 --out build/noise
+	$(PYTHON) python/noise_estimate.py build/noise/spec/noise/tt_quarter_*/run.log
 
 # The plots need matplotlib and a finished sign-off run.
 plots:
