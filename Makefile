@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
 .PHONY: all netlists ratios test signoff response rz_compare plots crossings clean layout layout-png \
-        model_sweep model_mismatch
+        model_sweep model_mismatch noise
 
 all: netlists layout
 
@@ -121,6 +121,12 @@ model_sweep: netlists layout
 model_mismatch: netlists layout
 	signoff sim signoff/eskbq6.toml model --corner tt --samples 300 --at fclk=2e5,2e6 -j 3 \
 	  --out build/model/mismatch
+
+# Output noise estimate at tt in both ranges, from .noise of the opamp and
+# the post-filter and the capacitors' kT/C.
+noise: netlists
+	signoff sim signoff/eskbq6.toml noise --corner tt --at quarter=0,1 -j 2 --out build/noise
+	$(PYTHON) python/noise_estimate.py build/noise/spec/noise/tt_quarter_*/run.log
 
 # The plots need matplotlib and a finished sign-off run.
 plots:
