@@ -104,7 +104,7 @@ module range_ctrl #(
             settled <= 1'b0;
         end else if (tick && !settled) begin
             periods <= periods + 10'd1;
-            settled <= periods == 10'(SETTLE_PERIODS - 1);
+            settled <= periods == 10'(SETTLE_PERIODS);
         end
 
     always_ff @(posedge clk or negedge reset_sync_n)
