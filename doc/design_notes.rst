@@ -397,3 +397,83 @@ offset. The unity-gain margin of the block bench falls to 50.2 deg at ff,
 their reset closed, which the whole filter's loop bench covers in place. That
 bench, run at the same crossing on the same commit, read pm 75.4 deg and
 pm_buffers 56.6 deg as the lowest over both bias levels.
+
+9. Range-control logic
+======================
+
+range_ctrl runs on vddl from the 2 MHz master clock clk. It divides clk by 1
+or 10, switches fclk between the two with a glitch-free multiplexer, sets
+quarter with the low range and raises settled once the filter has run 512
+whole fclk periods in the new range. Every register is cleared through a
+two-stage reset synchroniser, which rst_n clears at once and which releases
+on the second clk rising edge after rst_n rises.
+
+9.1 Registers
+-------------
+
+The design holds the following 28 flip-flops.
+
+==================  ====  =================  ==========================================
+Register            Bits  Clock              Function
+==================  ====  =================  ==========================================
+reset_meta_n        1     clk rising         reset synchroniser, first stage
+reset_sync_n        1     clk rising         reset synchroniser, clears the rest
+range_meta          1     clk rising         range_hi synchroniser, first stage
+range_sync          1     clk rising         range_hi synchroniser, second stage
+range_now           1     clk rising         applied range, quarter = !range_now
+count               4     clk rising         prescaler count 0 to 9
+clk_div             1     clk rising         clk / 10, toggles at counts 4 and 9
+fast_meta, fast_en  2     clk falling        enable of the clk branch
+slow_meta, slow_en  2     clk_div falling    enable of the clk_div branch
+periods             10    clk rising         fclk rising edges since the switch
+settled             1     clk rising         settle flag
+release_count       3     clk rising         fclk edges before reset falls
+==================  ====  =================  ==========================================
+
+9.2 Timing
+----------
+
+range_now takes the synchronised range only at a clk edge at which settled is
+already low, so settled falls at least one clk period before quarter or the
+clock select moves. After a range_hi edge, settled falls at the third clk
+rising edge at the latest, so settled may be polled 1.5 us after the edge.
+The switch has completed at the first rising edge of fclk in the new range.
+settled rises exactly 512 fclk periods after that edge, which is 256 us in the
+high range and 2.56 ms in the low range. A change that is undone before the
+applied range moves restarts the count, and settled then rises 512 periods
+after the first fclk edge that follows. The integrator reset falls at the
+fourth fclk rising edge after the first switch that follows rst_n, and rst_n
+stops fclk at once, possibly within a high phase, while reset rises at the
+same instant.
+
+The testbench (tests/logic/range_ctrl_tb.sv, run by scripts/logic through
+``signoff sim signoff/eskbq6.toml logic`` on commit 643d6ea) found no failure
+over 64 named cases, 40 changes at seeded random times and 99.9 ms of
+simulated time. Its shortest fclk pulse was 250 ns, and the longest time from
+a move of quarter to the first fclk edge of the new range was 17.5 us. The
+reset test found no unknown output.
+
+9.3 Flow
+--------
+
+scripts/flow runs the stock OpenROAD flow with CORNERS = slow fast, the
+sg13g2_stdcell slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5%
+derate, then times the routed design at each corner in its own session. The
+divided clock is generated on the inverter that clk_div drives into the
+clock pins of the slow branch, because a generated clock on the divider's own
+output stops the clock-tree builder. range_hi and rst_n are false paths into
+their synchronisers. The table gives the routed results of
+``signoff sim signoff/eskbq6.toml flow`` on commit 643d6ea, with the flow on
+two cores.
+
+=============================  ===================
+Figure                         Value
+=============================  ===================
+Cells, fill excluded           150
+Cell area                      2529 um2
+Core, die                      60 x 60 um, 100 x 100 um
+Setup slack, slow and fast     248.07 ns, 249.21 ns
+Hold slack, slow and fast      0.262 ns, 0.112 ns
+Routing DRC and other checks   0 violations
+Flow run time                  91 s
+=============================  ===================
