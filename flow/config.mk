@@ -32,5 +32,5 @@ export PLACE_DENSITY      = 0.50
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
 
-# Decap cells placed by the filler step break the routing, so only fill.
+# Fill only, without the platform's decap cells.
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
