@@ -15,7 +15,7 @@ module range_ctrl #(
     output logic fclk_b,
     output logic quarter,
     output logic quarter_b,
-    output logic reset,
+    output logic clear_n,
     output logic settled
 );
 
@@ -112,6 +112,8 @@ module range_ctrl #(
         else if (done && tick && release_count != 3'(RELEASE_PERIODS))
             release_count <= release_count + 3'd1;
 
-    assign reset = release_count != 3'(RELEASE_PERIODS);
+    // Active low, so that the zero every co-simulated output starts from
+    // holds the integrators in reset.
+    assign clear_n = release_count == 3'(RELEASE_PERIODS);
 
 endmodule

@@ -12,7 +12,7 @@ module range_ctrl_tb;
     localparam int  RANDOM_CHANGES = 40;
 
     logic clk = 0, rst_n = 0, range_hi = 0;
-    logic fclk, fclk_b, quarter, quarter_b, reset, settled;
+    logic fclk, fclk_b, quarter, quarter_b, clear_n, settled;
     int   failures = 0;
 
     range_ctrl dut (.*);
@@ -77,7 +77,7 @@ module range_ctrl_tb;
     // Pulse widths of fclk
     // ------------------------------------------------------------------------
     // rst_n stops fclk at once, so a pulse cut at that instant is allowed;
-    // reset is high from the same instant.
+    // clear_n is low from the same instant.
 
     real last_edge = 0, shortest = 1e9;
 
@@ -132,9 +132,9 @@ module range_ctrl_tb;
             if (ticks == SETTLE + 1 && !(settled && settled_rose == now))
                 fail($sformatf("settled not risen at fclk edge %0d of the run", ticks));
             if (ticks <= SETTLE && settled) fail($sformatf("settled high after %0d fclk edges", ticks));
-            if (rises_after_reset == 4 && reset !== 1'b0 && $realtime - quarter_moved > 30 * CLK_NS)
-                fail("reset still high at the fourth fclk edge");
-            if (rises_after_reset < 4 && reset !== 1'b1) fail("reset low before four fclk edges");
+            if (rises_after_reset == 4 && clear_n !== 1'b1 && $realtime - quarter_moved > 30 * CLK_NS)
+                fail("clear_n still low at the fourth fclk edge");
+            if (rises_after_reset < 4 && clear_n !== 1'b0) fail("clear_n high before four fclk edges");
         end
     end
 
