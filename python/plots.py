@@ -4,7 +4,10 @@
 # ============================================================================
 
 import argparse
+import csv
+import glob
 import os
+import re
 import sys
 
 import matplotlib
@@ -14,7 +17,10 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loopgain  # noqa: E402
+import tonefit  # noqa: E402
 from tonefit import read_record  # noqa: E402
+
+RANGES = ((2e6, "20 kHz range"), (2e5, "2 kHz range"))
 
 
 def response_plot(spec, corner, out):
@@ -52,14 +58,110 @@ def loop_plot(spec, corner, out):
     figure.savefig(out, dpi=90)
 
 
+def read_values(spec):
+    with open(os.path.join(spec, "values.csv"), newline="") as handle:
+        return list(csv.DictReader(handle))
+
+
+def model_response_plot(spec, model, corner, out):
+    """Model magnitude with the transistor points of the response bench."""
+    values = read_values(spec)
+    figure, axis = plt.subplots(figsize=(6.4, 4.0))
+    for fclk, label in RANGES:
+        table = np.genfromtxt(os.path.join(model, f"response_fclk_{fclk}.csv"),
+                              delimiter=",", skip_header=1, names=True)
+        line, = axis.semilogx(table["frequency_over_fc"], table["gain_db"],
+                              linewidth=0.9, label=f"model, {label}")
+        points = []
+        for row, ratio in (("passband_tt", 0.5), ("gain_fc", 1.0), ("stop_2fc", 2.0)):
+            for entry in values:
+                if entry["row"] == row and entry["where"] == f"{corner} fclk={fclk}":
+                    points.append((ratio, float(entry["value"])))
+        if len(points) != 3:
+            raise SystemExit(f"transistor points missing for {corner} fclk={fclk}")
+        ratios, gains = zip(*points)
+        axis.plot(ratios, gains, "o", color=line.get_color(), markerfacecolor="none",
+                  label=f"transistors, {label}")
+    axis.set_xlabel("f / fc")
+    axis.set_ylabel("gain, dB")
+    axis.set_ylim(-140, 5)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def sample_figures(spec, bench, name):
+    """One printed figure of every mismatch sample, by range."""
+    figures = {}
+    for folder in glob.glob(os.path.join(spec, bench, "*_sample_*")):
+        match = re.search(r"fclk_([0-9.e+]+)_sample_(\d+)$", folder)
+        if not match:
+            continue
+        with open(os.path.join(folder, "command.log")) as handle:
+            for line in handle:
+                if line.startswith(name + " = "):
+                    figures.setdefault(float(match.group(1)), []).append(float(line.split("=")[1]))
+    if not figures:
+        raise SystemExit(f"no {name} in the {bench} samples of {spec}")
+    return figures
+
+
+def mismatch_plot(spec, out):
+    gains = sample_figures(spec, "model", "gain_fc_db")
+    offsets = sample_figures(spec, "model", "offset_mv")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(6.4, 3.2))
+    for fclk, label in RANGES:
+        left.hist(gains.get(fclk, []), bins=12, histtype="step", label=label)
+        right.hist(offsets.get(fclk, []), bins=12, histtype="step", label=label)
+    left.set_xlabel("gain at fc, dB")
+    right.set_xlabel("output offset, mV")
+    left.set_ylabel("samples")
+    left.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+def spectrum_plot(spec, corner, out):
+    """Harmonics of the thd record from the tone fit, in dB from the fundamental.
+
+    The 600-cycle record holds 1.2 periods of the fclk/500 tone, too few for
+    an FFT, so the fitted harmonic amplitudes are plotted instead."""
+    folder = glob.glob(os.path.join(spec, "thd", f"{corner}_*"))
+    if len(folder) != 1:
+        raise SystemExit(f"no single thd run of {corner} in {spec}")
+    fclk = float(re.search(r"fclk_([0-9.e+]+)", folder[0]).group(1))
+    time, (vout,) = read_record(os.path.join(folder[0], "thd.dat"), ["v(out)"])
+    grid, uout = tonefit.uniform(time, vout, fclk, 600)
+    tone = fclk / 500
+    harmonics = np.arange(1, 8)
+    amplitudes, _, _ = tonefit.fit(grid, uout, list(harmonics * tone), tonefit.pole_rates(fclk),
+                                   tonefit.SKIP_CYCLES / fclk)
+    level = 20 * np.log10(np.abs(amplitudes) / abs(amplitudes[0]))
+    figure, axis = plt.subplots(figsize=(6.4, 3.4))
+    axis.stem(harmonics * tone / 1e3, level, bottom=-140)
+    axis.set_ylim(-140, 5)
+    axis.set_xlabel("kHz")
+    axis.set_ylabel("dB from the fundamental")
+    axis.set_title(f"output harmonics, {2 * abs(amplitudes[0]):.2f} Vpp at fclk/500, 20 kHz range",
+                   fontsize=9)
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Plots of a sign-off run.")
     parser.add_argument("--spec", default="build/signoff/eskbq6/spec")
+    parser.add_argument("--model", default="build/model", help="folder of make model_sweep's CSV files")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
     response_plot(args.spec, args.corner, os.path.join(args.out, "response_tt.png"))
     loop_plot(args.spec, args.corner, os.path.join(args.out, "loop_tt.png"))
+    model_response_plot(args.spec, args.model, args.corner, os.path.join(args.out, "model_response_tt.png"))
+    mismatch_plot(args.spec, os.path.join(args.out, "mismatch_tt.png"))
+    spectrum_plot(args.spec, args.corner, os.path.join(args.out, "spectrum_tt.png"))
     return 0
 
 
