@@ -292,3 +292,104 @@ response and the supply current. It estimated the copy's current density 6 to
 19% high from DIBL, because the copy runs at about 2 V of drain voltage. The
 block bench ``bias_levels`` read the follower's tail at 11.6 uA (full bias)
 and 12.8 uA (quarter bias) against 10 uA at tt, 16 and 28% high.
+
+5. Review of the logic and the top level
+========================================
+
+The plan's range-control logic was written out register by register, the
+logic was given an integrator reset output, and the top level was planned as
+the core with the logic co-simulated in Icarus through d_cosim. A reviewer
+who had only the specification and that changed plan modelled the logic as
+written in SystemVerilog, ran it in Icarus with sweeps and 240 random
+sequences, and read ngspice's sources of d_cosim, d_osc and dac_bridge. It
+simulated no circuit. The review was still running when the first RTL was
+written, so its findings were applied to that RTL afterwards. The table gives
+what it showed and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 5.1
+     - d_cosim sets every output to zero at the operating point and until its
+       first event, so the core would start with both clock lines and both
+       quarter lines low and the integrator reset open.
+     - high
+     - The integrator reset leaves the logic active low (clear_n). In the top
+       netlist the core's fclk_b, quarter_b and reset come from digital
+       inverters on fclk, quarter and clear_n ahead of their bridges, which
+       the event-driven operating point evaluates, so the operating point has
+       complementary lines and the integrators in reset. Bridges with swapped
+       levels were tried and rejected, because they gave 8 ps edges.
+     - Every transient whole-filter bench starts from that operating point;
+       the reset test in Icarus checks that no output is unknown.
+   * - 5.2
+     - d_osc schedules only its next edge from each analog time point, so a
+       step longer than 250 ns drops master-clock edges.
+     - medium
+     - Every deck that runs the logic keeps its step at 40 ns or less.
+     - Bench ``range_switch`` reads the shortest fclk pulse and the settle
+       count over the whole run.
+   * - 5.3
+     - With each synchroniser cut to one flip-flop, no random sequence gave a
+       short fclk pulse, so that slip would not be caught.
+     - medium
+     - The planted fault removes both synchroniser pairs and selects fclk
+       straight from the applied range, which gives zero-width fclk pulses.
+     - Fault ``clock_switch_no_sync`` (row ``logic_bench``, 20 failures on a
+       copy).
+   * - 5.4
+     - range_now changes on the clk edge at which clk_div falls, so the slow
+       enable's first stage samples the new value in RTL and the old one in
+       a hold-repaired netlist, and the switch can end one slow period (5 us)
+       later in silicon.
+     - low
+     - No change. Both orders give a glitch-free switch and only move the
+       switch time, which the settle count follows.
+     - Testbench ``logic`` (shortest pulse, settle count from the first fclk
+       edge of the new range).
+   * - 5.5
+     - A change undone while the switch is in progress can leave both enables
+       high for about 1.5 clk periods.
+     - low
+     - No change. Every fclk edge stays on a clk edge, so no pulse is shorter
+       than 250 ns.
+     - Testbench ``logic``, cases of changes during a switch.
+   * - 5.6
+     - The integrator reset could be released before the phases run, if the
+       release count counted clk edges while fclk was still low.
+     - low
+     - The release count advances only on filter-clock edges while the
+       selected branch is enabled.
+     - Testbench ``logic`` (clear_n must stay low until the fourth fclk edge).
+   * - 5.7
+     - On a fast-to-slow change quarter rises two 2 MHz periods before the
+       fast clock stops, so two phases settle at quarter bias with about 6%
+       error.
+     - low
+     - No change. The disturbance decays long before settled rises (512
+       periods).
+     - Bench ``range_switch`` covers the slow-to-fast direction only. The
+       fast-to-slow direction is not simulated on transistors.
+   * - 5.8
+     - A fast-to-slow switch can hold fclk low for 25 clk periods, longer
+       than the plan stated.
+     - low
+     - The datasheet states 25 clk periods (12.5 us).
+     - Testbench ``logic`` (longest switch 17.5 us from a move of quarter).
+   * - 5.9
+     - settled rose at the 512th counted edge, 511.5 periods after the switch.
+     - low
+     - The switch is complete at the first fclk rising edge in the new range,
+       and settled rises exactly 512 periods after it.
+     - Testbench ``logic`` checks the exact edge.
+
+The reviewer found sound the minimum fclk pulse of 250 ns, the absence of a
+deadlock, the order of settled against quarter and the clock select, the
+polling delay (1490 ns at most in RTL), reset release in both ranges, a range
+change during reset, and synthesis on the kit's standard cells.
