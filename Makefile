@@ -17,7 +17,7 @@ all: netlists layout
 # xschem can exit 0 without writing a netlist, so the result is checked for
 # its .subckt line.
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/logic/range_ctrl.vvp
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -25,6 +25,16 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/netlist --netlist_filename $*.spice $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Range-control logic for d_cosim
+# ----------------------------------------------------------------------------
+# The top netlist runs range_ctrl in Icarus inside ngspice, so the compiled
+# logic is built with the leaf netlists.
+
+build/logic/range_ctrl.vvp: rtl/range_ctrl.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
 
 # ----------------------------------------------------------------------------
 # Drawn biquad C

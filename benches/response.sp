@@ -3,8 +3,9 @@
 * response.sp   Gain at fc/2, fc and 2fc, and supply current
 * ============================================================================
 
-.include $ROOT/benches/include/fixture.sp
+.include $ROOT/benches/include/top_fixture.sp
 .param reset_cycles = 5
+.param range_cycles = 1e6
 .param tone = 0.15
 
 vdd vdd 0 {vdd}
@@ -19,6 +20,9 @@ vdoubl src   src_2 sin(0 {tone} {fclk/50})
 
 .control
 set num_threads=1
+* XSPICE devices cut trtol to 1, which nearly doubles the steps a cycle, so
+* the analog truncation tolerance is kept at its default.
+set xtrtol=7
 let time_step = period/64
 * At 200 kHz the step stays at or below 40 ns, because a 78 ns step led into
 * NaN at a clock edge at slow_cold (the 2 MHz limit is 7.8 ns).

@@ -3,9 +3,10 @@
 * startup.sp   Output error from vcm after the supply ramp
 * ============================================================================
 
-.include $ROOT/benches/include/fixture.sp
+.include $ROOT/benches/include/top_fixture.sp
 .param ramp = 10u
 .param reset_cycles = {ramp/period + 5}
+.param range_cycles = 1e6
 
 * supply ramp with reset held, input tied to the IP's own vcm
 vdd  vdd 0 pwl(0 0 {ramp} {vdd})
@@ -17,6 +18,9 @@ vsrc src vcm 0
 
 .control
 set num_threads=1
+* XSPICE devices cut trtol to 1, which nearly doubles the steps a cycle, so
+* the analog truncation tolerance is kept at its default.
+set xtrtol=7
 let time_step = period/64
 * At 200 kHz the step stays at or below 40 ns, because a 78 ns step led into
 * NaN at a clock edge at slow_cold (the 2 MHz limit is 7.8 ns).

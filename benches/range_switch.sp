@@ -1,0 +1,44 @@
+* eskbq6 range switch bench
+* ============================================================================
+* range_switch.sp   Low to high range switch with the logic in the run
+* ============================================================================
+
+.include $ROOT/benches/include/top_fixture.sp
+.param fclk         = 2e5
+.param reset_cycles = 5
+.param range_cycles = 32
+.param offset       = 0.25
+
+* DC input 0.25 V above the IP's own vcm
+vdd  vdd 0 {vdd}
+vsrc src vcm {offset}
+
+* settled seen through a probe bridge
+aprobe [settled] [settled_v] settled_probe
+.model settled_probe dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+rprobe settled_v 0 1meg
+
+.save v(xdut.fclk) v(out) v(vcm) v(vddl) v(range_src) v(settled_v)
+.csparam period = {period}
+.csparam range_cycles = {range_cycles}
+
+.control
+set num_threads=1
+* XSPICE devices cut trtol to 1, which nearly doubles the steps a cycle, so
+* the analog truncation tolerance is kept at its default.
+set xtrtol=7
+* The step limit of the high range holds through the whole run, and KLU is
+* used because the high range takes most of it.
+option klu
+let time_step = 0.5e-6/64
+* 20 kHz range: up to 22 periods for the switch, 512 to settle, 40 after
+let time_stop = range_cycles*period + 574*0.5e-6
+tran $&time_step $&time_stop
+let steps = length(time)
+echo "steps = $&steps"
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata range_switch.dat v(xdut.fclk) v(out) v(vcm) v(vddl) v(range_src) v(settled_v)
+.endc
+.end

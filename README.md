@@ -50,7 +50,7 @@ The rows on the model (gain_fc_mismatch, offset_sigma, offset_mean, model_agreem
 
 ## 3. Use
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45, xschem, Magic, make and Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which the test command prints.
+The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45 with d_cosim, Icarus Verilog (`iverilog`, with libvvp for ngspice), xschem, Magic, make and Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which the test command prints.
 
 The main job, the response bench at typical in both ranges:
 
