@@ -397,3 +397,53 @@ offset. The unity-gain margin of the block bench falls to 50.2 deg at ff,
 their reset closed, which the whole filter's loop bench covers in place. That
 bench, run at the same crossing on the same commit, read pm 75.4 deg and
 pm_buffers 56.6 deg as the lowest over both bias levels.
+
+9. Top level
+============
+
+The IP netlist ``eskbq6`` joins the core to ``range_ctrl``, which runs in
+Icarus inside ngspice through d_cosim. The logic is compiled with the leaf
+netlists (``make netlists``). clk, rst_n, range_hi and settled are event
+nodes. The five lines to the core (fclk, fclk_b, quarter, quarter_b and
+reset) leave through dac_bridges that swing from 0 to vddl with 2 ns edges,
+each followed by 200 Ohm, as the core fixture drove them. The whole-filter
+fixture around the IP makes the 2 MHz master clock with a digital oscillator
+and brings range_hi and rst_n in through an adc_bridge at vddl/2.
+
+Two simulator facts shape the benches. XSPICE devices cut trtol from 7 to 1,
+and every transient deck sets it back (``set xtrtol=7``). d_cosim holds its
+outputs low until the first clk edge at 250 ns, so the operating point sees
+both clock lines and both quarter lines low and the integrator reset open.
+
+9.1 Cost and figures with the logic
+-----------------------------------
+
+The runs below were made with ``signoff sim signoff/eskbq6.toml response
+--corner tt --at fclk=2e5,2e6 -j 2`` and ``signoff sim signoff/eskbq6.toml
+startup --corner tt -j 1`` on commit 59135ba, three runs sharing eight cores.
+The trtol = 1 row is the 2 MHz response of the same netlist without the
+xtrtol line. Every figure comes from the schematic with the extracted biquad
+C. The figures without the logic are those of section 4.
+
+=======  =========  ===========  =========  =========  ========  ========
+Clock    Logic      Steps/cycle  Wall time  gain_fc    gain_2fc  idd (mA)
+=======  =========  ===========  =========  =========  ========  ========
+200 kHz  no         326          9.7 m      -3.016     -36.01    0.348
+200 kHz  yes        311.7        9.7 m      -3.020     -36.02    0.348
+2 MHz    no         253          7.3 m      -3.040     -35.82    1.138
+2 MHz    yes        236.5        7.9 m      -2.636     -34.96    1.107
+2 MHz    trtol = 1  454.6        12.2 m     -2.632     -34.97    1.106
+=======  =========  ===========  =========  =========  ========  ========
+
+The 2 MHz run with the logic misreads its tones, because its start leaves a
+transient that is not one of the filter's modes and lasts past the 25
+skipped cycles. The same record read with 40 and 60 skipped cycles gives
+-3.049 and -3.041 dB at fc and -0.082 and -0.020 dB at fc/2. That run found
+no operating point with KLU and started from the transient fallback, where
+the 200 kHz run (default solver, 1 pS shunt) found one by gmin stepping. The
+startup run read 1.014 mV at tt 2 MHz (1.04 mV without the logic) in 6.8
+minutes.
+
+The range_switch bench starts in the low range from reset with the input
+0.25 V above vcm and takes range_hi high after 32 filter periods. settled
+has not risen before that edge, so the bench cannot show its fall.
