@@ -447,3 +447,7 @@ minutes.
 The range_switch bench starts in the low range from reset with the input
 0.25 V above vcm and takes range_hi high after 32 filter periods. settled
 has not risen before that edge, so the bench cannot show its fall.
+Its first run at tt (``signoff sim signoff/eskbq6.toml range_switch --corner
+tt -j 1`` on commit 59135ba) found no operating point with KLU, started from
+the transient fallback and had not finished after 14 minutes, when it was
+stopped, so the bench has no figures yet.
