@@ -22,6 +22,7 @@ rprobe settled_v 0 1meg
 .save v(xdut.fclk) v(out) v(vcm) v(vddl) v(range_src) v(settled_v)
 .csparam period = {period}
 .csparam range_cycles = {range_cycles}
+.csparam range_return = {range_return}
 
 .control
 set num_threads=1
