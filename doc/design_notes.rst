@@ -575,8 +575,7 @@ active low) is released at the fourth fclk rising edge after the first switch
 that follows rst_n, and rst_n stops fclk at once, possibly within a high
 phase, while clear_n falls at the same instant. clear_n is active low because
 a co-simulated output starts from zero at the operating point, which must hold
-the integrators in reset. A fast-to-slow switch can hold fclk low for up to 25
-clk periods (12.5 us).
+the integrators in reset.
 
 The testbench (tests/logic/range_ctrl_tb.sv, run by scripts/logic through
 ``signoff sim signoff/eskbq6.toml logic`` on commit 643d6ea) found no failure

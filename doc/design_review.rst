@@ -380,7 +380,9 @@ what it showed and what was done.
      - A fast-to-slow switch can hold fclk low for 25 clk periods, longer
        than the plan stated.
      - low
-     - The datasheet states 25 clk periods (12.5 us).
+     - The datasheet states the longest switch time that the testbench
+       found, 17.5 us from a move of quarter to the first fclk edge of the
+       new range.
      - Testbench ``logic`` (longest switch 17.5 us from a move of quarter).
    * - 5.9
      - settled rose at the 512th counted edge, 511.5 periods after the switch.

@@ -1,0 +1,233 @@
+=======================================================
+eskbq6 sixth-order switched-capacitor low-pass filter
+=======================================================
+
+1. Description
+==============
+
+eskbq6 is a sixth-order Butterworth switched-capacitor low-pass filter IP in
+IHP SG13G2 for the channel ADC of an automotive sensor interface. Its cutoff
+is fclk/100 in two ranges, 20 kHz from a 2 MHz filter clock and 2 kHz from
+200 kHz, both derived on chip from one 2 MHz master clock. The analog part
+runs from 3.0 to 3.6 V and the range-control logic from the 1.2 V core
+supply. It is built on sg13_hv MOS, cap_cmim and rppd only.
+
+The signal passes three SC biquads (Q of 0.518, 0.707 and 1.932, lowest Q
+first) and a unity-gain Sallen-Key post-filter at 100 kHz that smooths the
+held output. Every amplifier is the same two-stage Miller opamp. Its nulling
+resistor is a triode PMOS whose gate is biased from a replica branch of the
+same mirror, so the compensating zero follows the second stage's 1/gm at
+every corner and at both bias levels. In the low range the opamps run at a
+quarter of their bias current. The analog ground vcm is made on chip at
+vdd/2.
+
+The block diagram is shown below.
+
+::
+
+   clk 2 MHz --> range_ctrl --fclk, fclk_b--> clkgen --phases, rst--+
+   range_hi  -->   (1.2 V)  --quarter, _b--> bias --vbn, vbn_pf--+  |
+   rst_n     -->            --reset---------> clkgen             |  |
+                            --> settled      --vcm_div--> vcm follower --> vcm
+   in --> biquad A --> biquad B --> biquad C --> post-filter --> out
+          Q 0.518      Q 0.707      Q 1.932      Sallen-Key 100 kHz
+
+2. Pins
+=======
+
+The IP has the pins listed below. Logic pins are at core-supply levels.
+
+==========  =========  ====================  =========================================
+Pin         Direction  Level                 Function
+==========  =========  ====================  =========================================
+vdd, vss    supply     3.0 to 3.6 V          Analog supply
+vddl        supply     1.08 to 1.32 V        Core supply of the logic and the level
+                                             shifters' inputs
+in          input      vcm +/- 0.5 V         Signal input
+out         output     vcm +/- 0.5 V         Post-filter output, 2 pF load
+vcm         output     vdd/2                 Analog ground, decoupled on chip
+ibias       input      10 uA into the pin    Bias reference
+clk         input      vddl                  2 MHz master clock
+range_hi    input      vddl                  High selects 20 kHz, low selects 2 kHz
+rst_n       input      vddl                  Reset, active low. Clears the logic and
+                                             closes the integrator reset switches
+settled     output     vddl                  High once the output has settled after
+                                             reset or a range change
+==========  =========  ====================  =========================================
+
+3. Operating conditions
+=======================
+
+The figures of section 4 hold under the conditions below.
+
+========================  ===================================
+Condition                 Range
+========================  ===================================
+Analog supply vdd         3.0 to 3.6 V
+Core supply vddl          1.08 to 1.32 V
+Temperature               -40 to 125 C
+Master clock              2 MHz, 50% duty
+Bias reference            10 uA into ibias
+Signal source             1 kOhm
+Output load               2 pF
+========================  ===================================
+
+The three sign-off corners are tt (typical process, 3.3 V, 1.2 V, 27 C),
+slow_cold (slow process, worst-case resistors and capacitors, 3.0 V, 1.08 V,
+-40 C) and fast_hot (fast process, best-case passives, 3.6 V, 1.32 V,
+125 C).
+
+4. Electrical characteristics
+=============================
+
+Every row of the specification is judged by ``signoff run`` at the three
+corners and, where the row says so, in both ranges or at both bias levels.
+The tables below give each row at each condition with its limit, its figure
+and the margin to the limit, and where the figure comes from. "Schematic,
+biquad C extracted" means the whole circuit on transistors, every block from
+its schematic with estimated wire loads except biquad C, which is simulated
+from its drawn and extracted layout. "Model" means the real-number model fed
+by transistor block benches at the same corner and mismatch sample. The mean
+and sigma rows are over 30 fixed-seed mismatch samples at tt. Rows marked
+stretch are printed and gate nothing.
+
+.. include:: datasheet_figures.rst
+
+The supply current is drawn from vdd. The logic's current from vddl is not
+simulated.
+
+5. Typical curves
+=================
+
+The plots below come from the sign-off run named in section 4 and from
+``make model_sweep`` at the same commit. They are written by
+``python/plots.py`` (``make plots``).
+
+The magnitude response of the model at tt, characterised from transistor
+block benches without mismatch, is drawn with the transistor points of the
+response bench at fc/2, fc and 2fc. Above about 3 fc the two ranges differ,
+because the post-filter's corner is 100 kHz in both.
+
+.. image:: model_response_tt.png
+
+The loop gain of the integrator opamp with the lowest margin, at full and
+quarter bias, at tt in place (Tian probe, schematic with biquad C extracted).
+
+.. image:: loop_tt.png
+
+The gain at fc and the output offset of the 30 mismatch samples in each
+range, from the model.
+
+.. image:: mismatch_tt.png
+
+The harmonics of the output for a 1 Vpp input at fclk/500 in the 20 kHz
+range at tt, from the tone fit of the thd bench's 600-cycle record
+(schematic with biquad C extracted). The record holds 1.2 periods of the
+tone, so the harmonics are fitted rather than read from an FFT.
+
+.. image:: spectrum_tt.png
+
+The response records at tt in both ranges (tones at fc/2, fc and 2fc).
+
+.. image:: response_tt.png
+
+6. Clock feedthrough and noise
+==============================
+
+The tone at fclk at the output, with the input held at vcm, is the stretch
+row clock_tone of section 4.
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient run, so the output noise is an estimate. ``make noise`` runs .noise
+on the opamp as a follower with a 1 pF load and on the post-filter, both at
+tt from the schematic, and ``python/noise_estimate.py`` adds the kT/C of every
+switched capacitor and the sampled noise of every opamp, each referred to its
+biquad's input and weighted by the noise bandwidth of the cascade from there
+on. The estimate puts every sampled source at the biquad's input and takes
+the opamp in place as a follower, so it is coarse. The table gives the
+estimate made on commit e2bd6f6 (integrated from 10 Hz to 1 GHz).
+
+=====================================  =============  =============
+Contribution (uVrms at out)            20 kHz range   2 kHz range
+=====================================  =============  =============
+kT/C, biquads A, B, C                  66, 92, 130    66, 92, 130
+Sampled opamp noise, A, B, C           35, 48, 60     33, 46, 57
+Post-filter (.noise)                   162            200
+Total                                  251            276
+=====================================  =============  =============
+
+A full-scale sine of 1 Vpp (354 mVrms) is thus about 63 dB above the
+estimated noise. The bench's lone rppd into 2.25 pF read 42.5 uVrms against
+42.9 uVrms of kT/C, so the kit's rppd is noisy in .noise.
+
+7. Logic timing
+===============
+
+range_ctrl runs from the 2 MHz master clock on vddl. The table gives the
+timing of a range change and of reset, counted in master-clock periods
+(500 ns) and in filter-clock periods of the new range.
+
+=======================================  ======================================
+Event                                    Delay
+=======================================  ======================================
+range_hi edge to settled low             3 master periods at most (1.5 us)
+settled low to bias or clock change      1 master period at least
+Quarter change to the first fclk edge   17.5 us at most in the testbench
+of the new range                         (35 master periods)
+Switch complete to settled high          512 filter-clock periods exactly
+                                         (256 us high range, 2.56 ms low)
+rst_n low to clock stop and reset        immediate (asynchronous)
+rst_n high to integrators released       4 filter-clock rising edges after
+                                         the first switch that follows
+Shortest fclk high or low time           250 ns (half a master period)
+=======================================  ======================================
+
+After changing range_hi, a user should wait 1.5 us and then poll settled, and
+take the output once settled is high. The integrators keep their state
+through a range change, so the output moves only by the disturbance of the
+bias and clock change. The fclk_b, quarter and reset lines to the core are
+complements of fclk, quarter_b and clear_n made in the logic, so the core
+starts in the logic's reset state (clock low, quarter bias, integrators in
+reset).
+
+8. Layout
+=========
+
+Biquad C, the stage with the highest Q, is drawn as one Magic cell of 69,095
+um2 holding its two opamps, its capacitor array in common centroid with a
+ring of dummies, and their routing. Its extraction (capacitance only, 1603.8
+fF of wiring) is simulated in every whole-filter bench. The other blocks are
+simulated from their schematics with estimated wire loads, and their layout
+is not drawn. range_ctrl, placed and routed by the kit's stock OpenROAD flow,
+holds 150 standard cells (2529 um2 of cell area) on a 100 x 100 um die.
+
+.. image:: biquad_c_layout.png
+
+9. Verification
+===============
+
+Each planted fault is a patch that the sign-off run applies to a copy of the
+design. The table lists them and what catches each.
+
+=======================  ==================================================  ==================
+Fault                    Slip                                                Caught by
+=======================  ==================================================  ==================
+rz_gate_to_rail          Gate of the triode nulling resistor on vss          pm (loop bench)
+                         instead of the replica node
+layout_unit_wrong_group  One unit of bqc_array wired to the wrong group      LVS of biquad C
+                         in the layout script
+coupling_cap_halved      Coupling capacitor C2 of biquad A at half its       gain_fc_mismatch
+                         area                                                (model)
+clock_switch_no_sync     The clock switch selects fclk straight from the     logic_bench
+                         range, without its synchronisers
+=======================  ==================================================  ==================
+
+Each block's shortest bench was run once outside the sign-off run at the
+corner crossings that the ranges allow (slow process at -40 C and 3.6 V, fast
+process at 125 C and 3.0 V, and passives against transistors), on the
+schematic. Every block worked at every crossing. The charge into the second
+summing node of biquads A and B reached 0.17 fC at fast process with
+worst-case passives, above the 0.15 fC that the offset budget allows a node.
+
+What is still open is listed in ``signoff/pending``, which the test command
+prints.

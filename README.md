@@ -7,15 +7,15 @@ Every amplifier is the same two-stage Miller opamp. Its nulling resistor is a tr
 ## 1. Block diagram
 
 ```
- fclk, fclk_b, reset --> clkgen --p1 p1e p2 p2e (+ complements), rst--+
- quarter, quarter_b  --> bias --vbn--> biquad and vcm opamps          |
- ibias (10 uA in)    -->      --vbn_pf--> post-filter follower        |
-                              --vcm_div--> vcm follower --> vcm       v
+ clk 2 MHz --> range_ctrl --fclk, fclk_b, reset--> clkgen --p1 p1e p2 p2e (+ complements), rst--+
+ range_hi  -->  (vddl)    --quarter, quarter_b--> bias --vbn--> biquad and vcm opamps            |
+ rst_n     -->            --> settled              --vbn_pf--> post-filter follower              |
+ ibias (10 uA in) -------------------------------> bias --vcm_div--> vcm follower --> vcm        v
  in (through 1 kOhm) --> biquad A --> biquad B --> biquad C --> post-filter --> out (2 pF)
                          Q 0.518      Q 0.707      Q 1.932      Sallen-Key 100 kHz
 ```
 
-The range-control logic (prescaler, glitch-free clock switch, settle flag) is not built yet, so the core is driven directly on fclk, fclk_b, quarter, quarter_b and reset at vddl levels.
+The range-control logic `range_ctrl` (SystemVerilog) divides the 2 MHz master clock by 1 or 10, switches between the two ratios without a glitch, sets the bias level with the range, holds the integrators in reset after rst_n, and raises `settled` 512 filter-clock periods after a range change has completed. In the whole-filter benches it runs inside ngspice through d_cosim in Icarus (`netlist/eskbq6.sp`). The datasheet is `doc/datasheet.rst`.
 
 ## 2. Results
 
@@ -50,7 +50,7 @@ The rows on the model (gain_fc_mismatch, offset_sigma, offset_mean, model_agreem
 
 ## 3. Use
 
-The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45 with d_cosim, Icarus Verilog (`iverilog`, with libvvp for ngspice), xschem, Magic, make and Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which the test command prints.
+The project needs these tools on the PATH: `signoff` (the project's sign-off), ngspice 45 with d_cosim, Icarus Verilog (`iverilog`, with libvvp for ngspice), xschem, Magic, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, make and Python 3 with NumPy and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which the test command prints.
 
 The main job, the response bench at typical in both ranges:
 
@@ -66,7 +66,7 @@ The datasheet plots, after a sign-off run, need matplotlib:
 
     make plots
 
-Runs outside CI, each of whose results is recorded in the design notes: `make crossings` (the block benches at the corner crossings, about 5 minutes on two cores), `make rz_compare` (the loop bench with the triode Rz, a fixed resistor and none, about 100 CPU minutes) and `make layout-png` (the layout picture, with KLayout's Python module).
+Runs outside CI, each of whose results is recorded in the design notes: `make crossings` (the block benches at the corner crossings, about 5 minutes on two cores), `make rz_compare` (the loop bench with the triode Rz, a fixed resistor and none, about 100 CPU minutes), `make model_sweep` (the model's magnitude response from fc/10 to 10 fc, about 1 minute), `make model_mismatch` (the model's gain at fc over 300 mismatch samples in each range, about 6 CPU hours), `make noise` (the output noise estimate) and `make layout-png` (the layout picture, with KLayout's Python module).
 
 ## 4. Contents
 
@@ -75,16 +75,23 @@ The table below lists where each part of the design lives.
 | Path | Content |
 |---|---|
 | `xschem/` | Leaf schematics, the source of every leaf cell |
-| `netlist/` | Hand-written levels above the leaves: biquads, post-filter, core, the drawn biquad C cell |
+| `netlist/` | Hand-written levels above the leaves: biquads, post-filter, core, the drawn biquad C cell and the IP with its logic (`eskbq6.sp`) |
 | `layout/biquad_c_cell.tcl` | Magic script of the drawn biquad C: both opamps, bqc_array and their routing (`make layout`) |
-| `benches/` | Whole-filter benches (`response`, `loop`, `startup`, `thd`, `feedthrough`), block benches in `benches/blocks/`, the crossing corners (`benches/crossings.toml`, `make crossings`) and the Rz variants of `make rz_compare` |
+| `benches/` | Whole-filter benches (`response`, `loop`, `startup`, `thd`, `feedthrough`, `range_switch`) around the IP (`benches/include/top_fixture.sp`), the model's decks in `benches/model/`, block benches in `benches/blocks/`, the crossing corners (`benches/crossings.toml`, `make crossings`) and the Rz variants of `make rz_compare` |
 | `python/filter_design.py` | z-domain design, capacitor ratios and design poles (`make ratios`) |
 | `python/tonefit.py` | Tone-fitting DFT with the filter's start-up modes, post script of the transient benches |
 | `python/loopgain.py` | Phase margins from the loop bench's Tian probes |
 | `python/bqc_loopgain.py` | Phase margins of the drawn biquad C's own loop bench |
 | `python/charge.py`, `python/capratio.py` | Switch charge and offset from `array_charge`, capacitor ratios and their gain at fc from `cap_ratio` |
 | `python/records.py` | Reader of the benches' wrdata records, shared by both post scripts |
+| `rtl/range_ctrl.sv` | Range-control logic; its testbench and reset test are in `tests/logic/`, run by `scripts/logic` |
+| `flow/`, `scripts/flow` | Configuration, constraints and driver of the stock OpenROAD flow on range_ctrl |
+| `model/` | Real-number model of the filter and its testbench |
+| `python/characterise.py` | Characterisation of the model from transistor block benches, the benches `model`, `model_check` and `model_sweep` |
+| `python/range_switch.py` | Clock, settle flag and output across the range switch |
+| `python/noise_estimate.py` | Output noise estimate from .noise and kT/C |
+| `python/datasheet.py` | Characteristics tables of the datasheet from a sign-off run |
 | `python/plots.py` | Datasheet plots from a sign-off run (`make plots`) |
 | `signoff/` | Sign-off configurations (whole filter, drawn biquad C), locked limits and the pending list |
 | `scripts/` | Test driver, Rz comparison, wire-load stripping of the drawn cell's leaves, layout picture |
-| `doc/` | Design review, design notes and the biquad C layout |
+| `doc/` | Datasheet, design review, design notes and the biquad C layout |
