@@ -538,7 +538,7 @@ two-stage reset synchroniser, which rst_n clears at once and which releases
 on the second clk rising edge after rst_n rises.
 
 10.1 Registers
--------------
+--------------
 
 The design holds the following 28 flip-flops.
 
@@ -560,7 +560,7 @@ release_count       3     clk rising         fclk edges before clear_n rises
 ==================  ====  =================  ==========================================
 
 10.2 Timing
-----------
+-----------
 
 range_now takes the synchronised range only at a clk edge at which settled is
 already low, so settled falls at least one clk period before quarter or the
@@ -585,7 +585,7 @@ a move of quarter to the first fclk edge of the new range was 17.5 us. The
 reset test found no unknown output.
 
 10.3 Flow
---------
+---------
 
 scripts/flow runs the stock OpenROAD flow with CORNERS = slow fast, the
 sg13g2_stdcell slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5%
@@ -627,7 +627,7 @@ outputs low until the first clk edge at 250 ns, so the operating point sees
 both clock lines and both quarter lines low and the integrator reset open.
 
 11.1 Cost and figures with the logic
------------------------------------
+------------------------------------
 
 The runs below were made with ``signoff sim signoff/eskbq6.toml response
 --corner tt --at fclk=2e5,2e6 -j 2`` and ``signoff sim signoff/eskbq6.toml
