@@ -615,50 +615,75 @@ Flow run time                  91 s
 The IP netlist ``eskbq6`` joins the core to ``range_ctrl``, which runs in
 Icarus inside ngspice through d_cosim. The logic is compiled with the leaf
 netlists (``make netlists``). clk, rst_n, range_hi and settled are event
-nodes. The five lines to the core (fclk, fclk_b, quarter, quarter_b and
-reset) leave through dac_bridges that swing from 0 to vddl with 2 ns edges,
-each followed by 200 Ohm, as the core fixture drove them. The whole-filter
-fixture around the IP makes the 2 MHz master clock with a digital oscillator
-and brings range_hi and rst_n in through an adc_bridge at vddl/2.
+nodes. The five lines to the core leave through dac_bridges that swing from
+0 to vddl with 2 ns edges, each followed by 200 Ohm, as the core fixture
+drove them. The whole-filter fixture around the IP makes the 2 MHz master
+clock with a digital oscillator and brings range_hi and rst_n in through an
+adc_bridge at vddl/2.
 
-Two simulator facts shape the benches. XSPICE devices cut trtol from 7 to 1,
-and every transient deck sets it back (``set xtrtol=7``). d_cosim holds its
-outputs low until the first clk edge at 250 ns, so the operating point sees
-both clock lines and both quarter lines low and the integrator reset open.
+Three simulator facts shape the netlist and the benches. XSPICE devices cut
+trtol from 7 to 1, which nearly doubled the steps a cycle (454.6 against
+236.5 at 2 MHz), so every transient deck sets it back (``set xtrtol=7``).
+d_cosim holds its outputs at zero through the operating point and until its
+first event, so the core's fclk_b, quarter and reset are made by XSPICE
+inverters from fclk, quarter_b and clear_n, which the operating point does
+evaluate, and the core starts in the logic's reset state. d_osc schedules
+only its next edge from each analog time point, so every deck with the logic
+keeps its step at 40 ns or less.
 
 11.1 Cost and figures with the logic
 ------------------------------------
 
-The runs below were made with ``signoff sim signoff/eskbq6.toml response
---corner tt --at fclk=2e5,2e6 -j 2`` and ``signoff sim signoff/eskbq6.toml
-startup --corner tt -j 1`` on commit 59135ba, three runs sharing eight cores.
-The trtol = 1 row is the 2 MHz response of the same netlist without the
-xtrtol line. Every figure comes from the schematic with the extracted biquad
-C. The figures without the logic are those of section 4.
+The runs below were made with ``signoff sim`` at tt on commit bd9d351 (the
+IP netlist with the inverters), seven runs sharing eight cores, so the wall
+times are upper bounds. Every figure comes from the schematic with the
+extracted biquad C. The figures without the logic are those of section 4 and
+of the sign-off run on commit 75e8593.
 
-=======  =========  ===========  =========  =========  ========  ========
-Clock    Logic      Steps/cycle  Wall time  gain_fc    gain_2fc  idd (mA)
-=======  =========  ===========  =========  =========  ========  ========
-200 kHz  no         326          9.7 m      -3.016     -36.01    0.348
-200 kHz  yes        311.7        9.7 m      -3.020     -36.02    0.348
-2 MHz    no         253          7.3 m      -3.040     -35.82    1.138
-2 MHz    yes        236.5        7.9 m      -2.636     -34.96    1.107
-2 MHz    trtol = 1  454.6        12.2 m     -2.632     -34.97    1.106
-=======  =========  ===========  =========  =========  ========  ========
+========================  ===========  ===========  =========  ========  ==========  ========
+Run                       Steps/cycle  Wall time    gain_fc    gain_2fc  fc/2 (dB)   idd (mA)
+========================  ===========  ===========  =========  ========  ==========  ========
+response 200 kHz, before  326          9.7 m        -3.016     -36.01    -0.005      0.348
+response 200 kHz, logic   316.0        9.1 m        -3.019     -36.02    -0.017      0.348
+response 2 MHz, before    253          7.3 m        -3.040     -35.82    +0.004      1.138
+response 2 MHz, logic     240.8        7.6 m        -3.029     -35.81    +0.001      1.108
+========================  ===========  ===========  =========  ========  ==========  ========
 
-The 2 MHz run with the logic misreads its tones, because its start leaves a
-transient that is not one of the filter's modes and lasts past the 25
-skipped cycles. The same record read with 40 and 60 skipped cycles gives
--3.049 and -3.041 dB at fc and -0.082 and -0.020 dB at fc/2. That run found
-no operating point with KLU and started from the transient fallback, where
-the 200 kHz run (default solver, 1 pS shunt) found one by gmin stepping. The
-startup run read 1.014 mV at tt 2 MHz (1.04 mV without the logic) in 6.8
-minutes.
+With the logic the 2 MHz supply current reads 30 uA (3%) lower, and the
+200 kHz gain at fc/2 0.012 dB lower. Neither has been explained. The startup
+bench read 1.086 mV (1.04 mV before) in 6.6 minutes, and the feedthrough
+bench 35.73 uVrms at 200 kHz and 1.09 uVrms at 2 MHz (36.2 and 1.02 before)
+in 7.1 and 5.7 minutes.
 
-The range_switch bench starts in the low range from reset with the input
-0.25 V above vcm and takes range_hi high after 32 filter periods. settled
-has not risen before that edge, so the bench cannot show its fall.
-Its first run at tt (``signoff sim signoff/eskbq6.toml range_switch --corner
-tt -j 1`` on commit 59135ba) found no operating point with KLU, started from
-the transient fallback and had not finished after 14 minutes, when it was
-stopped, so the bench has no figures yet.
+Before the inverters, the core's operating point had both clock lines, both
+quarter lines and the integrator reset at zero. The 2 MHz response then found
+no operating point on KLU, started from the transient fallback and read
+-2.636 dB at fc and +0.875 dB at fc/2 (commit 59135ba), because its start
+left a transient that is not one of the filter's modes.
+
+11.2 Range switch
+-----------------
+
+The range_switch bench runs the 20 kHz range from reset with the input 0.25 V
+above vcm. settled rises near period 525. range_hi is taken low at period 540
+and high again at period 600, so the run shows settled falling, the clock
+switching in both directions and settled rising 512 periods after the clock
+is back. The bench prints the shortest high and low time of fclk at the
+core's input over the whole run, the delay from a range_hi edge to the fall
+of settled, the periods from the last range_hi edge to the rise of settled,
+and the output's error at that rise against the mean of its last 20 periods,
+in percent of its distance from vcm. Its rows are the project's own
+(switch_pulse_high, switch_pulse_low, switch_flag_fall, switch_flag_rise and
+switch_settling).
+
+12. Noise estimate
+==================
+
+``make noise`` was run on commit e2bd6f6 at tt on the schematic. The
+follower with a 1 pF load read 171.3 uVrms at full bias and 163.9 uVrms at
+quarter bias, and the post-filter 161.8 and 199.5 uVrms, each integrated from
+10 Hz to 1 GHz by .noise. ``python/noise_estimate.py`` turned these and the
+capacitors' kT/C into 251 uVrms at out in the 20 kHz range and 276 uVrms in
+the 2 kHz range. The datasheet gives the parts. A lone rppd into 2.25 pF read
+42.5 uVrms against 42.9 uVrms of kT/C, so the kit's rppd makes noise in
+.noise.
