@@ -653,7 +653,8 @@ With the logic the 2 MHz supply current reads 30 uA (3%) lower, and the
 200 kHz gain at fc/2 0.012 dB lower. Neither has been explained. The startup
 bench read 1.086 mV (1.04 mV before) in 6.6 minutes, and the feedthrough
 bench 35.73 uVrms at 200 kHz and 1.09 uVrms at 2 MHz (36.2 and 1.02 before)
-in 7.1 and 5.7 minutes.
+in 7.1 and 5.7 minutes. The thd bench read -75.0 dBc (-77.6 dBc before) in
+19.9 minutes.
 
 Before the inverters, the core's operating point had both clock lines, both
 quarter lines and the integrator reset at zero. The 2 MHz response then found
