@@ -43,6 +43,8 @@ NO_OPERATING_POINT = "operating point could not be simulated"
 
 CHECK_CYCLES  = 200
 
+INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+COSIM   = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"interrupted due to error|Timestep too small|no such command|"
                    r"Unable to open input file|^Undefined parameter|Too (few|many) parameters",
@@ -89,11 +91,33 @@ class Sample:
                 body = body.replace(key, str(value))
             else:
                 body = body.replace(f"${key}", str(value))
+        body = self.inline(body)
         text = (f"{lines[0]}\n.include {self.header}\n.include {self.netlist}\n{body}")
         path = self.path(name + ".sp")
         with open(path, "w") as handle:
             handle.write(text)
         return path
+
+    def inline(self, text):
+        """The project's own includes in place, and co-simulated logic linked
+        into the run folder.
+
+        ngspice lowers the case of a d_cosim path and does not expand $ROOT in
+        it, so the compiled logic is linked under its own name in the folder."""
+        out = []
+        for line in text.split("\n"):
+            include = INCLUDE.match(line)
+            if include:
+                with open(os.path.join(ROOT, include.group(1))) as handle:
+                    out.append(self.inline(handle.read()))
+                continue
+            for target in COSIM.findall(line):
+                link = self.path(os.path.basename(target))
+                if not os.path.lexists(link):
+                    os.symlink(os.path.join(ROOT, target), link)
+                line = line.replace(f"$ROOT/{target}", "./" + os.path.basename(target))
+            out.append(line)
+        return "\n".join(out)
 
     def spice(self, name, template, values=None, retry=None):
         """Run one deck, one thread, and return its log. Any error stops the sample.

@@ -3,8 +3,10 @@ model tone: gain at fc of the whole filter on transistors
 * tone.sp   Single tone at fclk/100 through the whole filter
 * ============================================================================
 
-.include $ROOT/benches/include/fixture.sp
+.include $ROOT/benches/include/top_fixture.sp
 .param reset_cycles = 5
+.param range_cycles = 1e6
+.param range_return = 2e6
 .param tone = 0.15
 
 vdd  vdd 0 {vdd}
@@ -15,6 +17,9 @@ vfc  src 0 sin({vdd/2} {tone} {fclk/100})
 
 .control
 set num_threads=1
+* XSPICE devices cut trtol to 1, which nearly doubles the steps a cycle, so
+* the analog truncation tolerance is kept at its default.
+set xtrtol=7
 let time_step = period/64
 * Solver and step limit as in the response bench, whose runs chose them at
 * every corner: KLU at 2 MHz, and at 200 kHz the default solver with 1 pS
