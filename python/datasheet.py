@@ -153,15 +153,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", required=True, help="words naming the run, such as its commit")
     parser.add_argument("--out", default="doc/datasheet_figures.rst")
-    parser.add_argument("configs", nargs="+", help="NAME=FOLDER: a configuration and its run folder")
+    parser.add_argument("configs", nargs="+", help="NAME=FOLDER[,FOLDER]: a configuration and its run folders")
     args = parser.parse_args(argv)
 
     heading = ("Row", "Condition", "Limit", "Figure", "Margin", "Unit", "Source")
     text = HEADER + f".. Run: {args.run}.\n\n"
     for item in args.configs:
-        name, _, folder = item.partition("=")
+        name, _, folders = item.partition("=")
         rows = load_rows(f"signoff/{name}.toml")
-        values = read_values(os.path.join(folder, "spec", "values.csv"))
+        values = []
+        for folder in folders.split(","):
+            values += read_values(os.path.join(folder, "spec", "values.csv"))
         text += f"Configuration {name}, {args.run}.\n\n"
         text += rst_table(heading, table(rows, values)) + "\n"
     with open(args.out, "w") as handle:
