@@ -19,34 +19,27 @@ The range-control logic `range_ctrl` (SystemVerilog) divides the 2 MHz master cl
 
 ## 2. Results
 
-The figures below come from the sign-off run that `.ci/run` made on a clean clone of commit 75e8593 (`signoff run`, one ngspice thread a run). The whole-filter benches simulate biquad C from its drawn layout (Magic extraction, capacitance only) and every other block from its schematic with estimated wire loads. Gains are at the post-filter output, read by the tone fit from 250-cycle records. Nothing here comes from the model, which does not exist yet.
+The IP now runs with its logic in every transient whole-filter bench, and every row of the specification has its bench. The figures below come from `signoff sim` runs made while designing, one ngspice thread a run, on the schematic with the drawn and extracted biquad C (the runs are named under each table). A sign-off run of the whole design (`.ci/run` on a clean clone of commit 6932bb9) was started and its figures are not in this README yet. The datasheet `doc/datasheet.rst` describes the IP, and its characteristics tables are written from a sign-off run by `python/datasheet.py`.
+
+The whole-filter rows with the logic in the run are given below. The tt figures come from commit bd9d351 and the slow_cold and fast_hot response figures from commit 6932bb9, which differs from it only in the model's deck and the range-switch bench. Gains are at the post-filter output, read by the tone fit from 250-cycle records.
 
 | Row | Limit | tt 20 kHz | tt 2 kHz | slow_cold 20 kHz | slow_cold 2 kHz | fast_hot 20 kHz | fast_hot 2 kHz |
 |---|---|---|---|---|---|---|---|
-| gain_fc (dB) | -3.5 to -2.5 | -3.040 | -3.016 | -3.061 | -3.020 | -3.028 | -3.013 |
-| stop_2fc (dB) | at most -33 | -35.82 | -36.01 | -35.91 | -36.01 | -35.80 | -36.00 |
-| passband, passband_tt (dB) | -0.3 to 0.3 | +0.004 | -0.005 | +0.001 | -0.007 | +0.003 | -0.005 |
-| idd_high, idd_low (mA) | 1.5, 0.5 | 1.138 | 0.348 | | | | |
-| startup (mV) | at most 20 | 1.04 | | 0.91 | | 1.34 | |
-| thd (dBc, stretch) | at most -60 | -77.6 | | | | | |
-| clock_tone (uVrms, stretch) | at most 100 | 1.02 | 36.2 | | | | |
+| gain_fc (dB) | -3.5 to -2.5 | -3.029 | -3.019 | -3.045 | -3.021 | -3.019 | -3.018 |
+| stop_2fc (dB) | at most -33 | -35.81 | -36.02 | -35.91 | -36.02 | -35.80 | -36.02 |
+| passband, passband_tt (dB) | -0.3 to 0.3 | +0.001 | -0.017 | +0.008 | -0.018 | -0.008 | -0.022 |
+| idd_high, idd_low (mA) | 1.5, 0.5 | 1.108 | 0.348 | | | | |
+| startup (mV) | at most 20 | 1.09 | | | | | |
+| thd (dBc, stretch) | at most -60 | -75.0 | | | | | |
+| clock_tone (uVrms, stretch) | at most 100 | 1.09 | 35.7 | | | | |
 
-The phase margins come from the loop bench in the same run. Each figure is the lowest of the 18 integrator opamps in three held clock states (pm) or of the post-filter and vcm followers (pm_buffers). In every run the lowest integrator is one of biquad C's, inside the drawn cell.
+The phase margins are unchanged by the logic, because the loop bench holds the core's clock states directly. In the sign-off run on commit 75e8593 the lowest integrator margin (pm) was 67.5 deg and the lowest buffer margin (pm_buffers) 55.0 deg, against 55 and 45 deg. The drawn biquad C's own configuration (`signoff/biquad_c.toml`) ended SIGNOFF PASS in that run.
 
-| Row | Limit | tt full | tt quarter | slow_cold full | slow_cold quarter | fast_hot full | fast_hot quarter |
-|---|---|---|---|---|---|---|---|
-| pm (deg) | at least 55 | 76.5 | 73.6 | 84.5 | 80.6 | 69.6 | 67.5 |
-| pm_buffers (deg) | at least 45 | 60.7 | 60.6 | 67.4 | 67.2 | 55.0 | 55.1 |
+The model rows come from the real-number model fed by transistor block benches at the same corner and sample. Over 30 fixed-seed samples at tt (commit 4903d35, the model's branch) the gain at fc lay within -3.129 to -2.991 dB at 20 kHz and -3.089 to -2.951 dB at 2 kHz (limit -3.6 to -2.4 dB), and the output offset had a mean of 0.63 and 1.03 mV (limit 3 mV) and a sigma of 5.01 and 5.27 mV (limit 10 mV). The model agreed with the transistors within 0.014 dB at fc at every corner and in both ranges on the core fixture (same commits), and within 0.018 dB at tt with the logic in the run (commit 6932bb9), against 0.3 dB.
 
-Two plots of the same run, written by `python/plots.py` (`make plots`), show the response records at tt in both ranges (`doc/response_tt.png`) and the loop gain of the integrator opamp with the lowest margin at each bias level (`doc/loop_tt.png`).
+The range-control logic's testbench found no failure and its reset test no unknown output, and the stock OpenROAD flow routed it with a worst slack of 0.122 ns over the slow and fast corners with a 5% derate and no violation (commit 6932bb9). The range-switch bench (20 kHz range from reset, range_hi low for 60 periods after settled has risen, then high again) has not completed a run: its first run at tt was stopped by its 30-minute limit, which is now 60 minutes.
 
-The drawn biquad C has its own configuration, `signoff/biquad_c.toml`, which ended SIGNOFF PASS in the same CI run: no DRC violation, an LVS match of 115 devices and 21 ports, 69,095 um2 of area and 1603.8 fF of extracted wiring capacitance. Its one row, the phase margin of both opamps inside the extracted cell with the block fed by bench fixtures, read 67.6 deg at the lowest (fast_hot, quarter bias) against 55 deg. The layout is shown in `doc/biquad_c_layout.png` and described in `doc/biquad_c_layout.rst`.
-
-The project's own row on the post-filter follower's input headroom (postfilter_headroom, tail margin at slow process and 3.0 V, -40 and 125 C, both bias levels) read 23 to 85 mV against a minimum of 0. The corner crossings, the mismatch spreads on transistors and the in-place comparison of the triode Rz with a fixed resistor and with none are in the design notes, each with the run that made it.
-
-That CI run took 47 minutes on 8 cores against an aim of 30, and both configurations ended with exit code 0 (biquad_c SIGNOFF PASS in 277 s, eskbq6 SIGNOFF OPEN in 2833 s with every open item on the pending list). The spec stage of eskbq6 took 1777 s, set by the 600-cycle thd run (1286 s) and by the six loop runs (553 to 777 s), which start after the response runs. The faults stage took 1055 s, set by the six loop runs of the planted Rz fault, of which slow_cold at quarter bias took 1052 s. The fault read pm 39.1 to 47.5 deg at five of the six corner and bias settings and 61.1 deg at slow_cold full bias, so it fails the row. The design notes give the cost of each run.
-
-The rows on the model (gain_fc_mismatch, offset_sigma, offset_mean, model_agreement), on the range-control logic and on its flow are not built yet and are listed in `signoff/pending`.
+Planted faults: the Rz gate on a rail fails pm (39.1 to 47.5 deg at five of six settings, sign-off run on 75e8593), a bqc_array unit wired to the wrong group fails LVS of biquad C, biquad A's C2 at half its area moves the model's gain at fc to -9.33 dB (two samples at tt, 20 kHz range), and the clock switch without its synchronisers gives 20 failures of the logic testbench (zero-width fclk pulses).
 
 ## 3. Use
 
