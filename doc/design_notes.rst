@@ -506,6 +506,10 @@ fast_hot     2 MHz    -3.0401 dB    -3.0517 dB  0.012 dB   6.3 min
 fast_hot     200 kHz  -3.0204 dB    -3.0219 dB  0.0015 dB  7.5 min
 ===========  =======  ============  ==========  =========  =========
 
+The tone run was then moved onto the IP netlist with the logic in the run
+(commit 6932bb9, at tt only), where the transistors read -3.0471 and -3.0233
+dB at fc at 2 MHz and 200 kHz and the model differed by 0.0175 and 0.0012 dB.
+
 At fast_hot and 2 MHz the charge deck found no operating point and the
 characterisation reran it from the supply ramp (section 3, row 28). That run
 read -6.5 mV at out without mismatch.
