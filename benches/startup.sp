@@ -28,6 +28,14 @@ let time_step = period/64
 if time_step > 40e-9
   let time_step = 40e-9
 end
+* KLU at 2 MHz as in the response bench: with the logic in the run the
+* default solver stopped on a NaN at fast_hot when the integrators were
+* released.
+if period < 1e-6
+  option klu
+else
+  option rshunt=1e12
+end
 let time_stop = ramp + 201*period
 tran $&time_step $&time_stop
 let window_start = ramp + 199*period
