@@ -189,6 +189,15 @@ No  Cause                                                       Fix
 29  The opamp offset bench did not include the vcm filter       The bench includes it. It has not been run since.
     netlist after the core began to instantiate it, so
     ngspice could not build the core.
+30  With the logic in the run, d_cosim held every output at     The core's fclk_b, quarter and reset come from XSPICE
+    zero at the operating point, so the core started with both  inverters on fclk, quarter_b and an active-low clear_n,
+    clock and quarter lines low and the integrators free. The   which the operating point evaluates (commit bd9d351). The
+    2 MHz response found no operating point and read -2.636 dB  2 MHz response then read -3.029 dB at tt.
+    at fc and +0.875 dB at fc/2 at tt.
+31  With the logic in the run, the startup bench on the         The startup bench runs on KLU at 2 MHz, as the response
+    default solver stopped on a NaN at fast_hot at 17.8 us,     bench does (commit fb195ad). It then read 1.282, 1.085 and
+    when the integrators were released ('trouble with node      0.898 mV at fast_hot, tt and slow_cold. The default solver
+    ibias'). The node of origin was not looked for.             with a 1 pS shunt passed fast_hot but stopped at tt.
 ==  ==========================================================  ==========================================================
 
 4. Simulation cost

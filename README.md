@@ -19,9 +19,9 @@ The range-control logic `range_ctrl` (SystemVerilog) divides the 2 MHz master cl
 
 ## 2. Results
 
-The IP now runs with its logic in every transient whole-filter bench, and every row of the specification has its bench. The figures below come from `signoff sim` runs made while designing, one ngspice thread a run, on the schematic with the drawn and extracted biquad C (the runs are named under each table). A sign-off run of the whole design (`.ci/run` on a clean clone of commit 6932bb9) was started and its figures are not in this README yet. The datasheet `doc/datasheet.rst` describes the IP, and its characteristics tables are written from a sign-off run by `python/datasheet.py`.
+The IP now runs with its logic in every transient whole-filter bench, and every row of the specification has its bench. The figures below come from `signoff sim` runs made while designing, one ngspice thread a run, on the schematic with the drawn and extracted biquad C (the runs are named under each table). A sign-off run of the whole design (`.ci/run` on a clean clone of commit fb195ad) was started and its figures are not in this README yet. The datasheet `doc/datasheet.rst` describes the IP, and its characteristics tables are written from a sign-off run by `python/datasheet.py`.
 
-The whole-filter rows with the logic in the run are given below. The tt figures come from commit bd9d351 and the slow_cold and fast_hot response figures from commit 6932bb9, which differs from it only in the model's deck and the range-switch bench. Gains are at the post-filter output, read by the tone fit from 250-cycle records.
+The whole-filter rows with the logic in the run are given below. The tt figures come from commit bd9d351 and the slow_cold and fast_hot response figures from commit 6932bb9, which differs from it only in the model's deck and the range-switch bench. The startup figures come from commit fb195ad, which runs that bench on KLU. Gains are at the post-filter output, read by the tone fit from 250-cycle records.
 
 | Row | Limit | tt 20 kHz | tt 2 kHz | slow_cold 20 kHz | slow_cold 2 kHz | fast_hot 20 kHz | fast_hot 2 kHz |
 |---|---|---|---|---|---|---|---|
@@ -29,7 +29,7 @@ The whole-filter rows with the logic in the run are given below. The tt figures 
 | stop_2fc (dB) | at most -33 | -35.81 | -36.02 | -35.91 | -36.02 | -35.80 | -36.02 |
 | passband, passband_tt (dB) | -0.3 to 0.3 | +0.001 | -0.017 | +0.008 | -0.018 | -0.008 | -0.022 |
 | idd_high, idd_low (mA) | 1.5, 0.5 | 1.108 | 0.348 | | | | |
-| startup (mV) | at most 20 | 1.09 | | | | | |
+| startup (mV) | at most 20 | 1.085 | | 0.898 | | 1.282 | |
 | thd (dBc, stretch) | at most -60 | -75.0 | | | | | |
 | clock_tone (uVrms, stretch) | at most 100 | 1.09 | 35.7 | | | | |
 
