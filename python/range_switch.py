@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from charge import crossings  # noqa: E402
 from records import RecordError, read_table  # noqa: E402
 
 HIGH_PERIOD  = 0.5e-6
@@ -22,19 +23,8 @@ class SwitchError(Exception):
 
 
 # ----------------------------------------------------------------------------
-# Crossings
+# Edges
 # ----------------------------------------------------------------------------
-
-def crossings(time, values, level, rising):
-    """Interpolated times at which values cross level in one direction."""
-    above = values > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
 
 def first_after(times, start, what):
     later = times[times > start]
