@@ -374,8 +374,9 @@ what it showed and what was done.
      - low
      - No change. The disturbance decays long before settled rises (512
        periods).
-     - Bench ``range_switch`` covers the slow-to-fast direction only. The
-       fast-to-slow direction is not simulated on transistors.
+     - Bench ``range_switch`` switches from the high range to the low one
+       and back, and reads the output's error when settled rises after the
+       return.
    * - 5.8
      - A fast-to-slow switch can hold fclk low for 25 clk periods, longer
        than the plan stated.
