@@ -138,6 +138,34 @@ def table(rows, values):
     return lines
 
 
+def worst(rows, values):
+    """Each row's figure with the least margin over its conditions."""
+    lines = []
+    for row in rows:
+        groups = {}
+        for name, where, value, netlist in values:
+            if name == row["name"]:
+                groups.setdefault(condition(where), []).append((value, netlist))
+        label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        if not groups:
+            lines.append((label, limit_text(row), "not measured", "", "", ""))
+            continue
+        figures = []
+        for key, entries in groups.items():
+            figure = summarise(row, [value for value, _ in entries])
+            figures.append((margin(row, figure), figure, key, entries[0][1]))
+        gap, figure, key, netlist = min(figures, key=lambda item: (item[0], corner_key(item[2])))
+        lines.append((label, limit_text(row), fmt(figure), fmt(gap),
+                      key if len(groups) > 1 else key + " only", source(row, netlist)))
+    return lines
+
+
+def markdown_table(heading, lines):
+    out = ["| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
+    out += ["| " + " | ".join(line) + " |" for line in lines]
+    return "\n".join(out) + "\n"
+
+
 def rst_table(heading, lines):
     widths = [max(len(heading[i]), *(len(line[i]) for line in lines)) for i in range(len(heading))]
     rule = "  ".join("=" * width for width in widths)
@@ -153,11 +181,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--run", required=True, help="words naming the run, such as its commit")
     parser.add_argument("--out", default="doc/datasheet_figures.rst")
+    parser.add_argument("--summary", help="also write each row's worst figure as Markdown here")
     parser.add_argument("configs", nargs="+", help="NAME=FOLDER[,FOLDER]: a configuration and its run folders")
     args = parser.parse_args(argv)
 
     heading = ("Row", "Condition", "Limit", "Figure", "Margin", "Unit", "Source")
     text = HEADER + f".. Run: {args.run}.\n\n"
+    summary = ""
     for item in args.configs:
         name, _, folders = item.partition("=")
         rows = load_rows(f"signoff/{name}.toml")
@@ -166,8 +196,13 @@ def main(argv=None):
             values += read_values(os.path.join(folder, "spec", "values.csv"))
         text += f"Configuration {name}, {args.run}.\n\n"
         text += rst_table(heading, table(rows, values)) + "\n"
+        summary += f"Configuration {name}, {args.run}.\n\n" + markdown_table(
+            ("Row", "Limit", "Worst figure", "Margin", "At", "Source"), worst(rows, values)) + "\n"
     with open(args.out, "w") as handle:
         handle.write(text)
+    if args.summary:
+        with open(args.summary, "w") as handle:
+            handle.write(summary)
     return 0
 
 

@@ -150,6 +150,41 @@ def spectrum_plot(spec, corner, out):
     figure.savefig(out, dpi=90)
 
 
+def range_switch_plot(spec, out):
+    """range_hi, settled, the filter clock near the switch and the output."""
+    folder = glob.glob(os.path.join(spec, "range_switch", "tt*"))
+    if len(folder) != 1:
+        raise SystemExit(f"no single range_switch run in {spec}")
+    time, (fclk, vout, vcm, vddl, range_src, settled) = read_record(
+        os.path.join(folder[0], "range_switch.dat"),
+        ["v(xdut.fclk)", "v(out)", "v(vcm)", "v(vddl)", "v(range_src)", "v(settled_v)"])
+    level = np.median(vddl)
+    edges = time[np.flatnonzero(np.diff(np.sign(range_src - level / 2)))]
+    if len(edges) < 2:
+        raise SystemExit("fewer than two range_hi edges in the range_switch record")
+    micro = time * 1e6
+    figure, (flags, clock, output) = plt.subplots(3, 1, figsize=(6.4, 5.6))
+    flags.plot(micro, range_src / level + 1.2, linewidth=0.8, label="range_hi")
+    flags.plot(micro, settled, linewidth=0.8, label="settled")
+    flags.set_yticks([])
+    flags.set_xlabel("us")
+    flags.legend(fontsize=7, loc="center right")
+    near = (time > edges[0] - 10e-6) & (time < edges[-1] + 20e-6)
+    clock.plot(micro[near], fclk[near], linewidth=0.6, label="fclk")
+    clock.plot(micro[near], range_src[near], linewidth=0.8, label="range_hi")
+    clock.set_ylabel("V")
+    clock.set_xlabel("us, near the switch")
+    clock.legend(fontsize=7, loc="center right")
+    output.plot(micro, (vout - vcm) * 1e3, linewidth=0.6)
+    output.set_ylabel("out - vcm, mV")
+    output.set_xlabel("us")
+    for axis in (flags, output):
+        for edge in edges:
+            axis.axvline(edge * 1e6, color="grey", linewidth=0.4)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Plots of a sign-off run.")
     parser.add_argument("--spec", default="build/signoff/eskbq6/spec")
@@ -162,6 +197,7 @@ def main():
     model_response_plot(args.spec, args.model, args.corner, os.path.join(args.out, "model_response_tt.png"))
     mismatch_plot(args.spec, os.path.join(args.out, "mismatch_tt.png"))
     spectrum_plot(args.spec, args.corner, os.path.join(args.out, "spectrum_tt.png"))
+    range_switch_plot(args.spec, os.path.join(args.out, "range_switch_tt.png"))
     return 0
 
 
