@@ -19,7 +19,8 @@ resistor is a triode PMOS whose gate is biased from a replica branch of the
 same mirror, so the compensating zero follows the second stage's 1/gm at
 every corner and at both bias levels. In the low range the opamps run at a
 quarter of their bias current. The analog ground vcm is made on chip at
-vdd/2.
+vdd/2. Each biquad inverts, so the output is inverted about vcm (a DC gain
+of -1).
 
 The block diagram is shown below.
 
@@ -89,7 +90,13 @@ its schematic with estimated wire loads except biquad C, which is simulated
 from its drawn and extracted layout. "Model" means the real-number model fed
 by transistor block benches at the same corner and mismatch sample. The mean
 and sigma rows are over 30 fixed-seed mismatch samples at tt. Rows marked
-stretch are printed and gate nothing.
+stretch are printed and gate nothing. The logic's rows have no process
+corner: its testbench runs the RTL, and the flow times the routed logic at
+the slow and fast Liberty corners. switch_flag_rise is counted in filter-clock
+periods of the 20 kHz range (500 ns).
+
+Every figure below comes from ``signoff run --release`` on a clean clone of
+commit 4fc6013, whose verdict is given in section 9.
 
 .. include:: datasheet_figures.rst
 
@@ -100,7 +107,7 @@ simulated.
 =================
 
 The plots below come from the sign-off run named in section 4 and from
-``make model_sweep`` at the same commit. They are written by
+``make model_sweep`` on the same clone. They are written by
 ``python/plots.py`` (``make plots``).
 
 The magnitude response of the model at tt, characterised from transistor
@@ -165,22 +172,23 @@ estimated noise. The bench's lone rppd into 2.25 pF read 42.5 uVrms against
 
 range_ctrl runs from the 2 MHz master clock on vddl. The table gives the
 timing of a range change and of reset, counted in master-clock periods
-(500 ns) and in filter-clock periods of the new range.
+(500 ns) and in filter-clock periods of the new range. The first four rows
+are the longest or shortest that the logic's testbench found in RTL.
 
-=======================================  ======================================
-Event                                    Delay
-=======================================  ======================================
-range_hi edge to settled low             3 master periods at most (1.5 us)
-settled low to bias or clock change      1 master period at least
-Quarter change to the first fclk edge   17.5 us at most in the testbench
-of the new range                         (35 master periods)
-Switch complete to settled high          512 filter-clock periods exactly
-                                         (256 us high range, 2.56 ms low)
-rst_n low to clock stop and reset        immediate (asynchronous)
-rst_n high to integrators released       4 filter-clock rising edges after
-                                         the first switch that follows
-Shortest fclk high or low time           250 ns (half a master period)
-=======================================  ======================================
+======================================  =======================================
+Event                                   Delay
+======================================  =======================================
+range_hi edge to settled low            3 master periods at most (1.5 us)
+settled low to bias or clock change     1 master period at least
+Quarter change to the first fclk edge   17.5 us at most (35 master periods)
+of the new range
+Switch complete to settled high         512 filter-clock periods exactly
+                                        (256 us high range, 2.56 ms low)
+rst_n low to clock stop and reset       immediate (asynchronous)
+rst_n high to integrators released      4 filter-clock rising edges after
+                                        the first switch that follows
+Shortest fclk high or low time          250 ns (half a master period)
+======================================  =======================================
 
 After changing range_hi, a user should wait 1.5 us and then poll settled, and
 take the output once settled is high. The integrators keep their state
@@ -189,6 +197,19 @@ bias and clock change. The fclk_b, quarter and reset lines to the core are
 complements of fclk, quarter_b and clear_n made in the logic, so the core
 starts in the logic's reset state (clock low, quarter bias, integrators in
 reset).
+
+The range_switch bench shows a change in place, on the schematic with biquad
+C extracted and the logic in the run, at tt. The filter runs in the 20 kHz
+range from reset with its input 0.25 V above vcm. range_hi is taken low at
+270 us, after settled has risen, and high again at 300 us. In the sign-off
+run of section 4 the shortest fclk high and low times at the core's input
+were 250 ns, and settled fell 1250.5 ns after the range_hi edge. It rose
+530.5 periods after the last edge (the switch's own time and the 512-period
+count), when the output was within 0.058% of its final value. The plot shows
+range_hi and settled, the filter clock around the two changes, and the
+output, which sits below vcm because the filter inverts.
+
+.. image:: range_switch_tt.png
 
 8. Layout
 =========
@@ -229,5 +250,29 @@ schematic. Every block worked at every crossing. The charge into the second
 summing node of biquads A and B reached 0.17 fC at fast process with
 worst-case passives, above the 0.15 fC that the offset budget allows a node.
 
-What is still open is listed in ``signoff/pending``, which the test command
-prints.
+In the sign-off run of section 4 the faults read as the table below gives.
+
+=======================  ==========================================================
+Fault                    Figure on the patched copy
+=======================  ==========================================================
+rz_gate_to_rail          No verdict. The fault's run reached its 60-minute time-out
+                         with five of its six loop runs done: pm 39.1 to 47.5 deg at
+                         four of them and 61.1 deg at slow_cold, full bias
+layout_unit_wrong_group  LVS mismatch (units of C1 and CA of different area)
+coupling_cap_halved      gain at fc -9.39 to -9.22 dB, all 60 samples outside
+clock_switch_no_sync     20 failures of the logic testbench
+=======================  ==========================================================
+
+``signoff/pending`` is empty: every row of the specification has its bench
+and is met, 23 of 23 spec items in that run. The whole filter's
+configuration is not yet signed off, because the Rz fault's run timed out.
+That run shared the eight cores with a CI run and a mismatch sweep started
+beside it. Its loop runs took 522 to 1744 s, against 395 to 1052 s in the
+CI run on commit 75e8593, and the CI run that landed commit 4fc6013, which
+needs every fault caught, passed. The run ended with
+these lines:
+
+::
+
+    SIGNOFF FAIL eskbq6 (not signed off): 2 passed; failed: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS biquad_c: 6 passed; not applicable: lef, rebuilt, goals

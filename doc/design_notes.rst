@@ -272,6 +272,35 @@ The spec stage took 1777 s and the faults stage 1055 s, so the whole CI took
 divided by eight, and the faults stage is set by the slowest loop run of the
 planted fault.
 
+4.4 Sign-off run with the logic
+-------------------------------
+
+The table below gives the wall time of the longest runs in ``signoff run
+--release`` on a clean clone of commit 4fc6013, with six runs at once. A
+mismatch sweep ran beside it at lower priority from the start, and a CI run
+from its 74th minute, so the times are upper bounds.
+
+==============================  ============================================
+Runs                            Wall time
+==============================  ============================================
+range_switch, tt                2738 s, started in the 51st minute
+thd, tt 2 MHz                   1544 s
+response, 200 kHz               815 to 849 s
+response, 2 MHz                 663 to 696 s
+loop, six runs                  590 to 873 s
+model_check, six runs           452 to 658 s
+feedthrough, both ranges        488 and 558 s
+startup, three corners          414 to 432 s
+Rz fault, five loop runs        522 to 1744 s, the sixth cut by the time-out
+==============================  ============================================
+
+The spec stage took 5814 s and the faults stage reached its 3600 s time-out.
+The run starts its benches in the order of the rows that read them, the
+locked rows first, so range_switch, read only by the project's own rows,
+starts after the model's 60 mismatch samples and runs alone for most of its
+46 minutes. The faults stage runs the Rz fault's six loop runs two at a time
+beside the capacitor fault's 60 model samples. These two set the wall time.
+
 5. Post-filter input headroom
 =============================
 
@@ -534,11 +563,28 @@ against -9.38 dB from the z-domain design. The second 200 kHz sample of that
 run found no operating point (section 3, row 28).
 
 ``make model_mismatch`` (300 samples in each range, three runs at once) was
-stopped by hand after 22 minutes, when it had finished 121 samples at
-200 kHz and none at 2 MHz. Over those 121 samples the gain at fc read
--3.024 dB on average, with a sigma of 0.025 dB and a range of -3.094 to
--2.951 dB, and the offset at out read 0.16 mV with a sigma of 6.80 mV. No
-sample needed the supply ramp.
+run on a clean clone of commit 4fc6013. It finished all 300 samples at
+200 kHz, and was stopped after 156 samples at 2 MHz to free the cores for a
+CI run. No sample lay outside the gain_fc_mismatch limit of -3.6 to -2.4 dB.
+The table gives the figures of the finished samples.
+
+==========================  ===================  ===================
+Figure                      200 kHz, 300         2 MHz, 156
+==========================  ===================  ===================
+Gain at fc, range           -3.106 to -2.950 dB  -3.134 to -2.990 dB
+Gain at fc, mean and sigma  -3.024, 0.026 dB     -3.063, 0.025 dB
+Offset at out, mean         -0.12 mV             -0.27 mV
+Offset at out, sigma        6.49 mV              6.43 mV
+Offset at out, range        -20.1 to 23.2 mV     -20.0 to 20.4 mV
+==========================  ===================  ===================
+
+The 30 samples of the sign-off run read an offset mean of 1.03 and 0.63 mV
+and a sigma of 5.27 and 5.01 mV. With a sigma near 6.5 mV the mean of 30
+samples has a standard error of about 1.2 mV, so the 3 mV limit of
+offset_mean is about 2.5 standard errors from zero. Samples 1 to 30 have
+the sign-off run's seeds and read the same gains, so the sweep is not
+independent of it. Two samples (237 at 200 kHz, 34 at 2 MHz) needed the
+supply-ramp rerun of the charge deck (section 3, row 28).
 
 10. Range-control logic
 =======================
@@ -689,6 +735,18 @@ and the output's error at that rise against the mean of its last 20 periods,
 in percent of its distance from vcm. Its rows are the project's own
 (switch_pulse_high, switch_pulse_low, switch_flag_fall, switch_flag_rise and
 switch_settling).
+
+In ``signoff run --release`` on commit 4fc6013 (schematic with biquad C
+extracted, tt) the bench read 250 ns as the shortest fclk high and low time,
+1250.5 ns from the range_hi edge to the fall of settled, 530.5 periods from
+the last range_hi edge to the rise of settled, and an output error of 0.058%
+at that rise. The run took 2738 s. The output sits 0.25 V below vcm, because
+the filter inverts. Read from the record, each change gave a spike of
+about 78 mV at out lasting well under one 2 MHz period, and moved the
+output's one-period average by up to 7.4 mV at the change to the low range
+and 7.5 mV at the return. From 400 us on, 100 us after the return and 160 us
+before settled rose, the one-period average stayed within 0.2 mV of its
+final value.
 
 12. Noise estimate
 ==================

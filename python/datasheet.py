@@ -59,6 +59,16 @@ def condition(where):
     return where
 
 
+def condition_of(row, where):
+    """The logic's rows have no process corner of their own."""
+    bench = row["figure"].split(".")[0]
+    if bench == "logic":
+        return "RTL, no corner"
+    if bench == "flow":
+        return "slow and fast Liberty, 5% derate"
+    return condition(where)
+
+
 def corner_key(text):
     corner = text.split()[0] if text else ""
     return (CORNER_ORDER.index(corner) if corner in CORNER_ORDER else 9, text)
@@ -83,6 +93,8 @@ def margin(row, value):
 def summarise(row, samples):
     """One figure for a group of values: the statistic, or the worst sample."""
     statistic = row.get("statistic")
+    if statistic and len(samples) == 1:
+        return samples[0]
     if statistic == "mean":
         return statistics.fmean(samples)
     if statistic == "sigma":
@@ -120,7 +132,7 @@ def table(rows, values):
         netlists = {}
         for name, where, value, netlist in values:
             if name == row["name"]:
-                key = condition(where)
+                key = condition_of(row, where)
                 groups.setdefault(key, []).append(value)
                 netlists[key] = netlist
         unit = row.get("unit", "")
@@ -145,18 +157,18 @@ def worst(rows, values):
         groups = {}
         for name, where, value, netlist in values:
             if name == row["name"]:
-                groups.setdefault(condition(where), []).append((value, netlist))
+                groups.setdefault(condition_of(row, where), []).append((value, netlist))
         label = row["name"] + (" (stretch)" if row.get("stretch") else "")
         if not groups:
-            lines.append((label, limit_text(row), "not measured", "", "", ""))
+            lines.append((label, limit_text(row), "not measured", "", row.get("unit", ""), "", ""))
             continue
         figures = []
         for key, entries in groups.items():
             figure = summarise(row, [value for value, _ in entries])
             figures.append((margin(row, figure), figure, key, entries[0][1]))
         gap, figure, key, netlist = min(figures, key=lambda item: (item[0], corner_key(item[2])))
-        lines.append((label, limit_text(row), fmt(figure), fmt(gap),
-                      key if len(groups) > 1 else key + " only", source(row, netlist)))
+        lines.append((label, limit_text(row), fmt(figure), fmt(gap), row.get("unit", ""), key,
+                      source(row, netlist)))
     return lines
 
 
@@ -197,7 +209,7 @@ def main(argv=None):
         text += f"Configuration {name}, {args.run}.\n\n"
         text += rst_table(heading, table(rows, values)) + "\n"
         summary += f"Configuration {name}, {args.run}.\n\n" + markdown_table(
-            ("Row", "Limit", "Worst figure", "Margin", "At", "Source"), worst(rows, values)) + "\n"
+            ("Row", "Limit", "Worst figure", "Margin", "Unit", "At", "Source"), worst(rows, values)) + "\n"
     with open(args.out, "w") as handle:
         handle.write(text)
     if args.summary:

@@ -26,9 +26,9 @@ def test_worst_takes_least_margin_over_conditions():
     lines = {line[0]: line for line in datasheet.worst([GAIN, STOP], values)}
     assert lines["gain_fc"][2] == "-3.450"
     assert float(lines["gain_fc"][3]) == pytest.approx(0.05)
-    assert lines["gain_fc"][4] == "slow_cold 2 kHz range"
+    assert lines["gain_fc"][5] == "slow_cold 2 kHz range"
     assert lines["stop_2fc"][2] == "-34.00"
-    assert lines["stop_2fc"][4] == "fast_hot 2 kHz range"
+    assert lines["stop_2fc"][5] == "fast_hot 2 kHz range"
 
 
 def test_sigma_is_over_the_samples_of_one_condition():
@@ -62,3 +62,10 @@ def test_file_without_value_column_fails(tmp_path):
     path.write_text("row,where\ngain_fc,tt\n")
     with pytest.raises(SystemExit):
         datasheet.read_values(str(path))
+
+
+def test_statistic_given_by_the_run_is_taken_as_it_stands():
+    values = [("offset_sigma", "tt fclk=200000.0, sigma of 30 samples", 5.27, "schematic")]
+    (line,) = datasheet.table([SIGMA], values)
+    assert line[1] == "tt 2 kHz range, sigma of 30 samples"
+    assert line[3] == "5.270"

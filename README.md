@@ -19,27 +19,44 @@ The range-control logic `range_ctrl` (SystemVerilog) divides the 2 MHz master cl
 
 ## 2. Results
 
-The IP now runs with its logic in every transient whole-filter bench, and every row of the specification has its bench. The figures below come from `signoff sim` runs made while designing, one ngspice thread a run, on the schematic with the drawn and extracted biquad C (the runs are named under each table). A sign-off run of the whole design (`.ci/run` on a clean clone of commit fb195ad) was started and its figures are not in this README yet. The datasheet `doc/datasheet.rst` describes the IP, and its characteristics tables are written from a sign-off run by `python/datasheet.py`.
+Every row of the specification is built and met, and `signoff/pending` is empty. `signoff run --release` was run on a clean clone of commit 4fc6013 and ended with these lines:
 
-The whole-filter rows with the logic in the run are given below. The tt figures come from commit bd9d351 and the slow_cold and fast_hot response figures from commit 6932bb9, which differs from it only in the model's deck and the range-switch bench. The startup figures come from commit fb195ad, which runs that bench on KLU. Gains are at the post-filter output, read by the tone fit from 250-cycle records.
+    SIGNOFF FAIL eskbq6 (not signed off): 2 passed; failed: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS biquad_c: 6 passed; not applicable: lef, rebuilt, goals
 
-| Row | Limit | tt 20 kHz | tt 2 kHz | slow_cold 20 kHz | slow_cold 2 kHz | fast_hot 20 kHz | fast_hot 2 kHz |
-|---|---|---|---|---|---|---|---|
-| gain_fc (dB) | -3.5 to -2.5 | -3.029 | -3.019 | -3.045 | -3.021 | -3.019 | -3.018 |
-| stop_2fc (dB) | at most -33 | -35.81 | -36.02 | -35.91 | -36.02 | -35.80 | -36.02 |
-| passband, passband_tt (dB) | -0.3 to 0.3 | +0.001 | -0.017 | +0.008 | -0.018 | -0.008 | -0.022 |
-| idd_high, idd_low (mA) | 1.5, 0.5 | 1.108 | 0.348 | | | | |
-| startup (mV) | at most 20 | 1.085 | | 0.898 | | 1.282 | |
-| thd (dBc, stretch) | at most -60 | -75.0 | | | | | |
-| clock_tone (uVrms, stretch) | at most 100 | 1.09 | 35.7 | | | | |
+The whole filter is therefore not signed off yet. Its spec stage passed all 23 items. The planted Rz fault's own run reached its 60-minute time-out with five of its six loop runs done (pm 39.1 to 47.5 deg at four, against 55), because that run shared the eight cores with a CI run and a mismatch sweep started beside it. The CI run that landed commit 4fc6013, which fails on any fault not caught, passed.
 
-The phase margins are unchanged by the logic, because the loop bench holds the core's clock states directly. In the sign-off run on commit 75e8593 the lowest integrator margin (pm) was 67.5 deg and the lowest buffer margin (pm_buffers) 55.0 deg, against 55 and 45 deg. The drawn biquad C's own configuration (`signoff/biquad_c.toml`) ended SIGNOFF PASS in that run.
+The table gives each row's figure with the least margin over its corners, ranges and bias levels in that run, written by `python/datasheet.py --summary` from the run folder. The datasheet `doc/datasheet.rst` gives every condition (section 4), the curves, the logic's timing and the planted faults. "Schematic, biquad C extracted" means the whole circuit on transistors with the logic in the run, every block from its schematic with estimated wire loads except biquad C, which is simulated from its drawn and extracted layout. Model rows come from the real-number model fed by transistor block benches at the same corner and mismatch sample.
 
-The model rows come from the real-number model fed by transistor block benches at the same corner and sample. Over 30 fixed-seed samples at tt (commit 4903d35, the model's branch) the gain at fc lay within -3.129 to -2.991 dB at 20 kHz and -3.089 to -2.951 dB at 2 kHz (limit -3.6 to -2.4 dB), and the output offset had a mean of 0.63 and 1.03 mV (limit 3 mV) and a sigma of 5.01 and 5.27 mV (limit 10 mV). The model agreed with the transistors within 0.014 dB at fc at every corner and in both ranges on the core fixture (same commits), and within 0.018 dB at tt with the logic in the run (commit 6932bb9), against 0.3 dB.
+| Row | Limit | Worst figure | Margin | Unit | At | Source |
+|---|---|---|---|---|---|---|
+| thd (stretch) | at most -60 | -75.03 | 15.03 | dBc | tt 20 kHz range | schematic, biquad C extracted |
+| gain_fc | -3.5 to -2.5 | -3.045 | 0.4551 | dB | slow_cold 20 kHz range | schematic, biquad C extracted |
+| stop_2fc | at most -33 | -35.80 | 2.804 | dB | fast_hot 20 kHz range | schematic, biquad C extracted |
+| passband | -0.3 to 0.3 | -0.02155 | 0.2785 | dB | fast_hot 2 kHz range | schematic, biquad C extracted |
+| passband_tt | -0.3 to 0.3 | -0.01708 | 0.2829 | dB | tt 2 kHz range | schematic, biquad C extracted |
+| idd_high | at most 1.5 | 1.108 | 0.3924 | mA | tt 20 kHz range | schematic, biquad C extracted |
+| idd_low | at most 0.5 | 0.3477 | 0.1523 | mA | tt 2 kHz range | schematic, biquad C extracted |
+| model_agreement | at most 0.3 | 0.01750 | 0.2825 | dB | tt 20 kHz range | model and schematic |
+| startup | at most 20 | 1.282 | 18.72 | mV | fast_hot 20 kHz range | schematic, biquad C extracted |
+| clock_tone (stretch) | at most 100 | 35.73 | 64.27 | uVrms | tt 2 kHz range | schematic, biquad C extracted |
+| pm | at least 55 | 67.49 | 12.49 | deg | fast_hot quarter bias | schematic, biquad C extracted |
+| pm_buffers | at least 45 | 55.03 | 10.03 | deg | fast_hot full bias | schematic, biquad C extracted |
+| gain_fc_mismatch | -3.6 to -2.4 | -3.129 | 0.4712 | dB | tt 20 kHz range | model |
+| offset_sigma | at most 10 | 5.271 | 4.729 | mV | tt 2 kHz range, sigma of 30 samples | model |
+| offset_mean | -3 to 3 | 1.027 | 1.973 | mV | tt 2 kHz range, mean of 30 samples | model |
+| logic_bench | at most 0 | 0.0 | 0.0 |  | RTL, no corner | RTL |
+| logic_reset | at most 0 | 0.0 | 0.0 |  | RTL, no corner | RTL |
+| flow_slack | at least 0 | 0.1222 | 0.1222 | ns | slow and fast Liberty, 5% derate | routed layout |
+| flow_violations | at most 0 | 0.0 | 0.0 |  | slow and fast Liberty, 5% derate | routed layout |
+| postfilter_headroom | at least 0 | 0.02266 | 0.02266 | V | slow_cold quarter bias -40 C | schematic, biquad C extracted |
+| switch_pulse_high | at least 245 | 250.0 | 5.000 | ns | tt | schematic, biquad C extracted |
+| switch_pulse_low | at least 245 | 250.0 | 5.000 | ns | tt | schematic, biquad C extracted |
+| switch_flag_fall | at most 1500 | 1250.5 | 249.5 | ns | tt | schematic, biquad C extracted |
+| switch_flag_rise | 512 to 540 | 530.5 | 9.499 |  | tt | schematic, biquad C extracted |
+| switch_settling | at most 1 | 0.05754 | 0.9425 | % | tt | schematic, biquad C extracted |
 
-The range-control logic's testbench found no failure and its reset test no unknown output, and the stock OpenROAD flow routed it with a worst slack of 0.122 ns over the slow and fast corners with a 5% derate and no violation (commit 6932bb9). The range-switch bench (20 kHz range from reset, range_hi low for 60 periods after settled has risen, then high again) has not completed a run: its first run at tt was stopped by its 30-minute limit, which is now 60 minutes.
-
-Planted faults: the Rz gate on a rail fails pm (39.1 to 47.5 deg at five of six settings, sign-off run on 75e8593), a bqc_array unit wired to the wrong group fails LVS of biquad C, biquad A's C2 at half its area moves the model's gain at fc to -9.33 dB (two samples at tt, 20 kHz range), and the clock switch without its synchronisers gives 20 failures of the logic testbench (zero-width fclk pulses).
+The drawn biquad C's own configuration (`signoff/biquad_c.toml`: DRC, LVS, extraction of 1603.8 fF of wiring on 69,095 um2, and its loop bench on the extracted cell, lowest margin 67.61 deg) passed in the same run. Three of the four planted faults turned their rows from passing to failing in that run, and the fourth gave no verdict (datasheet, section 9).
 
 ## 3. Use
 
@@ -55,7 +72,7 @@ The tests (build, measurement tests, sign-off of every configuration, the pendin
 
     scripts/check
 
-The datasheet plots, after a sign-off run, need matplotlib:
+The datasheet plots, after a sign-off run and `make model_sweep`, need matplotlib:
 
     make plots
 
