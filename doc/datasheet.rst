@@ -257,7 +257,9 @@ Fault                    Figure on the patched copy
 =======================  ==========================================================
 rz_gate_to_rail          No verdict. The fault's run reached its 60-minute time-out
                          with five of its six loop runs done: pm 39.1 to 47.5 deg at
-                         four of them and 61.1 deg at slow_cold, full bias
+                         four of them and 61.1 deg at slow_cold, full bias. Caught
+                         in the CI run below (pm 39.1 deg at fast_hot, full bias,
+                         five of six settings under 55 deg)
 layout_unit_wrong_group  LVS mismatch (units of C1 and CA of different area)
 coupling_cap_halved      gain at fc -9.39 to -9.22 dB, all 60 samples outside
 clock_switch_no_sync     20 failures of the logic testbench
@@ -268,8 +270,12 @@ and is met, 23 of 23 spec items in that run. The whole filter's
 configuration is not yet signed off, because the Rz fault's run timed out.
 That run shared the eight cores with a CI run and a mismatch sweep started
 beside it. Its loop runs took 522 to 1744 s, against 395 to 1052 s in the
-CI run on commit 75e8593, and the CI run that landed commit 4fc6013, which
-needs every fault caught, passed. The run ended with
+CI run on commit 75e8593.
+
+``.ci/run`` on a clean clone of commit 064cef6, which differs from 4fc6013
+only in the datasheet's table and plot scripts and their tests, ended
+``SIGNOFF PASS eskbq6`` and ``SIGNOFF PASS biquad_c``, with the same 23 spec
+items met and every fault caught (2659 s for the faults stage). The run ended with
 these lines:
 
 ::

@@ -300,6 +300,8 @@ locked rows first, so range_switch, read only by the project's own rows,
 starts after the model's 60 mismatch samples and runs alone for most of its
 46 minutes. The faults stage runs the Rz fault's six loop runs two at a time
 beside the capacitor fault's 60 model samples. These two set the wall time.
+In ``.ci/run`` on commit 064cef6, started in the release run's 74th minute,
+the spec stage took 5951 s and the faults stage 2659 s, 8637 s in all.
 
 5. Post-filter input headroom
 =============================

@@ -24,7 +24,7 @@ Every row of the specification is built and met, and `signoff/pending` is empty.
     SIGNOFF FAIL eskbq6 (not signed off): 2 passed; failed: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS biquad_c: 6 passed; not applicable: lef, rebuilt, goals
 
-The whole filter is therefore not signed off yet. Its spec stage passed all 23 items. The planted Rz fault's own run reached its 60-minute time-out with five of its six loop runs done (pm 39.1 to 47.5 deg at four, against 55), because that run shared the eight cores with a CI run and a mismatch sweep started beside it. The CI run that landed commit 4fc6013, which fails on any fault not caught, passed.
+The whole filter is therefore not signed off yet. Its spec stage passed all 23 items. The planted Rz fault's own run reached its 60-minute time-out with five of its six loop runs done (pm 39.1 to 47.5 deg at four, against 55), because that run shared the eight cores with a CI run and a mismatch sweep started beside it. `.ci/run` on a clean clone of commit 064cef6 (the same design, with the datasheet's table and plot scripts added) ended `SIGNOFF PASS eskbq6: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS biquad_c`, in 8637 s, with the Rz fault caught (pm 39.1 deg at fast_hot, full bias). That is not a release run, so the release is still owed.
 
 The table gives each row's figure with the least margin over its corners, ranges and bias levels in that run, written by `python/datasheet.py --summary` from the run folder. The datasheet `doc/datasheet.rst` gives every condition (section 4), the curves, the logic's timing and the planted faults. "Schematic, biquad C extracted" means the whole circuit on transistors with the logic in the run, every block from its schematic with estimated wire loads except biquad C, which is simulated from its drawn and extracted layout. Model rows come from the real-number model fed by transistor block benches at the same corner and mismatch sample.
 
