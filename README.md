@@ -24,9 +24,9 @@ Every row of the specification is built and met, and `signoff/pending` is empty.
     SIGNOFF FAIL eskbq6 (not signed off): 2 passed; failed: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS biquad_c: 6 passed; not applicable: lef, rebuilt, goals
 
-The whole filter is therefore not signed off yet. Its spec stage passed all 23 items. The planted Rz fault's own run reached its 60-minute time-out with five of its six loop runs done (pm 39.1 to 47.5 deg at four, against 55), because that run shared the eight cores with a CI run and a mismatch sweep started beside it. `.ci/run` on a clean clone of commit 064cef6 (the same design, with the datasheet's table and plot scripts added) ended `SIGNOFF PASS eskbq6: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS biquad_c`, in 8637 s, with the Rz fault caught (pm 39.1 deg at fast_hot, full bias). That is not a release run, so the release is still owed.
+No release of the whole filter is cut yet. The release run's spec stage passed all 23 items. The planted Rz fault's own run reached its 60-minute time-out with five of its six loop runs done (pm 39.1 to 47.5 deg at four, against 55), because that run shared the eight cores with a CI run and a mismatch sweep started beside it. `.ci/run` on a clean clone of commit 064cef6 (the same design, with the datasheet's table and plot scripts added) ended `SIGNOFF PASS eskbq6: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS biquad_c`, in 8637 s, with the Rz fault caught (pm 39.1 deg at fast_hot, full bias). That is not a release run, so the release is still owed.
 
-The table gives each row's figure with the least margin over its corners, ranges and bias levels in that run, written by `python/datasheet.py --summary` from the run folder. The datasheet `doc/datasheet.rst` gives every condition (section 4), the curves, the logic's timing and the planted faults. "Schematic, biquad C extracted" means the whole circuit on transistors with the logic in the run, every block from its schematic with estimated wire loads except biquad C, which is simulated from its drawn and extracted layout. Model rows come from the real-number model fed by transistor block benches at the same corner and mismatch sample.
+The table gives each row's figure with the least margin over its corners, ranges and bias levels in the release run, written by `python/datasheet.py --summary` from the run folder. The datasheet `doc/datasheet.rst` gives every condition (section 4), the curves, the logic's timing and the planted faults. "Schematic, biquad C extracted" means the whole circuit on transistors with the logic in the run, every block from its schematic with estimated wire loads except biquad C, which is simulated from its drawn and extracted layout. Model rows come from the real-number model fed by transistor block benches at the same corner and mismatch sample.
 
 | Row | Limit | Worst figure | Margin | Unit | At | Source |
 |---|---|---|---|---|---|---|
@@ -56,7 +56,7 @@ The table gives each row's figure with the least margin over its corners, ranges
 | switch_flag_rise | 512 to 540 | 530.5 | 9.499 |  | tt | schematic, biquad C extracted |
 | switch_settling | at most 1 | 0.05754 | 0.9425 | % | tt | schematic, biquad C extracted |
 
-The drawn biquad C's own configuration (`signoff/biquad_c.toml`: DRC, LVS, extraction of 1603.8 fF of wiring on 69,095 um2, and its loop bench on the extracted cell, lowest margin 67.61 deg) passed in the same run. Three of the four planted faults turned their rows from passing to failing in that run, and the fourth gave no verdict (datasheet, section 9).
+The drawn biquad C's own configuration (`signoff/biquad_c.toml`: DRC, LVS, extraction of 1603.8 fF of wiring on 69,095 um2, and its loop bench on the extracted cell, lowest margin 67.61 deg) passed in the release run. Three of the four planted faults turned their rows from passing to failing in the release run, and the fourth gave no verdict there and was caught in the CI run (datasheet, section 9).
 
 ## 3. Use
 
