@@ -59,9 +59,13 @@ def condition(where):
     return where
 
 
+def bench_of(row):
+    return row["figure"].split(".")[0]
+
+
 def condition_of(row, where):
     """The logic's rows have no process corner of their own."""
-    bench = row["figure"].split(".")[0]
+    bench = bench_of(row)
     if bench == "logic":
         return "RTL, no corner"
     if bench == "flow":
@@ -103,7 +107,7 @@ def summarise(row, samples):
 
 
 def source(row, netlist):
-    bench = row["figure"].split(".")[0]
+    bench = bench_of(row)
     if bench == "model":
         return "model"
     if bench == "model_check":
@@ -125,18 +129,28 @@ def fmt(value):
     return f"{value:.{max(0, 3 - int(math.floor(math.log10(abs(value)))))}f}"
 
 
+def grouped(row, values):
+    """A row's values by condition, with the netlist that gave them."""
+    groups = {}
+    netlists = {}
+    for name, where, value, netlist in values:
+        if name == row["name"]:
+            key = condition_of(row, where)
+            groups.setdefault(key, []).append(value)
+            netlists[key] = netlist
+    return groups, netlists
+
+
+def label_of(row):
+    return row["name"] + (" (stretch)" if row.get("stretch") else "")
+
+
 def table(rows, values):
     lines = []
     for row in rows:
-        groups = {}
-        netlists = {}
-        for name, where, value, netlist in values:
-            if name == row["name"]:
-                key = condition_of(row, where)
-                groups.setdefault(key, []).append(value)
-                netlists[key] = netlist
+        groups, netlists = grouped(row, values)
         unit = row.get("unit", "")
-        label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        label = label_of(row)
         if not groups:
             lines.append((label, "", limit_text(row), "not measured", "", unit, ""))
             continue
@@ -154,21 +168,18 @@ def worst(rows, values):
     """Each row's figure with the least margin over its conditions."""
     lines = []
     for row in rows:
-        groups = {}
-        for name, where, value, netlist in values:
-            if name == row["name"]:
-                groups.setdefault(condition_of(row, where), []).append((value, netlist))
-        label = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        groups, netlists = grouped(row, values)
+        label = label_of(row)
         if not groups:
             lines.append((label, limit_text(row), "not measured", "", row.get("unit", ""), "", ""))
             continue
         figures = []
-        for key, entries in groups.items():
-            figure = summarise(row, [value for value, _ in entries])
-            figures.append((margin(row, figure), figure, key, entries[0][1]))
-        gap, figure, key, netlist = min(figures, key=lambda item: (item[0], corner_key(item[2])))
+        for key, samples in groups.items():
+            figure = summarise(row, samples)
+            figures.append((margin(row, figure), figure, key))
+        gap, figure, key = min(figures, key=lambda item: (item[0], corner_key(item[2])))
         lines.append((label, limit_text(row), fmt(figure), fmt(gap), row.get("unit", ""), key,
-                      source(row, netlist)))
+                      source(row, netlists[key])))
     return lines
 
 

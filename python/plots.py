@@ -17,6 +17,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import loopgain  # noqa: E402
+from charge import crossings  # noqa: E402
 import tonefit  # noqa: E402
 from tonefit import read_record  # noqa: E402
 
@@ -159,7 +160,8 @@ def range_switch_plot(spec, out):
         os.path.join(folder[0], "range_switch.dat"),
         ["v(xdut.fclk)", "v(out)", "v(vcm)", "v(vddl)", "v(range_src)", "v(settled_v)"])
     level = np.median(vddl)
-    edges = time[np.flatnonzero(np.diff(np.sign(range_src - level / 2)))]
+    edges = np.sort(np.concatenate([crossings(time, range_src, level / 2, True),
+                                    crossings(time, range_src, level / 2, False)]))
     if len(edges) < 2:
         raise SystemExit("fewer than two range_hi edges in the range_switch record")
     micro = time * 1e6
