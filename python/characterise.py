@@ -61,21 +61,28 @@ class CharacteriseError(Exception):
 # ----------------------------------------------------------------------------
 
 class Sample:
-    """One corner or mismatch sample, as signoff hands it to a command bench."""
+    """One corner or mismatch sample, as signoff hands it to a command bench.
 
-    def __init__(self):
-        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_FCLK")
+    A bench with no filter clock (clocked=False) has no fclk and no range."""
+
+    def __init__(self, fclk=None, clocked=True):
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+        if clocked and fclk is None:
+            names += ("SIGNOFF_FCLK",)
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise CharacteriseError(f"not set: {', '.join(missing)}")
         self.folder = os.environ["SIGNOFF_DIR"]
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.fclk = float(os.environ["SIGNOFF_FCLK"])
         for path in (self.header, self.netlist):
             if not os.path.isfile(path):
                 raise CharacteriseError(f"no file {path}")
-        self.quarter = 0 if self.fclk > HIGH_RANGE else 1
+        self.fclk = None
+        self.quarter = None
+        if clocked:
+            self.fclk = float(os.environ["SIGNOFF_FCLK"]) if fclk is None else float(fclk)
+            self.quarter = 0 if self.fclk > HIGH_RANGE else 1
         self.costs = {}
         self.retried = []
 
