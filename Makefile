@@ -81,9 +81,10 @@ test: netlists
 signoff: netlists layout
 	signoff run signoff/eskbq6.toml
 
-# Both ranges run at once, one ngspice process each.
+# Both ranges run at once, one ngspice process each. Without --at, each row
+# is judged only in the ranges that it names.
 response: netlists layout
-	signoff sim signoff/eskbq6.toml response --corner tt --at fclk=2e5,2e6
+	signoff sim signoff/eskbq6.toml response --corner tt -j 2
 
 # ----------------------------------------------------------------------------
 # Corner crossings

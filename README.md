@@ -66,7 +66,7 @@ The main job, the response bench at typical in both ranges:
 
     make response
 
-It builds the leaf netlists and the drawn biquad C, then runs the two ranges side by side, one ngspice process each, which took 10 to 12 minutes each in the sign-off run. `signoff sim` judges each printed figure against every row that reads it, so the 2 MHz run's supply current is also held to idd_low (0.5 mA) and printed as missed. That row belongs to the 200 kHz run alone, and `signoff run` applies it only there.
+It builds the leaf netlists and the drawn biquad C, then runs the two ranges side by side, one ngspice process each, and judges every row that reads the bench in the ranges that the row names.
 
 The tests (build, measurement tests, sign-off of every configuration, the pending list and the time of each stage), which CI runs through `.ci/run` after installing what is missing:
 
