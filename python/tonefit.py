@@ -158,7 +158,7 @@ def feedthrough(time, vin, vout, fclk, cycles):
 
 
 MEASUREMENTS = {"response": (response, 250), "tone": (tone, 200), "thd": (thd, 600),
-                "feedthrough": (feedthrough, 200)}
+                "feedthrough": (feedthrough, 75)}
 
 
 def main(argv=None):
