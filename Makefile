@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON   ?= python3
 
 .PHONY: all netlists ratios test signoff response rz_compare plots crossings clean layout layout-png \
-        model_sweep model_mismatch noise
+        model_sweep model_mismatch noise range_switch_full
 
 all: netlists layout
 
@@ -108,6 +108,13 @@ build/crossings/%.txt: netlists FORCE
 	@cat $@
 
 FORCE:
+
+# The whole range switch on transistors with the logic in the run: settled
+# rising after reset, range_hi low at period 540 and high at 600, and 512
+# periods until settled rises again. 1180 periods, 25 to 45 minutes on one
+# core.
+range_switch_full: netlists layout
+	signoff sim signoff/eskbq6.toml range_switch_full --corner tt -j 1 --out build/range_switch_full
 
 # Loop bench with the triode, fixed and no Rz, each in a patched copy under
 # build/rz_compare. Eighteen loop runs, about 100 minutes on one core.

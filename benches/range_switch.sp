@@ -1,27 +1,23 @@
 * eskbq6 range switch bench
 * ============================================================================
-* range_switch.sp   Range switch and back with the logic in the run
+* range_switch.sp   Clock phases and output across a short range switch
 * ============================================================================
 
 .include $ROOT/benches/include/top_fixture.sp
 .param fclk         = 2e6
 .param reset_cycles = 5
-.param range_cycles = 540
-.param range_return = 600
-.param offset       = 0.25
+.param range_cycles = 30
+.param range_return = 130
+.param offset       = 0
 
-* DC input 0.25 V above the IP's own vcm
+* Input at the IP's own vcm, so that the output rests there from the
+* integrator release and any move of its average comes from the switch
 vdd  vdd 0 {vdd}
 vsrc src vcm {offset}
 
-* settled seen through a probe bridge
-aprobe [settled] [settled_v] settled_probe
-.model settled_probe dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
-rprobe settled_v 0 1meg
-
-.save v(xdut.fclk) v(out) v(vcm) v(vddl) v(range_src) v(settled_v)
+.save v(vdd) v(vddl) v(xdut.fclk) v(out) v(vcm) v(range_src)
++     v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.p1e) v(xdut.xcore.p2e)
 .csparam period = {period}
-.csparam range_cycles = {range_cycles}
 .csparam range_return = {range_return}
 
 .control
@@ -31,16 +27,16 @@ set num_threads=1
 set xtrtol=7
 option klu
 let time_step = period/64
-* settled rises near period 525 after reset, then range_hi is low for 60
-* periods, and up to 25 periods pass before the clock is back, 512 to settle
-* and 45 after
-let time_stop = (range_return + 582)*period
+* The integrators are released near period 14. range_hi is low for 100
+* master periods, of which the switch to 200 kHz takes up to 25, and up to
+* 25 more pass before the clock is back at 2 MHz.
+let time_stop = (range_return + 60)*period
 tran $&time_step $&time_stop
 let steps = length(time)
 echo "steps = $&steps"
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata range_switch.dat v(xdut.fclk) v(out) v(vcm) v(vddl) v(range_src) v(settled_v)
+wrdata range_switch.dat v(vdd) v(vddl) v(xdut.fclk) v(out) v(vcm) v(range_src) v(xdut.xcore.p1) v(xdut.xcore.p2) v(xdut.xcore.p1e) v(xdut.xcore.p2e)
 .endc
 .end
