@@ -7,6 +7,7 @@
 module eskbq6_model (
     input  real in,
     input  wire fclk,
+    input  wire quarter_b,
     output real out
 );
 
@@ -16,6 +17,11 @@ module eskbq6_model (
     // Voltages in V from vcm, capacitors in fF and charge in fC, so that a
     // charge over a capacitor is in volts. Index 0, 1 and 2 are biquads a, b
     // and c.
+    //
+    // With +eskbq6_params_high=FILE and +eskbq6_params_low=FILE in its place,
+    // quarter_b picks the set at each fclk edge: the high range's with
+    // quarter_b high. With a single file quarter_b is not read and may be
+    // left unconnected.
 
     localparam int BIQUADS = 3;
     localparam int STEPS   = 20;          // post-filter steps a clock period
@@ -81,6 +87,8 @@ module eskbq6_model (
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "eskbq6_model: cannot open parameter file '%s'", path);
+        for (int i = 0; i < COUNT; i++)
+            loaded[i] = 0;
 
         number = 0;
         while ($fgets(line, file) > 0) begin
@@ -111,12 +119,86 @@ module eskbq6_model (
             $fatal(1, "eskbq6_model: %s: opamp, phase or post-filter parameter out of range", path);
     endtask
 
-    string param_file;
+    // ------------------------------------------------------------------------
+    // Parameter sets of the two ranges
+    // ------------------------------------------------------------------------
+
+    localparam int LOW = 0, HIGH = 1;
+
+    real kept [2 * COUNT];
+    bit  two_sets = 0;
+    int  in_use = -1;
+
+    task automatic keep(int set);
+        for (int x = 0; x < BIQUADS; x++) begin
+            kept[set * COUNT + 0  + x] = c1[x];
+            kept[set * COUNT + 3  + x] = c2[x];
+            kept[set * COUNT + 6  + x] = c3[x];
+            kept[set * COUNT + 9  + x] = c4[x];
+            kept[set * COUNT + 12 + x] = ca[x];
+            kept[set * COUNT + 15 + x] = cb[x];
+            kept[set * COUNT + 18 + x] = q1[x];
+            kept[set * COUNT + 21 + x] = q2[x];
+            kept[set * COUNT + 24 + x] = vos1[x];
+            kept[set * COUNT + 27 + x] = vos2[x];
+        end
+        kept[set * COUNT + 30] = opamp_gain;
+        kept[set * COUNT + 31] = opamp_gbw;
+        kept[set * COUNT + 32] = phase_time;
+        kept[set * COUNT + 33] = post_w0;
+        kept[set * COUNT + 34] = post_q;
+        kept[set * COUNT + 35] = post_vos;
+    endtask
+
+    task automatic use_set(int set);
+        for (int x = 0; x < BIQUADS; x++) begin
+            c1[x]   = kept[set * COUNT + 0  + x];
+            c2[x]   = kept[set * COUNT + 3  + x];
+            c3[x]   = kept[set * COUNT + 6  + x];
+            c4[x]   = kept[set * COUNT + 9  + x];
+            ca[x]   = kept[set * COUNT + 12 + x];
+            cb[x]   = kept[set * COUNT + 15 + x];
+            q1[x]   = kept[set * COUNT + 18 + x];
+            q2[x]   = kept[set * COUNT + 21 + x];
+            vos1[x] = kept[set * COUNT + 24 + x];
+            vos2[x] = kept[set * COUNT + 27 + x];
+        end
+        opamp_gain = kept[set * COUNT + 30];
+        opamp_gbw  = kept[set * COUNT + 31];
+        phase_time = kept[set * COUNT + 32];
+        post_w0    = kept[set * COUNT + 33];
+        post_q     = kept[set * COUNT + 34];
+        post_vos   = kept[set * COUNT + 35];
+        in_use = set;
+    endtask
+
+    // Called at each clock edge, before the edge's transfers
+    task automatic follow_range;
+        if (!two_sets)
+            return;
+        if (quarter_b !== 1'b0 && quarter_b !== 1'b1)
+            $fatal(1, "eskbq6_model: quarter_b is %b with two parameter sets", quarter_b);
+        if (in_use != (quarter_b ? HIGH : LOW))
+            use_set(quarter_b ? HIGH : LOW);
+    endtask
+
+    string param_file, high_file, low_file;
 
     initial begin
-        if (!$value$plusargs("eskbq6_params=%s", param_file))
-            $fatal(1, "eskbq6_model: no parameter file, give +eskbq6_params=FILE");
-        load(param_file);
+        if ($value$plusargs("eskbq6_params_high=%s", high_file)
+            && $value$plusargs("eskbq6_params_low=%s", low_file)) begin
+            if ($value$plusargs("eskbq6_params=%s", param_file))
+                $fatal(1, "eskbq6_model: give either one parameter file or both range files");
+            load(low_file);
+            keep(LOW);
+            load(high_file);
+            keep(HIGH);
+            two_sets = 1;
+        end else if ($value$plusargs("eskbq6_params=%s", param_file)) begin
+            load(param_file);
+        end else
+            $fatal(1, "eskbq6_model: no parameter file, give +eskbq6_params=FILE %s",
+                   "or +eskbq6_params_high=FILE and +eskbq6_params_low=FILE");
     end
 
     // ------------------------------------------------------------------------
@@ -232,6 +314,7 @@ module eskbq6_model (
     real period = 0.0;
 
     always @(posedge fclk) begin
+        follow_range();
         if (last_rise >= 0.0)
             period = $realtime - last_rise;
         last_rise = $realtime;
@@ -250,6 +333,7 @@ module eskbq6_model (
     end
 
     always @(negedge fclk) begin
+        follow_range();
         for (int x = 0; x < BIQUADS; x++) begin
             hold_1(x);
             hold_2(x);
