@@ -138,3 +138,30 @@ def test_command_without_run_folder_fails(tmp_path):
     done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=environment)
     assert done.returncode != 0
     assert done.stdout == ""
+
+
+def test_each_range_characterised_at_its_own_clock(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.delenv("SIGNOFF_FCLK", raising=False)
+    seen = []
+
+    def fake(sample):
+        with open(sample.header) as handle:
+            seen.append((sample.fclk, sample.quarter, handle.read()))
+        parameters = ideal_parameters()
+        parameters["phase_ns"] = 0.1 / sample.fclk * 1e9
+        return parameters
+
+    monkeypatch.setattr(range_settle, "characterise", fake)
+    files, _ = range_settle.characterise_ranges(str(tmp_path))
+    assert [(fclk, quarter) for fclk, quarter, _ in seen] == [(2e6, 0), (2e5, 1)]
+    assert ".param fclk = 2000000.0" in seen[0][2] and f".include {header}" in seen[0][2]
+    assert ".param fclk = 200000.0" in seen[1][2]
+    assert "phase_ns         50" in open(files["high"]).read()
+    assert "phase_ns         500" in open(files["low"]).read()
