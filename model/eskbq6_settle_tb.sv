@@ -43,11 +43,21 @@ module eskbq6_settle_tb;
         level = out;
     end
 
+    localparam int KEPT = 4096;
+
+    real kept_means [KEPT];
+    int  kept = 0;
+    bit  keeping = 0;
+
     always @(posedge fclk) begin
         integrate();
         if (cycle_start >= 0.0) begin
             cycle_mean = (area - cycle_area) / ($realtime - cycle_start);
             cycles++;
+            if (keeping && kept < KEPT) begin
+                kept_means[kept] = cycle_mean;
+                kept++;
+            end
         end
         cycle_start = $realtime;
         cycle_area = area;
@@ -57,9 +67,11 @@ module eskbq6_settle_tb;
     // Range change with an input step
     // ------------------------------------------------------------------------
     // settled and fclk can rise at the same clk edge, so each reading waits
-    // 1 ns for the cycle that ends there.
+    // 1 ns for the cycle that ends there. The error is the largest from the
+    // rise of settled on, because the highest-Q section still rings then and
+    // the error at the rise alone depends on where in a ring it falls.
 
-    real start_level, rise_level, final_level, edge_at, error_pct, worst = 0.0;
+    real start_level, rise_level, final_level, edge_at, step, error_pct, rise_pct, worst = 0.0;
 
     task automatic wait_settled(input string name);
         automatic bit rose = 0;
@@ -74,6 +86,11 @@ module eskbq6_settle_tb;
         #1;
     endtask
 
+    function automatic real percent(input real level);
+        percent = (level - final_level) / step * 100.0;
+        if (percent < 0) percent = -percent;
+    endfunction
+
     task automatic change(input logic level_hi, input real target, input string name);
         #(3 * CLK_NS + 1);
         start_level = cycle_mean;
@@ -84,17 +101,24 @@ module eskbq6_settle_tb;
         rise_level = cycle_mean;
         $display("%s: settled %0.3f periods after the edge", name,
                  ($realtime - 1 - edge_at) / (level_hi ? CLK_NS : 10 * CLK_NS));
+        kept = 0;
+        keeping = 1;
         repeat (final_periods) @(posedge fclk);
         #1;
+        keeping = 0;
         final_level = cycle_mean;
-        if (final_level == start_level) begin
+        step = final_level - start_level;
+        if (step == 0.0) begin
             $display("FAIL %s: the output did not move", name);
             $finish;
         end
-        error_pct = (rise_level - final_level) / (final_level - start_level) * 100.0;
-        if (error_pct < 0) error_pct = -error_pct;
+        rise_pct = percent(rise_level);
+        error_pct = rise_pct;
+        for (int k = 0; k < kept; k++)
+            if (percent(kept_means[k]) > error_pct) error_pct = percent(kept_means[k]);
         if (error_pct > worst) worst = error_pct;
         $display("%s: before %0.6f V, at the rise %0.6f V, final %0.6f V", name, start_level, rise_level, final_level);
+        $display("settle_error_at_rise_%s_pct = %0.6g", name, rise_pct);
         $display("settle_error_%s_pct = %0.6g", name, error_pct);
     endtask
 

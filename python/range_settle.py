@@ -17,7 +17,8 @@ SOURCES = [os.path.join(ROOT, "rtl", "range_ctrl.sv"),
            os.path.join(ROOT, "model", "eskbq6_model.sv"),
            os.path.join(ROOT, "model", "eskbq6_settle_tb.sv")]
 RANGES  = (("high", 2e6), ("low", 2e5))
-RESULTS = ("settle_error_down_pct", "settle_error_up_pct", "settle_error_pct")
+RESULTS = ("settle_error_pct", "settle_error_down_pct", "settle_error_up_pct",
+           "settle_error_at_rise_down_pct", "settle_error_at_rise_up_pct")
 
 
 # ----------------------------------------------------------------------------
@@ -52,7 +53,8 @@ def characterise_ranges(folder):
 # ----------------------------------------------------------------------------
 
 def run_settle(folder, high, low, sources=SOURCES):
-    """Settle errors in percent of the step, from the model and range_ctrl in Icarus."""
+    """Settle errors in percent of the step, the largest from the rise of settled on and
+    the one at the rise, from the model and range_ctrl in Icarus."""
     binary = os.path.join(folder, "settle.vvp")
     build = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources],
                            capture_output=True, text=True)

@@ -60,21 +60,27 @@ def test_ideal_filter_at_the_design_count(tmp_path):
     high, low = parameter_files(tmp_path, ideal_parameters(), ideal_parameters())
     result = range_settle.run_settle(str(tmp_path), high, low)
     errors = step_errors(560)
-    assert errors[512:540].min() * 0.9 < result["settle_error_down_pct"] < errors[512:540].max() * 1.1
+    at_rise = result["settle_error_at_rise_down_pct"]
+    assert errors[512:540].min() * 0.9 < at_rise < errors[512:540].max() * 1.1
+    assert result["settle_error_down_pct"] >= at_rise
     assert result["settle_error_pct"] == max(result["settle_error_down_pct"],
                                              result["settle_error_up_pct"])
     assert result["settle_error_pct"] < 0.02
 
 
 def test_short_count_matches_step_response(tmp_path):
-    # The switch to 200 kHz adds a few periods to the count, and the 2 MHz
-    # clock returns 20 to 25 periods before its count starts.
+    # The held output of the ideal model is the z-domain step response, read
+    # at the number of filter clocks since the step. It rings up to 5.54% at
+    # clock 164 after 4.59% at clock 155, where the count of 150 ends in the
+    # low range, and 3.81% at clock 152, where it ends in the high range.
     high, low = parameter_files(tmp_path, ideal_parameters(), ideal_parameters())
     result = range_settle.run_settle(str(tmp_path), high, low, short_count(tmp_path, 150))
-    errors = step_errors(200)
-    down = errors[151:160]
-    assert np.min(np.abs(down / result["settle_error_down_pct"] - 1)) < 0.01
-    assert errors[170:181].min() < result["settle_error_up_pct"] < errors[170:181].max()
+    errors = step_errors(400)
+    at_rise = result["settle_error_at_rise_down_pct"]
+    assert np.min(np.abs(errors[151:160] / at_rise - 1)) < 0.01
+    assert result["settle_error_down_pct"] == pytest.approx(errors[151:].max(), rel=0.01)
+    assert np.min(np.abs(errors[145:165] / result["settle_error_at_rise_up_pct"] - 1)) < 0.01
+    assert result["settle_error_up_pct"] == pytest.approx(errors[151:].max(), rel=0.01)
     assert result["settle_error_pct"] == result["settle_error_down_pct"]
 
 
