@@ -80,7 +80,12 @@ class Sample:
                 raise CharacteriseError(f"no file {path}")
         self.fclk = None
         self.quarter = None
+        self.clock_line = ""
         if clocked:
+            # A clock of the bench's own is not in signoff's header, so each
+            # deck gets it as .param fclk.
+            if fclk is not None:
+                self.clock_line = f".param fclk = {float(fclk)!r}\n"
             self.fclk = float(os.environ["SIGNOFF_FCLK"]) if fclk is None else float(fclk)
             self.quarter = 0 if self.fclk > HIGH_RANGE else 1
         self.costs = {}
@@ -99,7 +104,8 @@ class Sample:
             else:
                 body = body.replace(f"${key}", str(value))
         body = self.inline(body)
-        text = (f"{lines[0]}\n.include {self.header}\n.include {self.netlist}\n{body}")
+        text = (f"{lines[0]}\n.include {self.header}\n{self.clock_line}"
+                f".include {self.netlist}\n{body}")
         path = self.path(name + ".sp")
         with open(path, "w") as handle:
             handle.write(text)

@@ -33,14 +33,6 @@ def characterise_ranges(folder):
         sample = Sample(fclk=fclk)
         sample.folder = os.path.join(folder, f"fclk_{name}")
         os.makedirs(sample.folder, exist_ok=True)
-
-        # The block decks read .param fclk, which signoff's header holds only
-        # for a row with fclk in its conditions, so each range gets its own.
-        header = os.path.join(sample.folder, "header.spice")
-        with open(header, "w") as handle:
-            handle.write(f".include {sample.header}\n.param fclk = {fclk!r}\n")
-        sample.header = header
-
         parameters = characterise(sample)
         files[name] = os.path.join(folder, f"model_{name}.params")
         write_parameters(files[name], parameters)

@@ -92,6 +92,11 @@ def read_record(path, names):
             raise FitError(f"{path}: no column {name} (header: {' '.join(header)})")
     if len(data) < 2:
         raise FitError(f"{path}: empty record")
+    # ngspice can store a time point twice at a breakpoint. Such a row repeats
+    # every value of the one before, and is dropped.
+    repeated = np.nonzero(np.diff(data[:, 0]) == 0)[0] + 1
+    repeated = [row for row in repeated if np.array_equal(data[row], data[row - 1])]
+    data = np.delete(data, repeated, axis=0)
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise FitError(f"{path}: time does not rise through the record")

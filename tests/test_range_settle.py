@@ -158,7 +158,7 @@ def test_each_range_characterised_at_its_own_clock(tmp_path, monkeypatch):
     seen = []
 
     def fake(sample):
-        with open(sample.header) as handle:
+        with open(sample.deck("probe", "benches/model/opamp.sp", {})) as handle:
             seen.append((sample.fclk, sample.quarter, handle.read()))
         parameters = ideal_parameters()
         parameters["phase_ns"] = 0.1 / sample.fclk * 1e9

@@ -159,6 +159,32 @@ def test_whole_record_passes_through_the_command(tmp_path):
     assert float(figures["gain_fc_db"]) == pytest.approx(-6.0206, abs=1e-3)
 
 
+def test_repeated_time_point_is_read_once(tmp_path):
+    time = clock_time(per_cycle=16)
+    vin = tones(time, [(0.15, FC / 2, 0.0), (0.15, FC, 0.0), (0.15, 2 * FC, 0.0)])
+    vout = 1.65 - (vin - 1.65) * 0.5
+    repeat = np.insert(np.arange(len(time)), 2001, 2000)
+    write_record(tmp_path / "response.dat", time[repeat], vin[repeat], vout[repeat])
+    result = run_cli("response", "--dir", str(tmp_path), "--fclk", str(FCLK))
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["gain_fc_db"]) == pytest.approx(-6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("shift", [1e-3, -1e-3])
+def test_repeated_time_with_another_value_fails(tmp_path, shift):
+    time = clock_time(per_cycle=16)
+    vin = tones(time, [(0.15, FC, 0.0)])
+    vout = vin.copy()
+    repeat = np.insert(np.arange(len(time)), 2001, 2000)
+    vout = vout[repeat]
+    vout[2001] += shift
+    write_record(tmp_path / "response.dat", time[repeat], vin[repeat], vout)
+    result = run_cli("response", "--dir", str(tmp_path), "--fclk", str(FCLK))
+    assert result.returncode != 0
+    assert "time does not rise" in result.stderr
+
+
 # ----------------------------------------------------------------------------
 # Single tone at fc
 # ----------------------------------------------------------------------------
