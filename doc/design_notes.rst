@@ -726,29 +726,68 @@ left a transient that is not one of the filter's modes.
 11.2 Range switch
 -----------------
 
-The range_switch bench runs the 20 kHz range from reset with the input 0.25 V
-above vcm. settled rises near period 525. range_hi is taken low at period 540
-and high again at period 600, so the run shows settled falling, the clock
-switching in both directions and settled rising 512 periods after the clock
-is back. The bench prints the shortest high and low time of fclk at the
-core's input over the whole run, the delay from a range_hi edge to the fall
-of settled, the periods from the last range_hi edge to the rise of settled,
-and the output's error at that rise against the mean of its last 20 periods,
-in percent of its distance from vcm. Its rows are the project's own
-(switch_pulse_high, switch_pulse_low, switch_flag_fall, switch_flag_rise and
-switch_settling).
+The logic sets the switch's timing, so those figures come from range_ctrl in
+Icarus (``tests/logic/range_ctrl_switch_tb.sv``, run by ``scripts/logic`` as
+part of the logic bench). The testbench repeats the transistor bench's edges
+(reset for 5 periods, range_hi low at period 540 and high at 600). It then
+sweeps the range_hi edge over 32 phases of a 200 kHz period, first with a
+whole settle in each range and then with the low range held for 60 periods.
+On commit 8e8d397 it read the figures below (RTL).
 
-In ``signoff run --release`` on commit 4fc6013 (schematic with biquad C
-extracted, tt) the bench read 250 ns as the shortest fclk high and low time,
-1250.5 ns from the range_hi edge to the fall of settled, 530.5 periods from
-the last range_hi edge to the rise of settled, and an output error of 0.058%
-at that rise. The run took 2738 s. The output sits 0.25 V below vcm, because
-the filter inverts. Read from the record, each change gave a spike of
-about 78 mV at out lasting well under one 2 MHz period, and moved the
-output's one-period average by up to 7.4 mV at the change to the low range
-and 7.5 mV at the return. From 400 us on, 100 us after the return and 160 us
-before settled rose, the one-period average stayed within 0.2 mV of its
-final value.
+=========================================  ===========  ===========  ===========
+Figure                                     Same edges   Worst case   Limit
+=========================================  ===========  ===========  ===========
+Shortest fclk high and low time            250 ns       250 ns       245 ns
+range_hi edge to fall of settled           1249.0 ns    1499.0 ns    1500 ns
+Periods from range_hi edge to settled      530.50       514.03 to    512 to 540
+                                                        536.75
+=========================================  ===========  ===========  ===========
+
+The longest fall comes from an edge just after a clk rising edge, three clk
+periods less 1 ns. The transistor figures of the same switch (``make
+range_switch_full``, schematic with biquad C extracted, tt, on commit
+6916c90, 2376 s and 285,997 time steps) were 250 ns, 1250.5 ns, 530.5 periods
+and an output error of 0.0575% at the rise of settled, as in the release run
+on commit 4fc6013. RTL and transistors differ by 1.5 ns in the fall of
+settled, because the RTL testbench samples settled at its own clk edges.
+
+The range_switch bench keeps the whole filter and the logic for a short
+window at tt. The input sits at vcm. range_hi falls 15 us after reset and
+rises 50 us later, and the run stops 40 periods after the clock is back at
+2 MHz. On commit 354c586 it took 188 s and 25,538 time steps (243 steps a
+2 MHz cycle and 849 a 200 kHz cycle). The shortest high times of p1 and p2
+were 242.8 ns and those of p1e and p2e 239.2 ns, so no phase was shortened
+across either change. The row switch_phase_min asks for 235 ns, which a phase
+cut by a glitch, or by an fclk pulse of 245 ns, would miss. The output's
+average over each fclk cycle moved by up to 1.93 mV at the change to the low
+range and 2.20 mV at the return. The same averages over the whole run read
+0.93 and 1.14 mV. The 7.4 and 7.5 mV once recorded here for the release run
+came from another averaging of its record and were not reproduced.
+
+11.3 Settling with the model
+----------------------------
+
+The range_settle bench characterises the model at tt at 2 MHz and at 200 kHz
+and runs it with range_ctrl in Icarus, with quarter_b choosing the parameter
+set at each fclk edge. The input steps by 0.25 V at each range_hi edge, to the
+low range and back. The figure is the output's largest distance from its
+final value (taken 1000 periods later) from the rise of settled on, in
+percent of the step. Biquad C still rings at the rise, so the error at the
+rise alone depends on the ring's phase: with the count cut to 250 it read
+only 0.659%. On commit 8e8d397 the bench took 83 s and read the values below
+(model).
+
+=============================  ===========  ===========
+Run                            Largest      At the rise
+=============================  ===========  ===========
+Count 512, to the low range    0.0150%      0.0119%
+Count 512, back to 2 MHz       0.0150%      0.0052%
+Count 250 (scratch copy)       1.016%       0.659%
+=============================  ===========  ===========
+
+The run with a count of 250 was made once on a scratch copy of range_ctrl and
+is not part of the project. The settle run does not model clear_n, because
+the model has no reset input.
 
 12. Noise estimate
 ==================

@@ -152,12 +152,13 @@ def spectrum_plot(spec, corner, out):
 
 
 def range_switch_plot(spec, out):
-    """range_hi, settled, the filter clock near the switch and the output."""
-    folder = glob.glob(os.path.join(spec, "range_switch", "tt*"))
+    """range_hi, settled, the filter clock near the switch and the output, from
+    the whole switch on transistors (make range_switch_full)."""
+    folder = glob.glob(os.path.join(spec, "range_switch_full", "tt*"))
     if len(folder) != 1:
-        raise SystemExit(f"no single range_switch run in {spec}")
+        raise SystemExit(f"no single range_switch_full run in {spec}")
     time, (fclk, vout, vcm, vddl, range_src, settled) = read_record(
-        os.path.join(folder[0], "range_switch.dat"),
+        os.path.join(folder[0], "range_switch_full.dat"),
         ["v(xdut.fclk)", "v(out)", "v(vcm)", "v(vddl)", "v(range_src)", "v(settled_v)"])
     level = np.median(vddl)
     edges = np.sort(np.concatenate([crossings(time, range_src, level / 2, True),
@@ -191,6 +192,8 @@ def main():
     parser = argparse.ArgumentParser(description="Plots of a sign-off run.")
     parser.add_argument("--spec", default="build/signoff/eskbq6/spec")
     parser.add_argument("--model", default="build/model", help="folder of make model_sweep's CSV files")
+    parser.add_argument("--range-switch", default="build/range_switch_full/spec",
+                        help="spec folder of make range_switch_full")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
@@ -199,7 +202,7 @@ def main():
     model_response_plot(args.spec, args.model, args.corner, os.path.join(args.out, "model_response_tt.png"))
     mismatch_plot(args.spec, os.path.join(args.out, "mismatch_tt.png"))
     spectrum_plot(args.spec, args.corner, os.path.join(args.out, "spectrum_tt.png"))
-    range_switch_plot(args.spec, os.path.join(args.out, "range_switch_tt.png"))
+    range_switch_plot(args.range_switch, os.path.join(args.out, "range_switch_tt.png"))
     return 0
 
 
