@@ -748,8 +748,8 @@ periods less 1 ns. The transistor figures of the same switch (``make
 range_switch_full``, schematic with biquad C extracted, tt, on commit
 6916c90, 2376 s and 285,997 time steps) were 250 ns, 1250.5 ns, 530.5 periods
 and an output error of 0.0575% at the rise of settled, as in the release run
-on commit 4fc6013. RTL and transistors differ by 1.5 ns in the fall of
-settled, because the RTL testbench samples settled at its own clk edges.
+on commit 4fc6013. The 1.5 ns between the RTL and transistor figures for the
+fall of settled was not traced.
 
 The range_switch bench keeps the whole filter and the logic for a short
 window at tt. The input sits at vcm. range_hi falls 15 us after reset and
