@@ -333,8 +333,10 @@ what it showed and what was done.
        step longer than 250 ns drops master-clock edges.
      - medium
      - Every deck that runs the logic keeps its step at 40 ns or less.
-     - Bench ``range_switch`` reads the shortest fclk pulse and the settle
-       count over the whole run.
+     - Bench ``range_switch`` reads the shortest high time of every clkgen
+       phase across both range changes (row ``switch_phase_min``). ``make
+       range_switch_full`` reads the shortest fclk pulse and the settle count
+       over the whole switch.
    * - 5.3
      - With each synchroniser cut to one flip-flop, no random sequence gave a
        short fclk pulse, so that slip would not be caught.
@@ -374,9 +376,10 @@ what it showed and what was done.
      - low
      - No change. The disturbance decays long before settled rises (512
        periods).
-     - Bench ``range_switch`` switches from the high range to the low one
-       and back, and reads the output's error when settled rises after the
-       return.
+     - Bench ``range_switch`` reads the output's disturbance across both
+       changes on transistors, and bench ``range_settle`` the output's error
+       from the rise of settled on, on the model with range_ctrl (row
+       ``switch_settling``).
    * - 5.8
      - A fast-to-slow switch can hold fclk low for 25 clk periods, longer
        than the plan stated.
