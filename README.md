@@ -66,17 +66,17 @@ The main job, the response bench at typical in both ranges:
 
     make response
 
-It builds the leaf netlists and the drawn biquad C, then runs the two ranges side by side, one ngspice process each, and judges every row that reads the bench in the ranges that the row names.
+It builds the leaf netlists and the drawn biquad C, then runs the two ranges side by side, one ngspice process each (about 6 and 8 minutes at 2 MHz and 200 kHz with other runs beside them), and judges every row that reads the bench in the ranges that the row names.
 
-The tests (build, measurement tests, sign-off of every configuration, the pending list and the time of each stage), which CI runs through `.ci/run` after installing what is missing:
+The tests (build, measurement tests, sign-off of every configuration, the pending list, the time of each stage and the core-minutes of the sign-off runs), which CI runs through `.ci/run` after installing what is missing:
 
     scripts/check
 
-The datasheet plots, after a sign-off run and `make model_sweep`, need matplotlib:
+The datasheet plots, after a sign-off run, `make model_sweep` and `make range_switch_full`, need matplotlib:
 
     make plots
 
-Runs outside CI, each of whose results is recorded in the design notes: `make crossings` (the block benches at the corner crossings, about 5 minutes on two cores), `make rz_compare` (the loop bench with the triode Rz, a fixed resistor and none, about 100 CPU minutes), `make model_sweep` (the model's magnitude response from fc/10 to 10 fc, about 1 minute), `make model_mismatch` (the model's gain at fc over 300 mismatch samples in each range, about 6 CPU hours), `make noise` (the output noise estimate) and `make layout-png` (the layout picture, with KLayout's Python module).
+Runs outside CI, each of whose results is recorded in the design notes: `make crossings` (the block benches at the corner crossings, about 5 minutes on two cores), `make rz_compare` (the loop bench with the triode Rz, a fixed resistor and none, about 100 CPU minutes), `make model_sweep` (the model's magnitude response from fc/10 to 10 fc, about 1 minute), `make model_mismatch` (the model's gain at fc over 300 mismatch samples in each range, about 6 CPU hours), `make range_switch_full` (the whole range switch and settle on transistors with the logic in the run, about 40 minutes on one core), `make noise` (the output noise estimate) and `make layout-png` (the layout picture, with KLayout's Python module).
 
 ## 4. Contents
 
@@ -87,18 +87,20 @@ The table below lists where each part of the design lives.
 | `xschem/` | Leaf schematics, the source of every leaf cell |
 | `netlist/` | Hand-written levels above the leaves: biquads, post-filter, core, the drawn biquad C cell and the IP with its logic (`eskbq6.sp`) |
 | `layout/biquad_c_cell.tcl` | Magic script of the drawn biquad C: both opamps, bqc_array and their routing (`make layout`) |
-| `benches/` | Whole-filter benches (`response`, `loop`, `startup`, `thd`, `feedthrough`, `range_switch`) around the IP (`benches/include/top_fixture.sp`), the model's decks in `benches/model/`, block benches in `benches/blocks/`, the crossing corners (`benches/crossings.toml`, `make crossings`) and the Rz variants of `make rz_compare` |
+| `benches/` | Whole-filter benches (`response`, `loop`, `startup`, `thd`, `feedthrough`, `range_switch`, `range_switch_full`) around the IP (`benches/include/top_fixture.sp`), the model's decks in `benches/model/`, block benches in `benches/blocks/`, the crossing corners (`benches/crossings.toml`, `make crossings`) and the Rz variants of `make rz_compare` |
 | `python/filter_design.py` | z-domain design, capacitor ratios and design poles (`make ratios`) |
 | `python/tonefit.py` | Tone-fitting DFT with the filter's start-up modes, post script of the transient benches |
 | `python/loopgain.py` | Phase margins from the loop bench's Tian probes |
 | `python/bqc_loopgain.py` | Phase margins of the drawn biquad C's own loop bench |
 | `python/charge.py`, `python/capratio.py` | Switch charge and offset from `array_charge`, capacitor ratios and their gain at fc from `cap_ratio` |
 | `python/records.py` | Reader of the benches' wrdata records, shared by both post scripts |
-| `rtl/range_ctrl.sv` | Range-control logic; its testbench and reset test are in `tests/logic/`, run by `scripts/logic` |
+| `rtl/range_ctrl.sv` | Range-control logic; its testbench, reset test and range-switch test are in `tests/logic/`, run by `scripts/logic` |
 | `flow/`, `scripts/flow` | Configuration, constraints and driver of the stock OpenROAD flow on range_ctrl |
 | `model/` | Real-number model of the filter and its testbench |
 | `python/characterise.py` | Characterisation of the model from transistor block benches, the benches `model`, `model_check` and `model_sweep` |
-| `python/range_switch.py` | Clock, settle flag and output across the range switch |
+| `python/range_switch.py` | Clock phases, settle flag and output across the range switch |
+| `python/range_settle.py` | The model with range_ctrl across a range switch and an input step (bench `range_settle`) |
+| `python/run_times.py` | Wall time and core-minutes of each sign-off stage, printed by CI |
 | `python/noise_estimate.py` | Output noise estimate from .noise and kT/C |
 | `python/datasheet.py` | Characteristics tables of the datasheet from a sign-off run |
 | `python/plots.py` | Datasheet plots from a sign-off run (`make plots`) |
