@@ -198,16 +198,22 @@ complements of fclk, quarter_b and clear_n made in the logic, so the core
 starts in the logic's reset state (clock low, quarter bias, integrators in
 reset).
 
-The range_switch bench shows a change in place, on the schematic with biquad
-C extracted and the logic in the run, at tt. The filter runs in the 20 kHz
-range from reset with its input 0.25 V above vcm. range_hi is taken low at
-270 us, after settled has risen, and high again at 300 us. In the sign-off
-run of section 4 the shortest fclk high and low times at the core's input
-were 250 ns, and settled fell 1250.5 ns after the range_hi edge. It rose
-530.5 periods after the last edge (the switch's own time and the 512-period
-count), when the output was within 0.058% of its final value. The plot shows
-range_hi and settled, the filter clock around the two changes, and the
-output, which sits below vcm because the filter inverts.
+A range change was run in place on transistors (``make range_switch_full``,
+schematic with biquad C extracted and the logic in the run, tt, commit
+6916c90). The filter runs in the 20 kHz range from reset with its input
+0.25 V above vcm. range_hi is taken low at 270 us, after settled has risen,
+and high again at 300 us. The shortest fclk high and low times at the core's
+input were 250 ns, and settled fell 1250.5 ns after the range_hi edge. It
+rose 530.5 periods after the last edge (the switch's own time and the
+512-period count), when the output was within 0.058% of its final value. The
+plot shows range_hi and settled, the filter clock around the two changes,
+and the output, which sits below vcm because the filter inverts.
+
+In the sign-off run the switch's timing is judged on the RTL (the logic
+bench, over 32 range_hi phases), clkgen's phases across both changes on a
+short transistor window (bench range_switch, every phase at least 235 ns),
+and the output's settling on the model with range_ctrl (bench range_settle,
+within 1% of a 0.25 V input step from the rise of settled on).
 
 .. image:: range_switch_tt.png
 
