@@ -12,9 +12,13 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from records import RecordError, read_table  # noqa: E402
 
-BUFFERS     = ["xbuf_vcm", "xbuf_pf"]
-INTEGRATORS = [f"xs{state}{biquad}.xi{amp}"
-               for state in (1, 2, 3) for biquad in "abc" for amp in (1, 2)]
+# Probes of each deck, named by instance as in the decks
+DECKS = {f"loop_{biquad}": [f"xs{state}{biquad}.xi{amp}" for state in (1, 2, 3) for amp in (1, 2)]
+         for biquad in "abc"}
+DECKS["loop_followers"] = ["xbuf_vcm", "xbuf_pf"]
+
+BUFFERS      = DECKS["loop_followers"]
+INTEGRATORS  = DECKS["loop_a"] + DECKS["loop_b"] + DECKS["loop_c"]
 LEVEL_WINDOW = 0.5
 
 
@@ -87,16 +91,26 @@ def print_figures(figures):
 
 
 def margins(folder):
-    levels = output_levels(os.path.join(folder, "loop_op.dat"))
-    vcm = levels["v(vcm)"]
+    """Figures of every probe, each output level taken against its own deck's vcm."""
     figures = {}
-    for probe in BUFFERS + INTEGRATORS:
-        column = f"v({probe}.f)"
-        if column not in levels:
-            raise LoopError(f"loop_op.dat: no column {column}")
-        record = os.path.join(folder, f"loop_{probe}.dat")
-        figures[probe] = probe_figures(record, probe, levels[column], vcm)
-    return figures
+    for deck, probes in DECKS.items():
+        levels = output_levels(os.path.join(folder, f"{deck}_op.dat"))
+        vcm = levels["v(vcm)"]
+        for probe in probes:
+            column = f"v({probe}.f)"
+            if column not in levels:
+                raise LoopError(f"{deck}_op.dat: no column {column}")
+            record = os.path.join(folder, f"loop_{probe}.dat")
+            figures[probe] = probe_figures(record, probe, levels[column], vcm)
+    return {probe: figures[probe] for probe in BUFFERS + INTEGRATORS}
+
+
+def report(figures):
+    print_figures({probe.replace(".", "_"): values for probe, values in figures.items()})
+    worst = min(INTEGRATORS, key=lambda probe: figures[probe][1])
+    print(f"pm_deg = {figures[worst][1]:.4g}")
+    print(f"pm_buffer_deg = {min(figures[probe][1] for probe in BUFFERS):.4g}")
+    print(f"worst integrator: {worst}")
 
 
 def main(argv=None):
@@ -111,11 +125,7 @@ def main(argv=None):
         print(f"loopgain: {error}", file=sys.stderr)
         return 1
 
-    print_figures({probe.replace(".", "_"): values for probe, values in figures.items()})
-    worst = min(INTEGRATORS, key=lambda probe: figures[probe][1])
-    print(f"pm_deg = {figures[worst][1]:.4g}")
-    print(f"pm_buffer_deg = {min(figures[probe][1] for probe in BUFFERS):.4g}")
-    print(f"worst integrator: {worst}")
+    report(figures)
     return 0
 
 

@@ -47,14 +47,16 @@ def write_loop(path, gain, frequency=FREQUENCY):
             handle.write(f" {f:.9e} {g.real:.9e} {g.imag:.9e}\n")
 
 
-def write_bench(folder, margins_of, levels=None):
-    """Records of every probe; margins_of maps a probe to its second pole."""
-    columns = ["v(vcm)"] + [f"v({p}.f)" for p in loopgain.BUFFERS + loopgain.INTEGRATORS]
-    values = [1.65] + [1.65 + (levels or {}).get(p, 0.0)
-                       for p in loopgain.BUFFERS + loopgain.INTEGRATORS]
-    with open(os.path.join(folder, "loop_op.dat"), "w") as handle:
-        handle.write(" " + " ".join(columns) + "\n")
-        handle.write(" " + " ".join(f"{v:.9e}" for v in values) + "\n")
+def write_bench(folder, margins_of, levels=None, vcm=None):
+    """Records of every probe; margins_of maps a probe to its second pole,
+    levels a probe to its offset and vcm a deck to its vcm."""
+    for deck, probes in loopgain.DECKS.items():
+        deck_vcm = (vcm or {}).get(deck, 1.65)
+        columns = ["v(vcm)"] + [f"v({p}.f)" for p in probes]
+        values = [deck_vcm] + [1.65 + (levels or {}).get(p, 0.0) for p in probes]
+        with open(os.path.join(folder, f"{deck}_op.dat"), "w") as handle:
+            handle.write(" " + " ".join(columns) + "\n")
+            handle.write(" " + " ".join(f"{v:.9e}" for v in values) + "\n")
     for probe in loopgain.BUFFERS + loopgain.INTEGRATORS:
         write_loop(os.path.join(folder, f"loop_{probe}.dat"),
                    two_pole(2000, 5e3, margins_of.get(probe, 40e6)))
@@ -115,6 +117,37 @@ def test_railed_output_voids_the_figure(tmp_path):
     assert result.returncode != 0
     assert "xs2b.xi2" in result.stderr
     assert "pm_deg" not in result.stdout
+
+
+def test_level_is_taken_against_its_own_decks_vcm(tmp_path):
+    low = {probe: -0.35 for probe in loopgain.DECKS["loop_b"]}
+    write_bench(tmp_path, {}, levels={**low, "xs2b.xi2": 0.3}, vcm={"loop_b": 1.3})
+    result = run_cli(tmp_path)
+    assert result.returncode != 0
+    assert "xs2b.xi2" in result.stderr
+
+    write_bench(tmp_path, {}, levels={**low, "xs2b.xi2": -0.3}, vcm={"loop_b": 1.3})
+    result = run_cli(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert figures["level_xs2b_xi2_mv"] == pytest.approx(50, abs=0.01)
+    assert figures["level_xs1b_xi1_mv"] == pytest.approx(0, abs=0.01)
+
+
+def test_every_probe_is_reported_once(tmp_path):
+    write_bench(tmp_path, {})
+    figures = figures_of(run_cli(tmp_path))
+    names = [name for name in figures if name.startswith("pm_") and name.endswith("_deg")]
+    assert len(names) == 20 + 2
+    assert sorted(sum(loopgain.DECKS.values(), [])) == sorted(loopgain.BUFFERS + loopgain.INTEGRATORS)
+
+
+def test_missing_deck_fails(tmp_path):
+    write_bench(tmp_path, {})
+    os.remove(tmp_path / "loop_c_op.dat")
+    result = run_cli(tmp_path)
+    assert result.returncode != 0
+    assert "loop_c_op.dat" in result.stderr
 
 
 def test_missing_probe_fails(tmp_path):
