@@ -18,6 +18,9 @@ from records import RecordError, read_table  # noqa: E402
 # are left out with them, and every f sits 0 V from a node that has one.
 HELD_NODES = {"vdd", "vddl", "hi", "quarter", "quarter_b"}
 
+# ngspice's last resort when gmin and source stepping fail
+TRANSIENT_START = "Transient op started"
+
 # Largest distance between a probe's output level in the AC deck and in the
 # operating point found from scratch
 LEVEL_AGREEMENT = 1e-3
@@ -118,35 +121,50 @@ def check_levels(deck, nodes, folder):
 # Decks
 # ----------------------------------------------------------------------------
 
+def fell_back(log):
+    return TRANSIENT_START in log
+
+
 def run_deck(sample, deck, probes):
     """Operating point from scratch, then every probe's two sweeps from it.
 
     Each ac in ngspice recomputes the operating point, and from scratch that
     takes gmin stepping on the held integrators, most of a sweep's time. The
-    sweeps therefore start from the first run's solution as a nodeset."""
+    sweeps therefore start from the first run's solution as a nodeset.
+
+    A first run that fell back to a transient operating point is only near a
+    DC solution (up to 80 mV at held outputs), so it only seeds the nodeset.
+    The sweeps' own operating point must then be reached without a fallback.
+    Returns whether the first run fell back."""
     template = f"benches/{deck}.sp"
-    sample.spice(f"{deck}_dc", template,
-                 {"NODESET": "", "ANALYSIS": OPERATING_POINT.format(deck=deck)})
+    log = sample.spice(f"{deck}_dc", template,
+                       {"NODESET": "", "ANALYSIS": OPERATING_POINT.format(deck=deck)})
+    from_transient = fell_back(log)
     nodes = read_operating_point(sample.path(f"{deck}_dc.raw"))
     write_nodeset(sample.path(f"{deck}.nodeset"), nodes)
 
     levels = " ".join(f"v({probe}.f)" for probe in probes)
     analysis = LOOP_GAIN.format(deck=deck, levels=levels, probes=" ".join(probes))
-    sample.spice(deck, template, {"NODESET": f".include {deck}.nodeset", "ANALYSIS": analysis})
-    check_levels(deck, nodes, sample.folder)
+    log = sample.spice(deck, template, {"NODESET": f".include {deck}.nodeset", "ANALYSIS": analysis})
+    if fell_back(log):
+        raise LoopError(f"{deck}: the sweeps' operating point fell back to a transient one")
+    if not from_transient:
+        check_levels(deck, nodes, sample.folder)
+    return from_transient
 
 
 def main():
     try:
         sample = Sample(clocked=False)
-        for deck, probes in DECKS.items():
-            run_deck(sample, deck, probes)
+        seeded = {deck: run_deck(sample, deck, probes) for deck, probes in DECKS.items()}
         figures = loopgain.margins(sample.folder)
     except (CharacteriseError, LoopError, RecordError) as error:
         print(f"loop_bench: {error}", file=sys.stderr)
         return 1
 
     loopgain.report(figures)
+    for deck, from_transient in seeded.items():
+        print(f"{deck}_seeded_by_transient = {int(from_transient)}")
     for name, seconds in sample.costs.items():
         print(f"{name}_seconds = {seconds:.1f}")
     return 0

@@ -74,3 +74,14 @@ def test_level_missing_from_the_operating_point_fails(tmp_path):
     write_levels(tmp_path, "loop_a", {"vcm": 1.65012, "xs3a.xi1.f": 1.6})
     with pytest.raises(LoopError, match="xs3a.xi1.f"):
         loop_bench.check_levels("loop_a", nodes, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Fallback of the operating point
+# ----------------------------------------------------------------------------
+
+def test_transient_fallback_is_seen():
+    with open(case("loop_dc_transient.log")) as handle:
+        assert loop_bench.fell_back(handle.read())
+    assert not loop_bench.fell_back("Note: Starting dynamic gmin stepping\n"
+                                    "Note: Dynamic gmin stepping completed\n")
