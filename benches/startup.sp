@@ -19,10 +19,8 @@ vsrc src vcm 0
 
 .control
 set num_threads=1
-* XSPICE devices cut trtol to 1, which nearly doubles the steps a cycle.
-* At 2 MHz trtol = 14 takes 24% fewer Newton iterations a cycle than 7, and
-* its output lies as close as that of 7 to a run at trtol = 2. At 200 kHz it
-* stopped on a NaN at slow_cold, so that range keeps 7.
+* XSPICE devices cut trtol to 1, which nearly doubles the steps a cycle, so
+* the analog truncation tolerance is kept at its default.
 set xtrtol=7
 let time_step = period/64
 * At 200 kHz the step stays at or below 40 ns, because a 78 ns step led into
@@ -35,7 +33,6 @@ end
 * released.
 if period < 1e-6
   option klu
-  set xtrtol=14
 else
   option rshunt=1e12
 end
