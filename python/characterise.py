@@ -41,7 +41,11 @@ CHARGE_RELTOL = "1e-4"
 RAMP_RESET_CYCLES = 4
 NO_OPERATING_POINT = "operating point could not be simulated"
 
-CHECK_CYCLES  = 200
+# model_check runs the transistors and the model with the same tone from
+# t = 0 and reads both records with the same fit.
+CHECK_CYCLES      = 175
+TONE_AMPLITUDE    = 0.15
+TONE_RESET_CYCLES = 5
 
 INCLUDE = re.compile(r"^\s*\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 COSIM   = re.compile(r'sim_args=\["\$ROOT/([^"]+)"\]')
@@ -288,8 +292,8 @@ def write_parameters(path, parameters):
 # Model
 # ----------------------------------------------------------------------------
 
-def run_model(folder, parameter_file, fclk, tone_hz, window_cycles=400, skip_cycles=800):
-    """Gain at the tone (dB) and output offset (mV) of the model in Icarus."""
+def simulate(folder, parameter_file, fclk, tone_hz, *plusargs):
+    """Build and run the model's testbench in Icarus and return its output."""
     binary = os.path.join(folder, "model.vvp")
     build = subprocess.run(["iverilog", "-g2012", "-o", binary, *MODEL_SOURCES],
                            capture_output=True, text=True)
@@ -297,13 +301,64 @@ def run_model(folder, parameter_file, fclk, tone_hz, window_cycles=400, skip_cyc
         raise CharacteriseError(f"iverilog: {build.stderr.strip() or build.stdout.strip()}")
     done = subprocess.run(["vvp", "-n", binary, f"+eskbq6_params={parameter_file}",
                            f"+fclk_hz={fclk!r}", f"+tone_hz={tone_hz!r}",
-                           f"+window_cycles={window_cycles}", f"+skip_cycles={skip_cycles}"],
+                           f"+amplitude_v={TONE_AMPLITUDE!r}", *plusargs],
                           capture_output=True, text=True)
     if done.returncode != 0 or "FATAL" in done.stdout or "ERROR" in done.stdout:
         raise CharacteriseError(f"model: exit code {done.returncode}: "
                                 f"{(done.stdout + done.stderr).strip()[:400]}")
-    result = figures(done.stdout, ("gain_db", "offset_mv"), "model")
+    return done.stdout
+
+
+def run_model(folder, parameter_file, fclk, tone_hz, window_cycles=400, skip_cycles=800):
+    """Gain at the tone (dB) and output offset (mV) of the settled model."""
+    text = simulate(folder, parameter_file, fclk, tone_hz,
+                    f"+window_cycles={window_cycles}", f"+skip_cycles={skip_cycles}")
+    result = figures(text, ("gain_db", "offset_mv"), "model")
     return result["gain_db"], result["offset_mv"]
+
+
+def model_record(folder, parameter_file, fclk, cycles, release):
+    """Time, input and output of the model from t = 0, clocked from the release (s)."""
+    path = os.path.join(folder, "model_tone.dat")
+    if os.path.exists(path):
+        os.remove(path)
+    simulate(folder, parameter_file, fclk, fclk / filter_design.CLOCK_RATIO,
+             f"+record_file={path}", f"+record_cycles={cycles}", f"+release_ns={release * 1e9!r}")
+    try:
+        time_axis, (vin, vout) = tonefit.read_record(path, ["in", "out"])
+    except (tonefit.FitError, RecordError) as error:
+        raise CharacteriseError(f"model record: {error}")
+    return time_axis, vin, vout
+
+
+# ----------------------------------------------------------------------------
+# Tone fit
+# ----------------------------------------------------------------------------
+
+def fit_tone(time_axis, vin, vout, fclk, cycles):
+    """Gain at fc (dB) and output mean (mV) of a tone record over its first cycles.
+
+    The gain is tonefit's own figure, and the mean is the DC term of the same
+    fit, start-up modes included."""
+    try:
+        gain = tonefit.tone(time_axis, vin, vout, fclk, cycles)["gain_fc_db"]
+        grid, uout = tonefit.uniform(time_axis, vout, fclk, cycles)
+        _, mean, _ = tonefit.fit(grid, uout, [fclk / filter_design.CLOCK_RATIO],
+                                 tonefit.pole_rates(fclk), tonefit.SKIP_CYCLES / fclk)
+    except tonefit.FitError as error:
+        raise CharacteriseError(f"tone fit: {error}")
+    return gain, mean * 1e3
+
+
+def release_time(time_axis, reset):
+    """First fall of the core's integrator reset, in s."""
+    level = (reset.max() + reset.min()) / 2
+    if reset.max() - reset.min() < 0.5 or reset[0] < level:
+        raise CharacteriseError("the core's reset is not asserted at the start of the record")
+    falls = charge.crossings(time_axis, reset, level, False)
+    if len(falls) == 0:
+        raise CharacteriseError("the core's reset is never released")
+    return float(falls[0])
 
 
 # ----------------------------------------------------------------------------
@@ -328,21 +383,30 @@ def model_bench():
 
 def check_bench():
     sample = Sample()
-    sample.spice("tone", "benches/model/tone.sp", {"CYCLES": CHECK_CYCLES})
+    sample.spice("tone", "benches/model/tone.sp",
+                 {"CYCLES": CHECK_CYCLES, "AMPLITUDE": TONE_AMPLITUDE, "RESET_CYCLES": TONE_RESET_CYCLES})
     try:
-        time_axis, (vin, vout) = tonefit.read_record(sample.path("tone.dat"), ["v(in)", "v(out)"])
-        transistors = tonefit.tone(time_axis, vin, vout, sample.fclk, CHECK_CYCLES)["gain_fc_db"]
+        time_axis, (vin, vout, vcm, reset) = tonefit.read_record(
+            sample.path("tone.dat"), ["v(in)", "v(out)", "v(vcm)", "v(xdut.reset)"])
     except (tonefit.FitError, RecordError) as error:
         raise CharacteriseError(f"tone record: {error}")
+    release = release_time(time_axis, reset)
+    transistor_gain, transistor_mean = fit_tone(time_axis, vin - vcm, vout - vcm,
+                                                sample.fclk, CHECK_CYCLES)
 
     parameters = characterise(sample)
     path = sample.path("model.params")
     write_parameters(path, parameters)
-    fc = sample.fclk / filter_design.CLOCK_RATIO
-    model, _ = run_model(sample.folder, path, sample.fclk, fc)
-    lines = [("gain_error_db", abs(model - transistors)),
-             ("gain_fc_model_db", model),
-             ("gain_fc_transistor_db", transistors),
+    model_gain, model_mean = fit_tone(*model_record(sample.folder, path, sample.fclk,
+                                                    CHECK_CYCLES, release),
+                                      sample.fclk, CHECK_CYCLES)
+    lines = [("gain_error_db", abs(model_gain - transistor_gain)),
+             ("gain_fc_model_db", model_gain),
+             ("gain_fc_transistor_db", transistor_gain),
+             ("mean_error_mv", abs(model_mean - transistor_mean)),
+             ("mean_model_mv", model_mean),
+             ("mean_transistor_mv", transistor_mean),
+             ("release_us", release * 1e6),
              ("charge_ramped", float("charge" in sample.retried))]
     lines += [(f"{name}_seconds", cost) for name, cost in sample.costs.items()]
     return lines

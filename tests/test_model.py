@@ -7,6 +7,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -49,8 +50,8 @@ def run_raw(tmp_path, *plusargs):
     build = subprocess.run(["iverilog", "-g2012", "-o", binary, *characterise.MODEL_SOURCES],
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
-    return subprocess.run(["vvp", "-n", binary, "+fclk_hz=2e6", "+tone_hz=2e4", *plusargs],
-                          capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", binary, "+fclk_hz=2e6", "+tone_hz=2e4", "+amplitude_v=0.15",
+                           *plusargs], capture_output=True, text=True)
 
 
 def units_of(parameters):
@@ -170,6 +171,97 @@ def test_offset_matches_the_charge_balance(tmp_path):
     totals, _, _ = charge.offsets(result)
     _, offset = run_model(tmp_path, parameters, 2e5, 2e3)
     assert offset == pytest.approx(totals["out"], abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Tone record from t = 0, as model_check reads it
+# ----------------------------------------------------------------------------
+# Over 175 cycles the fit reads the ideal model 0.009 dB above its settled
+# gain and its mean 0.19 mV low, the same on the transistor record, so the
+# offsets are checked as differences.
+
+def record_fit(tmp_path, parameters, fclk, release_periods=14.5):
+    path = tmp_path / "model.params"
+    characterise.write_parameters(path, parameters)
+    record = characterise.model_record(str(tmp_path), str(path), fclk,
+                                       characterise.CHECK_CYCLES, release_periods / fclk)
+    return record, characterise.fit_tone(*record, fclk, characterise.CHECK_CYCLES)
+
+
+@pytest.mark.parametrize("fclk", [2e5, 2e6])
+def test_record_reads_the_design_gain_and_the_offset(tmp_path, fclk):
+    _, (gain, mean) = record_fit(tmp_path, ideal_parameters(), fclk)
+    parameters = ideal_parameters()
+    parameters["vos1_mv_a"] = 1.0
+    _, (_, shifted) = record_fit(tmp_path, parameters, fclk)
+    assert gain == pytest.approx(-3.0249, abs=0.015)
+    assert shifted - mean == pytest.approx(2.0, abs=0.01)
+
+
+def test_record_holds_the_model_until_the_release(tmp_path):
+    parameters = ideal_parameters()
+    parameters["post_vos_mv"] = -0.7
+    (time_axis, vin, vout), _ = record_fit(tmp_path, parameters, 2e6, release_periods=30)
+    held = time_axis < 30 / 2e6
+    assert time_axis[0] < 0.5 / 2e6 and time_axis[-1] >= characterise.CHECK_CYCLES / 2e6
+    assert vin[held].max() == pytest.approx(characterise.TONE_AMPLITUDE, rel=0.01)
+    assert vout[held].max() == 0 and vout[held].min() == 0
+    assert abs(vout[time_axis > 33 / 2e6]).min() > 0
+
+
+def test_fit_tone_reads_a_known_tone_both_ways():
+    fclk = 2e5
+    time_axis = np.arange(0, 175 * 40 + 1) / (40 * fclk)
+    vin = 0.15 * np.sin(2 * np.pi * fclk / RATIO * time_axis)
+    vout = 3e-3 - 0.5 * vin
+    gain, mean = characterise.fit_tone(time_axis, vin, vout, fclk, 175)
+    assert gain == pytest.approx(-6.0206, abs=1e-3)
+    assert mean == pytest.approx(3.0, abs=1e-3)
+    gain, mean = characterise.fit_tone(time_axis, vout - 3e-3, vin, fclk, 175)
+    assert gain == pytest.approx(6.0206, abs=1e-3)
+    assert mean == pytest.approx(0.0, abs=1e-3)
+
+
+def test_fit_tone_fails_on_a_short_record():
+    fclk = 2e6
+    time_axis = np.arange(0, 100 * 40 + 1) / (40 * fclk)
+    vin = np.sin(2 * np.pi * fclk / RATIO * time_axis)
+    with pytest.raises(characterise.CharacteriseError, match="tone fit"):
+        characterise.fit_tone(time_axis, vin, vin, fclk, 175)
+
+
+def test_release_is_the_first_fall_of_the_reset():
+    time_axis = np.linspace(0, 100e-6, 1001)
+    reset = np.where((time_axis < 12.34e-6) | (time_axis > 80e-6), 1.2, 0.0)
+    assert characterise.release_time(time_axis, reset) == pytest.approx(12.34e-6, abs=0.1e-6)
+
+
+@pytest.mark.parametrize("reset", [np.full(101, 1.2), np.full(101, 0.0),
+                                   np.r_[np.zeros(50), np.full(51, 1.2)]])
+def test_reset_never_released_or_never_asserted_fails(reset):
+    with pytest.raises(characterise.CharacteriseError, match="reset"):
+        characterise.release_time(np.linspace(0, 1e-4, 101), reset)
+
+
+def test_record_without_its_length_fails(tmp_path):
+    path = tmp_path / "model.params"
+    characterise.write_parameters(path, ideal_parameters())
+    result = run_raw(tmp_path, f"+eskbq6_params={path}", f"+record_file={tmp_path / 'r.dat'}",
+                     "+release_ns=0")
+    assert result.returncode != 0
+    assert "record_cycles" in result.stdout
+
+
+def test_model_without_an_amplitude_fails(tmp_path):
+    path = tmp_path / "model.params"
+    characterise.write_parameters(path, ideal_parameters())
+    binary = str(tmp_path / "model.vvp")
+    subprocess.run(["iverilog", "-g2012", "-o", binary, *characterise.MODEL_SOURCES], check=True)
+    result = subprocess.run(["vvp", "-n", binary, f"+eskbq6_params={path}", "+fclk_hz=2e6",
+                             "+tone_hz=2e4"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "amplitude_v" in result.stdout
+    assert "gain_db" not in result.stdout
 
 
 # ----------------------------------------------------------------------------

@@ -4,15 +4,16 @@ model tone: gain at fc of the whole filter on transistors
 * ============================================================================
 
 .include $ROOT/benches/include/top_fixture.sp
-.param reset_cycles = 5
+.param reset_cycles = $RESET_CYCLES
 .param range_cycles = 1e6
 .param range_return = 2e6
-.param tone = 0.15
+.param tone = $AMPLITUDE
 
+* The tone is centred on the IP's own vcm, as the model's input is.
 vdd  vdd 0 {vdd}
-vfc  src 0 sin({vdd/2} {tone} {fclk/100})
+vfc  src vcm sin(0 {tone} {fclk/100})
 
-.save v(in) v(out)
+.save v(in) v(out) v(vcm) v(xdut.reset)
 .csparam period = {period}
 
 .control
@@ -39,6 +40,6 @@ echo "steps_per_cycle = $&steps_per_cycle"
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata tone.dat v(in) v(out)
+wrdata tone.dat v(in) v(out) v(vcm) v(xdut.reset)
 .endc
 .end
