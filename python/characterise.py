@@ -29,15 +29,18 @@ CAP_TOLERANCE = 0.05         # measured against drawn capacitor
 PERIMETER_FF  = 0.04         # cap_cmim fringe per um, as in the charge bench
 HIGH_RANGE    = 1e6          # fclk above this is the 20 kHz range
 
-# Charge run: 2 cycles of reset, 1 to settle and 4 recorded at reltol 1e-4
-# read within 0.0007 fC and 0.004 mV of the 14-cycle run at tt. reltol 1e-3
-# moved the charge by up to 0.024 fC and the offset by 0.18 mV.
-RESET_CYCLES  = 2
+# Charge run at reltol 1e-4. The operating point is the reset state, so half
+# a cycle of reset is kept, and the record starts a tenth of a cycle after
+# its edge. Four recorded cycles are the least that give three transfers of
+# each phase. reltol 1e-3 moved the charge by up to 0.024 fC and the offset
+# by 0.18 mV.
+RESET_CYCLES  = 0.5
+SETTLE_CYCLES = 0.1
 CHARGE_CYCLES = 4
 CHARGE_RELTOL = "1e-4"
 
 # A sample whose operating point fails is run again from a supply ramp, with
-# two more cycles of reset for the bias to settle.
+# four cycles of reset for the bias to settle.
 RAMP_RESET_CYCLES = 4
 NO_OPERATING_POINT = "operating point could not be simulated"
 
@@ -248,7 +251,8 @@ def phase_time(record):
 def characterise(sample):
     """Run the block benches of this sample and return the model's parameters."""
     sample.spice("charge", "benches/model/charge.sp",
-                 {"RELTOL": CHARGE_RELTOL, "RESET_CYCLES": RESET_CYCLES, "CYCLES": CHARGE_CYCLES},
+                 {"RELTOL": CHARGE_RELTOL, "RESET_CYCLES": RESET_CYCLES,
+                  "SETTLE_CYCLES": SETTLE_CYCLES, "CYCLES": CHARGE_CYCLES},
                  retry={".param supply_ramp = 0": ".param supply_ramp = 1",
                         "RESET_CYCLES": RAMP_RESET_CYCLES})
     try:

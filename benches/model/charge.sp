@@ -6,7 +6,8 @@ model charge: switch charge, offsets in place and phase widths of the core
 * The core runs as in the filter with its input held at vcm through the
 * source resistor. Charge and offset come from this one run, because about
 * half of each charge spread follows the opamp offset through the plate
-* parasitics. The characterisation sets reset_cycles, cycles and reltol.
+* parasitics. The characterisation sets reset_cycles, settle_cycles, cycles
+* and reltol.
 
 * With supply_ramp = 1 the supply rises from zero over the first clock period. The
 * characterisation reruns a sample so when its operating point fails, as it
@@ -30,10 +31,11 @@ vsrc src vcm 0
 .option klu
 
 .param reset_cycles = $RESET_CYCLES
+.param settle_cycles = $SETTLE_CYCLES
 .csparam period      = {period}
 .csparam unit_farad  = {cap_carea*100 + 40e-18*40}
-.csparam record_from = {(reset_cycles + 1)*period}
-.csparam record_to   = {(reset_cycles + 1 + $CYCLES)*period}
+.csparam record_from = {(reset_cycles + settle_cycles)*period}
+.csparam record_to   = {(reset_cycles + settle_cycles + $CYCLES)*period}
 
 .control
 set num_threads=1
