@@ -40,8 +40,11 @@ CHARGE_CYCLES = 4
 CHARGE_RELTOL = "1e-4"
 
 # A sample whose operating point fails is run again from a supply ramp, with
-# four cycles of reset for the bias to settle.
-RAMP_RESET_CYCLES = 4
+# four cycles of reset for the bias to settle and one more before the record.
+# At fast_hot and 2 MHz, a tenth of a cycle there in place of one moved the
+# offset at out by 1.4 mV.
+RAMP_RESET_CYCLES  = 4
+RAMP_SETTLE_CYCLES = 1
 NO_OPERATING_POINT = "operating point could not be simulated"
 
 # model_check runs the transistors and the model with the same tone from
@@ -254,7 +257,7 @@ def characterise(sample):
                  {"RELTOL": CHARGE_RELTOL, "RESET_CYCLES": RESET_CYCLES,
                   "SETTLE_CYCLES": SETTLE_CYCLES, "CYCLES": CHARGE_CYCLES},
                  retry={".param supply_ramp = 0": ".param supply_ramp = 1",
-                        "RESET_CYCLES": RAMP_RESET_CYCLES})
+                        "RESET_CYCLES": RAMP_RESET_CYCLES, "SETTLE_CYCLES": RAMP_SETTLE_CYCLES})
     try:
         record = charge.Record(sample.path("charge.dat"))
         result = charge.analyse(record)
