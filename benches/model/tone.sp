@@ -22,17 +22,13 @@ set num_threads=1
 * the analog truncation tolerance is kept at its default.
 set xtrtol=7
 let time_step = period/64
-* Solver and step limit as in the response bench, whose runs chose them at
-* every corner: KLU at 2 MHz, and at 200 kHz the default solver with 1 pS
-* on every node and a step of at most 40 ns.
+* KLU in both ranges, with a step of at most 40 ns as in the response bench.
+* The output mean is a figure here, and at 200 kHz the response bench's
+* default solver with 1 pS on every node read it 1.7 mV away from KLU.
 if time_step > 40e-9
   let time_step = 40e-9
 end
-if period < 1e-6
-  option klu
-else
-  option rshunt=1e12
-end
+option klu
 let time_stop = $CYCLES*period
 tran $&time_step $&time_stop
 let steps_per_cycle = length(time)/$CYCLES
