@@ -4,15 +4,16 @@ model tone: gain at fc of the whole filter on transistors
 * ============================================================================
 
 .include $ROOT/benches/include/top_fixture.sp
-.param reset_cycles = 5
+.param reset_cycles = $RESET_CYCLES
 .param range_cycles = 1e6
 .param range_return = 2e6
-.param tone = 0.15
+.param tone = $AMPLITUDE
 
+* The tone is centred on the IP's own vcm, as the model's input is.
 vdd  vdd 0 {vdd}
-vfc  src 0 sin({vdd/2} {tone} {fclk/100})
+vfc  src vcm sin(0 {tone} {fclk/100})
 
-.save v(in) v(out)
+.save v(in) v(out) v(vcm) v(xdut.reset)
 .csparam period = {period}
 
 .control
@@ -21,17 +22,13 @@ set num_threads=1
 * the analog truncation tolerance is kept at its default.
 set xtrtol=7
 let time_step = period/64
-* Solver and step limit as in the response bench, whose runs chose them at
-* every corner: KLU at 2 MHz, and at 200 kHz the default solver with 1 pS
-* on every node and a step of at most 40 ns.
+* KLU in both ranges, with a step of at most 40 ns as in the response bench.
+* The output mean is a figure here, and at 200 kHz the response bench's
+* default solver with 1 pS on every node read it 1.7 mV away from KLU.
 if time_step > 40e-9
   let time_step = 40e-9
 end
-if period < 1e-6
-  option klu
-else
-  option rshunt=1e12
-end
+option klu
 let time_stop = $CYCLES*period
 tran $&time_step $&time_stop
 let steps_per_cycle = length(time)/$CYCLES
@@ -39,6 +36,6 @@ echo "steps_per_cycle = $&steps_per_cycle"
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata tone.dat v(in) v(out)
+wrdata tone.dat v(in) v(out) v(vcm) v(xdut.reset)
 .endc
 .end
