@@ -243,8 +243,8 @@ rz_gate_to_rail          Gate of the triode nulling resistor on vss          pm 
                          instead of the replica node
 layout_unit_wrong_group  One unit of bqc_array wired to the wrong group      LVS of biquad C
                          in the layout script
-coupling_cap_halved      Coupling capacitor C2 of biquad A at half its       gain_fc_mismatch
-                         area                                                (model)
+coupling_cap_halved      Coupling capacitor C2 of biquad A at half its       model_gain_fc
+                         area                                                (model, no mismatch)
 clock_switch_no_sync     The clock switch selects fclk straight from the     logic_bench
                          range, without its synchronisers
 =======================  ==================================================  ==================

@@ -183,8 +183,8 @@ No  Cause                                                       Fix
     tolerance. The shunt's own leak is 0.008 fC a clock.
 28  In one 200 kHz mismatch sample at tt (the coupling          The characterisation reruns such a sample with the supply
     capacitor fault's copy) and at fast_hot 2 MHz without       ramped from zero over the first clock period and four
-    mismatch the charge deck found no operating point: gmin     cycles of reset. Both reruns converged. The rerun has not
-    stepping, source stepping and the transient fallback all    been compared with a plain run of a sample that converges.
+    mismatch the charge deck found no operating point: gmin     cycles of reset. Both reruns converged. Row 34 gives what
+    stepping, source stepping and the transient fallback all    the model's own rows then showed of the rerun.
     failed on KLU.
 29  The opamp offset bench did not include the vcm filter       The bench includes it. It has not been run since.
     netlist after the core began to instantiate it, so
@@ -198,6 +198,20 @@ No  Cause                                                       Fix
     default solver stopped on a NaN at fast_hot at 17.8 us,     bench does (commit fb195ad). It then read 1.282, 1.085 and
     when the integrators were released ('trouble with node      0.898 mV at fast_hot, tt and slow_cold. The default solver
     ibias'). The node of origin was not looked for.             with a 1 pS shunt passed fast_hot but stopped at tt.
+32  At trtol 14 the slow_cold 200 kHz response stopped on a     Every whole-filter deck keeps trtol 7 (commits 8e4efbd
+    NaN at 148.3 us ('timestep too small'). ngspice's debug     and d07e75d), where that run passes; at fast_hot 2 MHz
+    output named ibias as the first NaN node, 16 ns after a     trtol 14 had also moved the response by up to 0.042 dB
+    master clock edge. The node of origin was not traced.       (section 4.2).
+33  The tone fit stopped on a thd record with "time does not    The record reader drops a row that repeats every value of
+    rise through the record", because ngspice had stored one    the row before it (commit 5d31fea). A repeated time with
+    time point twice at a breakpoint.                           other values still fails.
+34  In the CI run on commit 4bfc09f the model read an output    The rerun starts its record at least 6 us after the ramp
+    mean 5.10 mV away from the transistors at fast_hot and 2    (eight cycles after reset at 2 MHz, one at 200 kHz). On
+    MHz (row model_mean, limit 0.5 mV), where the charge deck   that deck 1, 4, 8 and 16 cycles read the follower's
+    ran from the supply ramp (row 28). The post-filter was      offset as -5.42, -1.98, -0.05 and +0.01 mV. model_check
+    still rising from the ramp through the record, 0.94 to      at fast_hot and 2 MHz then read 0.281 mV, and the model's
+    1.66 V, so the follower's offset was read while it          offset at out -1.15 mV in place of -6.50 mV.
+    tracked.
 ==  ==========================================================  ==========================================================
 
 4. Simulation cost
@@ -237,7 +251,66 @@ covered 33 cycles of the slow_cold run in 10 minutes. The step limit is
 period/64 but at most 40 ns. Every run in the table that completed began from
 an operating point found by gmin stepping.
 
-4.2 Record length
+4.2 Cost of a clock cycle
+-------------------------
+
+A 30-cycle tt response at 2 MHz was run on a scratch copy of commit 0a0a6c5
+(the whole IP with the logic in the run, schematic with biquad C extracted,
+KLU, trtol 7), with ngspice's ``rusage all`` at the end and few other runs on
+the machine. Its transient took 44.1 s, of which loading the devices took
+37.0 s, factoring 3.5 s and solving 1.1 s. It took 27,164 Newton iterations
+for 6,957 time points (3.9 a point) and rejected 1,521 of them. The decks and
+netlists are the same on every commit from 0a0a6c5 to the one that carries
+this section.
+
+In the steady state a cycle took about 250 points. About 190 of them fell
+within 25 ns after the two clock edges, and about 60 lay between the edges at
+the 7.8 ns step limit. At each point the node whose truncation error set the
+next step was read from ngspice's debug output: within the edges it was a
+clkgen node at 97 points, a switch gate or capacitor plate of an array at 73,
+a phase line at 15 and a line from the logic's bridges at 4. Each edge is a
+breakpoint, after which ngspice restarts from a 10 ps step, and the first
+seven or so points of each edge are that restart. So the time goes into
+device evaluations at the clock edges, set by the clock generator's and the
+switches' own transitions.
+
+The same 30 cycles were run with the settings in the table below. The
+distance is that of the output record from the trtol 2 run, in uV.
+
+==================================  ===========  ==========  ========  ========
+Setting                             Steps/cycle  Iterations  Rejected  Distance
+==================================  ===========  ==========  ========  ========
+trtol 2                             269          37,643      2,774     \
+trtol 7 (every whole-filter deck)   180          27,164      1,521     12.5
+trtol 10                            158          25,810      1,364     11.2
+trtol 14                            126          20,687      937       13.0
+trtol 17                            120          19,330      757       74.1
+trtol 20                            115          18,432      788       107.9
+trtol 14, step limit period/96      156          20,767      942       27.7
+trtol 14, step limit period/32      105          37,144      1,036     49.8
+trtol 7, step limit 40 ns           147          48,305      1,663     29.1
+trapezoidal integration             123          17,296      781       64.3
+chgtol 1e-13                        131          23,029      929       53.8
+abstol 1e-10                        179          26,787      1,503     12.2
+itl4 at its default                 as trtol 7   as trtol 7  \         \
+==================================  ===========  ==========  ========  ========
+
+At 200 kHz the same 30 cycles took 274 steps a cycle and 33,124 iterations at
+trtol 7 and 208 and 25,111 at trtol 14. trtol 14 was the one setting that
+cut the steps by a quarter without moving the output by more than the trtol 7
+run does, so it was carried to full records in every whole-filter deck. At tt
+the 250-cycle response read within 0.004 dB of trtol 7. At fast_hot and
+2 MHz it read +0.0344, -2.9939 and -35.749 dB at fc/2, fc and 2fc, against
+-0.0080, -3.0194 and -35.805 dB at trtol 7 and -0.0054, -3.0194 and
+-35.801 dB at trtol 2, so it moved the response by up to 0.042 dB. At
+slow_cold and 200 kHz it stopped on a NaN at 148.3 us (section 3, row 32).
+Every whole-filter deck therefore stays at trtol 7, and no solver setting
+was taken. A cut in the cost of a cycle needs a change of the clock
+generator's or the switches' edges, which is a circuit change and is not
+made here; the runs are cut by their number and length instead (section
+4.3 and the loop bench of section 4.4).
+
+4.3 Record length
 -----------------
 
 The tone fit read 400-cycle records of the tt, slow_cold and fast_hot runs
@@ -246,7 +319,75 @@ figure by at most 0.008 dB at 250 cycles (tt 2 MHz) and by up to 0.027 dB at
 225 cycles, so the response bench records 250 cycles. Its supply current is
 averaged over cycles 50 to 250, one whole period of the fc/2 tone.
 
-4.3 Sign-off run
+The feedthrough bench records 75 cycles. A 200-cycle tt record in each
+range (scratch copy of commit d07e75d, trtol 7, 524 s at 200 kHz and 414 s
+at 2 MHz with eight runs on the machine) read 35.728 and 1.0932 uVrms, and
+its first N cycles read as below.
+
+========  =======  =======  =======  =======  =======  =======  =======
+Clock     40       50       60       75       100      150      200
+========  =======  =======  =======  =======  =======  =======  =======
+200 kHz   36.483   36.558   36.338   35.808   35.332   35.758   35.728
+2 MHz     1.1157   1.1071   1.1006   1.1085   1.1027   1.0933   1.0932
+========  =======  =======  =======  =======  =======  =======  =======
+
+So 75 cycles hold the figure within 1.4% of 200 in both ranges, against a
+limit of 100 uVrms.
+
+The thd bench keeps 600 cycles. Its fit over the first N cycles of a
+600-cycle tt record (trtol 14) read -58.1, -63.0, -72.9, -77.1 and
+-80.0 dBc at 500, 525, 550, 575 and 600 cycles, so a shorter record moves
+the figure towards its limit.
+
+The model's charge deck starts half a cycle after its operating point, which
+is the reset state, and records four cycles from a tenth of a cycle after the
+reset's edge, in place of two cycles of reset and one more before the record.
+On the decks of one tt sample in each range (``signoff sim`` of the bench
+``model``, commit 6e93504 with the changed plan merged, rerun by hand with the old and the
+new lengths, four runs at once) the model's charge and offset figures (q1,
+q2, e1 and e2 of each biquad) moved by at most 0.0006 fC and 0.0003 mV, and
+a run took 23.1 and 23.8 s against 32.7 and 34.5 s. Over the 60 tt samples
+the mismatch rows read as in the release run to within 0.007 mV (section
+9.3).
+
+model_check records 175 cycles of the whole filter and of the model from
+t = 0 and reads both with the same tone fit (section 9.3).
+
+4.4 Loop bench
+--------------
+
+The loop rows first ran on one deck holding three copies of the whole
+filter, each in one held clock state, with six AC sweeps a run. They now run
+through ``python/loop_bench.py`` on four decks: one for each biquad, whose
+two opamps are probed in the three held states with the next biquad in the
+same state as their load, and one for the vcm and post-filter followers,
+where the post-filter follower is driven through the whole cascade held in
+p2, so that vbn carries the filter's seven opamps as in the IP. Each deck
+first finds its operating point from scratch, and its sweeps start from that
+solution as a nodeset; a fallback to a transient operating point may only
+seed the nodeset (design review, case 6.5).
+
+The table compares the two benches at every corner and bias level: the old
+deck on a scratch copy of commit 6916c90, the four decks in the CI run of
+section 4.7. Each figure is the lowest margin of the integrator opamps, in
+degrees.
+
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+Bench               tt full      tt quarter   slow_cold    slow_cold    fast_hot     fast_hot
+                                              full         quarter      full         quarter
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+Three filters       76.45        73.59        84.49        80.57        69.62        67.49
+Four decks          76.72        73.57        84.55        80.52        69.93        67.53
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+
+The followers' lowest margin (row pm_buffers) is 55.03 deg on the old deck
+and 55.04 deg on the new, both at fast_hot. The vcm follower reads 0.12 to
+1.15 deg lower on the new decks, where vbn carries seven opamps as in the IP
+against nineteen in the old deck. A loop run took 513 to 781 s on the old
+deck in the scratch runs of this comparison, and 48 to 59 s on the new decks
+in the CI run (5.4 core-minutes for the six runs).
+
+4.5 Sign-off run
 ----------------
 
 The table below gives the wall time of each run in the sign-off run that
@@ -272,7 +413,7 @@ The spec stage took 1777 s and the faults stage 1055 s, so the whole CI took
 divided by eight, and the faults stage is set by the slowest loop run of the
 planted fault.
 
-4.4 Sign-off run with the logic
+4.6 Sign-off run with the logic
 -------------------------------
 
 The table below gives the wall time of the longest runs in ``signoff run
@@ -499,13 +640,19 @@ Opamp gain, GBW             ``benches/model/opamp.sp``, open loop at the range's
 Post-filter f0, Q           the same deck, from 1/H at 50 kHz
 ==========================  ==============================================================
 
-The charge deck records 2 cycles of reset, 1 to settle and 4 to read, at
-reltol = 1e-4, on KLU in both ranges. At tt and 2 MHz without mismatch it
-read the charge within 0.0007 fC and the offset at out within 0.004 mV of the
-14-cycle deck of section 6, in 34 s against 56 s. At reltol = 1e-3 it moved
-the charge by up to 0.024 fC and the offset by 0.18 mV, so that setting was
-not kept. The model itself runs 800 clock periods to let the start-up modes
-decay and reads the gain and mean over the next 400, in under 0.5 s.
+The charge deck first recorded 2 cycles of reset, 1 to settle and 4 to
+read, at reltol = 1e-4, on KLU in both ranges. At tt and 2 MHz without
+mismatch it read the charge within 0.0007 fC and the offset at out within
+0.004 mV of the 14-cycle deck of section 6, in 34 s against 56 s. At
+reltol = 1e-3 it moved the charge by up to 0.024 fC and the offset by
+0.18 mV, so that setting was not kept. It now starts half a cycle after its
+operating point, which is the reset state, and reads four cycles from a tenth
+of a cycle after the reset's edge (section 4.3). A sample whose operating
+point fails is rerun from a supply ramp with four cycles of reset and one
+more before the record, because the bias is still settling there. For the benches ``model``
+and ``model_sweep`` the model runs 800 clock periods to let the start-up
+modes decay and reads the gain and mean over the next 400, in under 0.5 s.
+For ``model_check`` it is recorded from t = 0 instead (section 9.3).
 
 9.3 Results
 -----------

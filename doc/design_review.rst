@@ -399,3 +399,101 @@ The reviewer found sound the minimum fclk pulse of 250 ns, the absence of a
 deadlock, the order of settled against quarter and the clock select, the
 polling delay (1490 ns at most in RTL), reset release in both ranges, a range
 change during reset, and synthesis on the kit's standard cells.
+
+6. Review of the sign-off cost and of model_check
+=================================================
+
+The cases below come from CI runs of commits 064cef6 and 0a0a6c5, the
+release run of commit 4fc6013, and one model record read by both of
+model_check's measurements; the review of the changed plan, which a
+reviewer made from the specification and the plan alone, gave its cases
+3.1, 3.4 and 3.5 on the same subjects. Cases 6.4 and 6.5 were found while the
+fixes were built. The table gives each case, the fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 6.1
+     - CI runs beyond one CI run. ``.ci/run`` on commit 064cef6 took 8637 s
+       on a loaded machine, and on a clean clone of commit 0a0a6c5 on another
+       8-core machine the spec stage alone took 7846 s and ended in an error,
+       because range_switch reached its 60-minute time-out. One CI run is cut
+       at 120 minutes. The review of the changed plan (its case 3.1) put the
+       set of runs near 300 core-minutes against about 240 that fit in 30
+       minutes on the slower machine.
+     - high
+     - CI is budgeted in core-minutes from loaded runs. The range switch's
+       pulse widths, flag delays and settle count are read on the logic
+       bench; the transistor range_switch keeps a short window around both
+       changes, and its full run is ``make range_switch_full``. The loop rows
+       run as one deck per biquad and one for the followers. The feedthrough
+       bench records 75 cycles, model_check 175, and the model's charge deck
+       4.6 cycles in place of 7. The capacitor fault aims at the model's gain
+       at fc without mismatch at each corner, in place of 60 mismatch samples.
+       The cost of a clock cycle was measured; trtol 14, the one setting that
+       cut it by a quarter, moved the fast_hot response by 0.042 dB and
+       stopped on a NaN at slow_cold, so it was not taken (design notes,
+       sections 3 and 4).
+     - ``.ci/run`` prints each stage's wall time, each run of 5 minutes or
+       more, and the core-minutes of the spec and faults stages (stage ``run
+       times``). Design notes, section 4, gives the CI run after the cuts.
+   * - 6.2
+     - model_check measured its two sides two ways: the transistor gain by a
+       200-cycle tone fit with start-up terms, the model's by a single-bin
+       DFT over cycles 800 to 1200 of a settled run. On one model record the
+       two methods differ by 0.008 dB with ideal parameters and by up to
+       0.06 dB with a capacitor off by 3%, while the agreement recorded was
+       0.0003 to 0.0175 dB. At fc the figure barely sees what is not a
+       capacitor (0.034 dB for all of the model's opamp, settling and
+       post-filter parts). A row on the gain at 2fc (the changed plan's case
+       3.4) would not fail either: the model's opamp moves it by only 0.15
+       to 0.19 dB.
+     - medium
+     - Both sides take the same tone, whose amplitude is one constant, from
+       the same reset release, are recorded from t = 0 over 175 cycles and
+       are read by the same tone fit. The output's mean from that fit is
+       compared too, at every corner and in both ranges, within 0.5 mV (row
+       ``model_mean``), since the model's switch charge and offsets move it.
+     - Rows ``model_agreement`` and ``model_mean``. On a scratch copy of
+       commit 4bfc09f whose model leaves out the switch charge, model_check
+       at tt read a mean error of 0.735 mV at 200 kHz and 0.843 mV at 2 MHz,
+       against 0.278 and 0.367 mV without the change. Tests of the model's
+       record and of the shared fit in ``tests/test_model.py``.
+   * - 6.3
+     - ``make response`` ended with an error on a fresh clone, because
+       ``--at fclk=2e5,2e6`` made ``signoff sim`` hold the 2 MHz run's supply
+       current to idd_low, a false miss.
+     - low
+     - ``make response`` runs the response bench at tt with each row's own
+       ranges, so idd_high is judged at 2 MHz and idd_low at 200 kHz.
+     - ``make response`` on a fresh clone (design notes, section 4).
+   * - 6.4
+     - The model's settling error read only at the rise of settled depends
+       on the phase of biquad C's ring at that moment, and with a DC input
+       (the changed plan's case 3.5) no settle count could fail at all.
+     - medium
+     - The model with range_ctrl in Icarus steps its input by 0.25 V at each
+       range_hi edge and switches its per-range parameters with quarter_b;
+       the figure is the largest error from the rise of settled on, with the
+       error at the rise printed beside it.
+     - Row ``switch_settling`` (bench ``range_settle``). On a scratch copy
+       whose settle count is 250 periods in place of 512 the error read
+       1.016%, against 0.015% (design notes, section 11.3).
+   * - 6.5
+     - In a per-biquad loop deck the operating point can fail gmin and
+       source stepping on a held integrator and fall back to a transient
+       one, which leaves held outputs up to 80 mV from a DC solution. A
+       sweep started from it would read margins at the wrong bias.
+     - medium
+     - A fallback in a deck's first operating point only seeds the nodeset of
+       its sweeps; the sweeps' own operating point must converge without a
+       fallback, or the bench fails. The bench prints for each deck whether
+       its seed came from a fallback.
+     - ``tests/test_loop_bench.py`` with a log of such a fallback in
+       ``tests/cases``; bench ``loop`` (rows ``pm`` and ``pm_buffers``).

@@ -40,11 +40,14 @@ CHARGE_CYCLES = 4
 CHARGE_RELTOL = "1e-4"
 
 # A sample whose operating point fails is run again from a supply ramp, with
-# four cycles of reset for the bias to settle and one more before the record.
-# At fast_hot and 2 MHz, a tenth of a cycle there in place of one moved the
-# offset at out by 1.4 mV.
-RAMP_RESET_CYCLES  = 4
-RAMP_SETTLE_CYCLES = 1
+# four cycles of reset for the bias to settle, and the record starts at least
+# 6 us after the ramp, because the post-filter rises from the ramp over some
+# microseconds and its follower's offset is read while it tracks. At fast_hot
+# and 2 MHz (model_check's deck on commit 4bfc09f) 1, 4, 8 and 16 cycles
+# between reset and record read that offset as -5.42, -1.98, -0.05 and
+# +0.01 mV, and moved no integrator's charge by more than 0.002 fC.
+RAMP_RESET_CYCLES = 4
+RAMP_RECORD_FROM  = 6e-6
 NO_OPERATING_POINT = "operating point could not be simulated"
 
 # model_check runs the transistors and the model with the same tone from
@@ -257,13 +260,19 @@ def phase_time(record):
     return min(widths)
 
 
+def ramp_settle_cycles(fclk):
+    """Whole cycles from the release of reset to the record in a supply-ramp rerun."""
+    return max(1, math.ceil(RAMP_RECORD_FROM * fclk - RAMP_RESET_CYCLES - 1e-9))
+
+
 def characterise(sample):
     """Run the block benches of this sample and return the model's parameters."""
     sample.spice("charge", "benches/model/charge.sp",
                  {"RELTOL": CHARGE_RELTOL, "RESET_CYCLES": RESET_CYCLES,
                   "SETTLE_CYCLES": SETTLE_CYCLES, "CYCLES": CHARGE_CYCLES},
                  retry={".param supply_ramp = 0": ".param supply_ramp = 1",
-                        "RESET_CYCLES": RAMP_RESET_CYCLES, "SETTLE_CYCLES": RAMP_SETTLE_CYCLES})
+                        "RESET_CYCLES": RAMP_RESET_CYCLES,
+                        "SETTLE_CYCLES": ramp_settle_cycles(sample.fclk)})
     try:
         record = charge.Record(sample.path("charge.dat"))
         result = charge.analyse(record)

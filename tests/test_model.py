@@ -341,3 +341,14 @@ def test_command_without_a_sample_fails():
                              "model"], capture_output=True, text=True, env=environment)
     assert result.returncode != 0
     assert "gain_fc_db" not in result.stdout
+
+
+# ----------------------------------------------------------------------------
+# Supply-ramp rerun of the charge deck
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("fclk, cycles", [(2e6, 8), (2e5, 1), (1e6, 2)])
+def test_ramp_rerun_records_after_the_post_filter_has_settled(fclk, cycles):
+    settle = characterise.ramp_settle_cycles(fclk)
+    assert settle == cycles
+    assert (characterise.RAMP_RESET_CYCLES + settle) / fclk >= characterise.RAMP_RECORD_FROM - 1e-12
