@@ -209,8 +209,8 @@ No  Cause                                                       Fix
     mean 5.10 mV away from the transistors at fast_hot and 2    (eight cycles after reset at 2 MHz, one at 200 kHz). On
     MHz (row model_mean, limit 0.5 mV), where the charge deck   that deck 1, 4, 8 and 16 cycles read the follower's
     ran from the supply ramp (row 28). The post-filter was      offset as -5.42, -1.98, -0.05 and +0.01 mV. model_check
-    still rising from the ramp through the record, 0.94 to      at fast_hot and 2 MHz then read 0.281 mV, and the model's
-    1.66 V, so the follower's offset was read while it          offset at out -1.15 mV in place of -6.50 mV.
+    still rising from the ramp through the record, 0.94 to      at fast_hot and 2 MHz then read 0.281 mV, and the model
+    1.66 V, so the follower's offset was read while it          bench's offset at out -1.15 mV in place of -6.53 mV.
     tracked.
 ==  ==========================================================  ==========================================================
 
