@@ -118,7 +118,8 @@ range_switch_full: netlists layout
 	signoff sim signoff/eskbq6.toml range_switch_full --corner tt -j 1 --out build/range_switch_full
 
 # Loop bench with the triode, fixed and no Rz, each in a patched copy under
-# build/rz_compare. Eighteen loop runs, about 100 minutes on one core.
+# build/rz_compare, every opamp from its schematic. Eighteen loop runs of
+# under a minute each.
 rz_compare:
 	scripts/rz_compare $(VARIANTS)
 
@@ -127,7 +128,7 @@ rz_compare:
 # ----------------------------------------------------------------------------
 # The model's magnitude response from fc/10 to 10 fc at tt in both ranges,
 # characterised without mismatch, and its gain at fc over 300 mismatch
-# samples in both ranges (600 characterisations of about 40 s each).
+# samples in both ranges (600 characterisations of about 25 s each).
 
 model_sweep: netlists layout
 	signoff sim signoff/eskbq6.toml model_sweep --corner tt --at fclk=2e5,2e6 -j 2 \

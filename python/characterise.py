@@ -314,17 +314,21 @@ def write_parameters(path, parameters):
 # Model
 # ----------------------------------------------------------------------------
 
-def simulate(folder, parameter_file, fclk, tone_hz, *plusargs):
-    """Build and run the model's testbench in Icarus and return its output."""
-    binary = os.path.join(folder, "model.vvp")
-    build = subprocess.run(["iverilog", "-g2012", "-o", binary, *MODEL_SOURCES],
+def icarus(folder, name, sources, *plusargs):
+    """Compile sources into folder/name.vvp, run it and return the finished process."""
+    binary = os.path.join(folder, f"{name}.vvp")
+    build = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources],
                            capture_output=True, text=True)
     if build.returncode != 0:
         raise CharacteriseError(f"iverilog: {build.stderr.strip() or build.stdout.strip()}")
-    done = subprocess.run(["vvp", "-n", binary, f"+eskbq6_params={parameter_file}",
-                           f"+fclk_hz={fclk!r}", f"+tone_hz={tone_hz!r}",
-                           f"+amplitude_v={TONE_AMPLITUDE!r}", *plusargs],
-                          capture_output=True, text=True)
+    return subprocess.run(["vvp", "-n", binary, *plusargs], capture_output=True, text=True)
+
+
+def simulate(folder, parameter_file, fclk, tone_hz, *plusargs):
+    """Build and run the model's testbench in Icarus and return its output."""
+    done = icarus(folder, "model", MODEL_SOURCES, f"+eskbq6_params={parameter_file}",
+                  f"+fclk_hz={fclk!r}", f"+tone_hz={tone_hz!r}",
+                  f"+amplitude_v={TONE_AMPLITUDE!r}", *plusargs)
     if done.returncode != 0 or "FATAL" in done.stdout or "ERROR" in done.stdout:
         raise CharacteriseError(f"model: exit code {done.returncode}: "
                                 f"{(done.stdout + done.stderr).strip()[:400]}")

@@ -5,13 +5,13 @@
 
 import argparse
 import os
-import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
-from characterise import CharacteriseError, Sample, characterise, figures, write_parameters  # noqa: E402
+from characterise import (CharacteriseError, Sample, characterise, figures, icarus,  # noqa: E402
+                          write_parameters)
 
 SOURCES = [os.path.join(ROOT, "rtl", "range_ctrl.sv"),
            os.path.join(ROOT, "model", "eskbq6_model.sv"),
@@ -47,13 +47,8 @@ def characterise_ranges(folder):
 def run_settle(folder, high, low, sources=SOURCES):
     """Settle errors in percent of the step, the largest from the rise of settled on and
     the one at the rise, from the model and range_ctrl in Icarus."""
-    binary = os.path.join(folder, "settle.vvp")
-    build = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources],
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise CharacteriseError(f"iverilog: {build.stderr.strip() or build.stdout.strip()}")
-    done = subprocess.run(["vvp", "-n", binary, f"+eskbq6_params_high={high}",
-                           f"+eskbq6_params_low={low}"], capture_output=True, text=True)
+    done = icarus(folder, "settle", sources, f"+eskbq6_params_high={high}",
+                  f"+eskbq6_params_low={low}")
     with open(os.path.join(folder, "settle.log"), "w") as handle:
         handle.write(done.stdout + done.stderr)
     text = done.stdout

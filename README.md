@@ -76,7 +76,7 @@ The datasheet plots, after a sign-off run, `make model_sweep` and `make range_sw
 
     make plots
 
-Runs outside CI, each of whose results is recorded in the design notes: `make crossings` (the block benches at the corner crossings, about 5 minutes on two cores), `make rz_compare` (the loop bench with the triode Rz, a fixed resistor and none, about 100 CPU minutes), `make model_sweep` (the model's magnitude response from fc/10 to 10 fc, about 1 minute), `make model_mismatch` (the model's gain at fc over 300 mismatch samples in each range, about 6 CPU hours), `make range_switch_full` (the whole range switch and settle on transistors with the logic in the run, about 40 minutes on one core), `make noise` (the output noise estimate) and `make layout-png` (the layout picture, with KLayout's Python module).
+Runs outside CI, each of whose results is recorded in the design notes: `make crossings` (the block benches at the corner crossings, about 5 minutes on two cores), `make rz_compare` (the loop bench with the triode Rz, a fixed resistor and none, every opamp from its schematic, eighteen runs of under a minute each), `make model_sweep` (the model's magnitude response from fc/10 to 10 fc, about 1 minute), `make model_mismatch` (the model's gain at fc over 300 mismatch samples in each range, 600 characterisations of about 25 s each, about 4 CPU hours), `make range_switch_full` (the whole range switch and settle on transistors with the logic in the run, about 40 minutes on one core), `make noise` (the output noise estimate) and `make layout-png` (the layout picture, with KLayout's Python module).
 
 ## 4. Contents
 
