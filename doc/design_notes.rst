@@ -87,6 +87,26 @@ by four, while the replica-biased device keeps 72.1 deg or more at every
 corner and bias level. Each loop run took 157 to 617 s of wall time on one
 thread with about twelve runs sharing the machine.
 
+``make rz_compare`` was run again on commit 2ced55f, on the four-deck loop
+bench of section 4.4 with every opamp from its schematic (biquad C's too)
+and the post-filter follower on its own bias line. The table gives pm / pm_buffers
+in degrees.
+
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+Rz                  tt full      tt quarter   slow_cold    slow_cold    fast_hot     fast_hot
+                                              full         quarter      full         quarter
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+Triode, replica     80.5 / 60.7  79.3 / 60.6  88.0 / 67.4  85.7 / 67.2  74.2 / 55.0  73.8 / 55.1
+Fixed rppd          81.2 / 45.4  61.3 / 46.4  92.2 / 51.3  66.8 / 52.4  69.3 / 39.6  55.8 / 40.5
+None                23.7 / 23.5  37.2 / 23.7  26.9 / 24.7  38.1 / 24.8  21.9 / 23.1  36.9 / 23.3
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+
+The fixed resistor now keeps 55.8 deg at fast_hot and quarter bias, just
+above the 55 degree limit, and with a fixed resistor the followers miss
+pm_buffers (45 deg) at fast_hot (39.6 and 40.5 deg) and pass it at tt by 0.4
+and 1.4 deg. The 18 runs took 24 to 47 s
+each, three at once with two other runs on the machine.
+
 3. Design failures
 ==================
 
