@@ -66,7 +66,7 @@ The main job, the response bench at typical in both ranges:
 
     make response
 
-It builds the leaf netlists and the drawn biquad C, then runs the two ranges side by side, one ngspice process each (about 6 and 8 minutes at 2 MHz and 200 kHz with other runs beside them), and judges every row that reads the bench in the ranges that the row names.
+It builds the leaf netlists and the drawn biquad C, then runs the two ranges side by side, one ngspice process each, and judges every row that reads the bench in the ranges that the row names: idd_high at 2 MHz, idd_low at 200 kHz and the gain rows in both. On a fresh clone of commit b0223a0 with an empty HOME it took 10.7 minutes in all, with three other runs on the machine, and ended with every row met.
 
 The tests (build, measurement tests, sign-off of every configuration, the pending list, the time of each stage and the core-minutes of the sign-off runs), which CI runs through `.ci/run` after installing what is missing:
 
