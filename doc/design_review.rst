@@ -472,7 +472,8 @@ fixes were built. The table gives each case, the fix and what covers it.
      - low
      - ``make response`` runs the response bench at tt with each row's own
        ranges, so idd_high is judged at 2 MHz and idd_low at 200 kHz.
-     - ``make response`` on a fresh clone (design notes, section 4).
+     - ``make response`` on a fresh clone of commit b0223a0 with an empty
+       HOME ended without an error, every row it printed met.
    * - 6.4
      - The model's settling error read only at the rise of settled depends
        on the phase of biquad C's ring at that moment, and with a DC input
