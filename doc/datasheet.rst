@@ -88,15 +88,20 @@ and the margin to the limit, and where the figure comes from. "Schematic,
 biquad C extracted" means the whole circuit on transistors, every block from
 its schematic with estimated wire loads except biquad C, which is simulated
 from its drawn and extracted layout. "Model" means the real-number model fed
-by transistor block benches at the same corner and mismatch sample. The mean
-and sigma rows are over 30 fixed-seed mismatch samples at tt. Rows marked
-stretch are printed and gate nothing. The logic's rows have no process
-corner: its testbench runs the RTL, and the flow times the routed logic at
-the slow and fast Liberty corners. switch_flag_rise is counted in filter-clock
-periods of the 20 kHz range (500 ns).
+by transistor block benches at the same corner and mismatch sample, "model
+and schematic" a comparison of the two on the same tone, and "model with the
+RTL" the model run with range_ctrl in Icarus. The mean and sigma rows are
+over 30 fixed-seed mismatch samples at tt. Rows marked stretch are printed
+and gate nothing. The logic's rows have no process corner: its testbench runs
+the RTL, and the flow times the routed logic at the slow and fast Liberty
+corners. The range switch's pulse widths, flag delays and settle count are
+RTL figures of the logic testbench, over all its cases; switch_flag_rise is
+counted in filter-clock periods of the 20 kHz range (500 ns). The whole
+switch on transistors is given in section 7.
 
-Every figure below comes from ``signoff run --release`` on a clean clone of
-commit 4fc6013, whose verdict is given in section 9.
+Every figure below comes from ``.ci/run`` on a clean clone of commit 2d3ff01,
+whose verdict is given in section 9. The circuits are those of the release
+run on commit 4fc6013.
 
 .. include:: datasheet_figures.rst
 
@@ -106,8 +111,10 @@ simulated.
 5. Typical curves
 =================
 
-The plots below come from the sign-off run named in section 4 and from
-``make model_sweep`` on the same clone. They are written by
+The plots below come from ``signoff run --release`` on a clean clone of
+commit 4fc6013 and from ``make model_sweep`` on the same clone, whose
+circuits are those of section 4; the loop plot is from the loop bench of
+that commit, which held three copies of the whole filter. They are written by
 ``python/plots.py`` (``make plots``).
 
 The magnitude response of the model at tt, characterised from transistor
@@ -256,35 +263,31 @@ schematic. Every block worked at every crossing. The charge into the second
 summing node of biquads A and B reached 0.17 fC at fast process with
 worst-case passives, above the 0.15 fC that the offset budget allows a node.
 
-In the sign-off run of section 4 the faults read as the table below gives.
+In the CI run of section 4 the faults read as the table below gives.
 
 =======================  ==========================================================
 Fault                    Figure on the patched copy
 =======================  ==========================================================
-rz_gate_to_rail          No verdict. The fault's run reached its 60-minute time-out
-                         with five of its six loop runs done: pm 39.1 to 47.5 deg at
-                         four of them and 61.1 deg at slow_cold, full bias. Caught
-                         in the CI run below (pm 39.1 deg at fast_hot, full bias,
-                         five of six settings under 55 deg)
+rz_gate_to_rail          pm 39.25 deg at fast_hot, full bias; five of six settings
+                         under 55 deg, 61.17 deg at slow_cold, full bias
 layout_unit_wrong_group  LVS mismatch (units of C1 and CA of different area)
-coupling_cap_halved      gain at fc -9.39 to -9.22 dB, all 60 samples outside
+coupling_cap_halved      model gain at fc -9.352 to -9.284 dB at every corner and
+                         in both ranges (-9.38 dB from the z-domain design)
 clock_switch_no_sync     20 failures of the logic testbench
 =======================  ==========================================================
 
 ``signoff/pending`` is empty: every row of the specification has its bench
-and is met, 23 of 23 spec items in that run. The whole filter's
-configuration is not yet signed off, because the Rz fault's run timed out.
-That run shared the eight cores with a CI run and a mismatch sweep started
-beside it. Its loop runs took 522 to 1744 s, against 395 to 1052 s in the
-CI run on commit 75e8593.
-
-``.ci/run`` on a clean clone of commit 064cef6, which differs from 4fc6013
-only in the datasheet's table and plot scripts and their tests, ended
-``SIGNOFF PASS eskbq6`` and ``SIGNOFF PASS biquad_c``, with the same 23 spec
-items met and every fault caught (2659 s for the faults stage). The run ended with
-these lines:
+and is met, 26 of 26 spec items in that run, which ended with these lines
+after 1967 s:
 
 ::
 
-    SIGNOFF FAIL eskbq6 (not signed off): 2 passed; failed: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS biquad_c: 6 passed; not applicable: lef, rebuilt, goals
+    SIGNOFF PASS eskbq6: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+No release is cut yet. The last ``signoff run --release``, on a clean clone
+of commit 4fc6013, met 23 of the then 23 spec items but ended ``SIGNOFF FAIL
+eskbq6 (not signed off): 2 passed; failed: faults``, because the Rz fault's
+run reached its 60-minute time-out while it shared the eight cores with a CI
+run and a mismatch sweep. Its loop bench then held three copies of the whole
+filter; the fault now runs the four-deck loop bench of under a minute a run.

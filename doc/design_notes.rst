@@ -362,13 +362,13 @@ the figure towards its limit.
 The model's charge deck starts half a cycle after its operating point, which
 is the reset state, and records four cycles from a tenth of a cycle after the
 reset's edge, in place of two cycles of reset and one more before the record.
-On the decks of one tt sample in each range (``signoff sim`` of the bench
-``model``, commit 6e93504 with the changed plan merged, rerun by hand with the old and the
-new lengths, four runs at once) the model's charge and offset figures (q1,
+The tt decks without mismatch of both ranges, written by ``signoff sim`` of
+the bench ``model`` on commit 4bfc09f, were run by hand with the old and the
+new lengths, four runs at once. The model's charge and offset figures (q1,
 q2, e1 and e2 of each biquad) moved by at most 0.0006 fC and 0.0003 mV, and
 a run took 23.1 and 23.8 s against 32.7 and 34.5 s. Over the 60 tt samples
-the mismatch rows read as in the release run to within 0.007 mV (section
-9.3).
+of that run the mismatch rows read as in the release run to within 0.007 mV
+and 0.0002 dB.
 
 model_check records 175 cycles of the whole filter and of the model from
 t = 0 and reads both with the same tone fit (section 9.3).
@@ -463,6 +463,57 @@ starts after the model's 60 mismatch samples and runs alone for most of its
 beside the capacitor fault's 60 model samples. These two set the wall time.
 In ``.ci/run`` on commit 064cef6, started in the release run's 74th minute,
 the spec stage took 5951 s and the faults stage 2659 s, 8637 s in all.
+
+4.7 CI after the cuts
+---------------------
+
+``.ci/run`` on a clean clone of commit 2d3ff01 with an empty HOME passed in
+1967 s: 30 s of build and tests, then the sign-off of both configurations at
+once, eskbq6 on eight runs at a time and biquad C's configuration on two
+more for its first 283 s. The stage "run times" printed the table below from
+the run folders; the runs under 300 s are added from the same folders.
+
+==================================  ===========================================
+Runs                                Wall time
+==================================  ===========================================
+thd, tt 2 MHz (600 cycles)          1428 s
+response, 200 kHz                   725 to 746 s
+response, 2 MHz                     615 to 641 s (232 to 245 steps a cycle)
+model_check, six runs               374 to 527 s (175 cycles)
+startup, three corners              436 to 463 s
+range_switch, short window          231 s
+feedthrough, both ranges            139 and 190 s (75 cycles)
+flow                                128 s
+model, six corner runs              32 to 105 s (105 s from the supply ramp)
+range_settle                        70 s
+loop, six runs                      50 to 60 s
+model, 60 mismatch samples          25 to 44 s each, 1892 s in all
+Rz fault, six loop runs             47 to 72 s, in the faults stage
+Capacitor fault, six model runs     29 to 113 s, in the faults stage
+==================================  ===========================================
+
+The spec stage took 1740 s and 214.4 core-minutes, the faults stage 194 s
+and 10.8 core-minutes, and biquad C's configuration 8.7 core-minutes. Against
+the CI run on commit 064cef6 (8637 s), the range switch went from 2738 s to
+a 231 s window, the loop bench from 590 to 873 s a run to under a minute, the
+Rz fault from up to 1744 s a run to 72 s, and the capacitor fault from 60
+mismatch samples to six corner runs. The run starts thd first, and thd alone
+takes 1428 s; the rest of the spec stage is about 190 core-minutes, 27 minutes
+on the seven other cores, so no order of these runs ends the spec stage much
+before 1640 s, nor the whole CI before about 31 minutes. The last 230 s of
+the stage ran range_switch, which the project's rows start after the 60
+samples of the locked rows, with most cores idle.
+
+So CI misses its aim of 30 minutes by 2.8 minutes on this machine. On the
+review's machine of the same kind runs took 1.7 to 2 times the times recorded
+here, so CI there would take an estimated 56 to 66 minutes, inside one CI
+run of 120 minutes but not within 60. The remaining lever is the cost of a clock cycle (section 4.2), set by the clock
+generator's and the switches' edges, which this work does not change. A
+step limit of period/64 in place of period/256 in the model's charge deck
+(tt sample, both ranges) moved the charge by up to 0.0016 fC but cut a run
+only from 28.1 to 22.7 s at 2 MHz and not at all at 200 kHz, and 150 in place
+of 175 cycles in model_check moved its figures (section 9.3), so neither was
+taken.
 
 5. Post-filter input headroom
 =============================

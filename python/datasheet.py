@@ -112,6 +112,8 @@ def source(row, netlist):
         return "model"
     if bench == "model_check":
         return "model and schematic"
+    if bench == "range_settle":
+        return "model with the RTL"
     if bench in ("logic",):
         return "RTL"
     if bench in ("flow",):

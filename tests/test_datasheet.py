@@ -69,3 +69,9 @@ def test_statistic_given_by_the_run_is_taken_as_it_stands():
     (line,) = datasheet.table([SIGMA], values)
     assert line[1] == "tt 2 kHz range, sigma of 30 samples"
     assert line[3] == "5.270"
+
+
+def test_source_names_the_model_and_the_rtl():
+    assert datasheet.source({"figure": "range_settle.settle_error_pct"}, "schematic") == "model with the RTL"
+    assert datasheet.source({"figure": "model.gain_fc_db"}, "schematic") == "model"
+    assert datasheet.source({"figure": "response.gain_fc_db"}, "schematic") == "schematic, biquad C extracted"

@@ -19,14 +19,14 @@ The range-control logic `range_ctrl` (SystemVerilog) divides the 2 MHz master cl
 
 ## 2. Results
 
-Every row of the specification is built and met, and `signoff/pending` is empty. `signoff run --release` was run on a clean clone of commit 4fc6013 and ended with these lines:
+Every row of the specification is built and met, and `signoff/pending` is empty. `.ci/run` on a clean clone of commit 2d3ff01 with an empty HOME passed in 1967 s (32.8 minutes on 8 cores) and ended with these lines:
 
-    SIGNOFF FAIL eskbq6 (not signed off): 2 passed; failed: faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
     SIGNOFF PASS biquad_c: 6 passed; not applicable: lef, rebuilt, goals
+    SIGNOFF PASS eskbq6: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-No release of the whole filter is cut yet. The release run's spec stage passed all 23 items. The planted Rz fault's own run reached its 60-minute time-out with five of its six loop runs done (pm 39.1 to 47.5 deg at four, against 55), because that run shared the eight cores with a CI run and a mismatch sweep started beside it. `.ci/run` on a clean clone of commit 064cef6 (the same design, with the datasheet's table and plot scripts added) ended `SIGNOFF PASS eskbq6: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals` and `SIGNOFF PASS biquad_c`, in 8637 s, with the Rz fault caught (pm 39.1 deg at fast_hot, full bias). That is not a release run, so the release is still owed.
+It met 26 of 26 spec items and caught every planted fault. Its spec stage took 1740 s and 214 core-minutes, its faults stage 194 s and 11 core-minutes, and biquad C's configuration 283 s beside them. That is 2.8 minutes over the aim of 30; the design notes (section 4) give where the time goes. No release of the whole filter is cut yet: the last `signoff run --release`, on commit 4fc6013, ended `SIGNOFF FAIL eskbq6 (not signed off): 2 passed; failed: faults`, because the planted Rz fault's run reached its 60-minute time-out, so a release run is still owed.
 
-The table gives each row's figure with the least margin over its corners, ranges and bias levels in the release run, written by `python/datasheet.py --summary` from the run folder. The datasheet `doc/datasheet.rst` gives every condition (section 4), the curves, the logic's timing and the planted faults. "Schematic, biquad C extracted" means the whole circuit on transistors with the logic in the run, every block from its schematic with estimated wire loads except biquad C, which is simulated from its drawn and extracted layout. Model rows come from the real-number model fed by transistor block benches at the same corner and mismatch sample.
+The table gives each row's figure with the least margin over its corners, ranges and bias levels in that CI run, written by `python/datasheet.py --summary` from the run folder. The datasheet `doc/datasheet.rst` gives every condition (section 4), the curves, the logic's timing and the planted faults. "Schematic, biquad C extracted" means the whole circuit on transistors with the logic in the run, every block from its schematic with estimated wire loads except biquad C, which is simulated from its drawn and extracted layout. Model rows come from the real-number model fed by transistor block benches at the same corner and mismatch sample; "model with the RTL" is the model run with range_ctrl in Icarus.
 
 | Row | Limit | Worst figure | Margin | Unit | At | Source |
 |---|---|---|---|---|---|---|
@@ -37,26 +37,29 @@ The table gives each row's figure with the least margin over its corners, ranges
 | passband_tt | -0.3 to 0.3 | -0.01708 | 0.2829 | dB | tt 2 kHz range | schematic, biquad C extracted |
 | idd_high | at most 1.5 | 1.108 | 0.3924 | mA | tt 20 kHz range | schematic, biquad C extracted |
 | idd_low | at most 0.5 | 0.3477 | 0.1523 | mA | tt 2 kHz range | schematic, biquad C extracted |
-| model_agreement | at most 0.3 | 0.01750 | 0.2825 | dB | tt 20 kHz range | model and schematic |
+| model_agreement | at most 0.3 | 0.006364 | 0.2936 | dB | tt 20 kHz range | model and schematic |
 | startup | at most 20 | 1.282 | 18.72 | mV | fast_hot 20 kHz range | schematic, biquad C extracted |
-| clock_tone (stretch) | at most 100 | 35.73 | 64.27 | uVrms | tt 2 kHz range | schematic, biquad C extracted |
-| pm | at least 55 | 67.49 | 12.49 | deg | fast_hot quarter bias | schematic, biquad C extracted |
-| pm_buffers | at least 45 | 55.03 | 10.03 | deg | fast_hot full bias | schematic, biquad C extracted |
+| clock_tone (stretch) | at most 100 | 35.81 | 64.19 | uVrms | tt 2 kHz range | schematic, biquad C extracted |
+| pm | at least 55 | 67.53 | 12.53 | deg | fast_hot quarter bias | schematic, biquad C extracted |
+| pm_buffers | at least 45 | 55.04 | 10.04 | deg | fast_hot full bias | schematic, biquad C extracted |
 | gain_fc_mismatch | -3.6 to -2.4 | -3.129 | 0.4712 | dB | tt 20 kHz range | model |
-| offset_sigma | at most 10 | 5.271 | 4.729 | mV | tt 2 kHz range, sigma of 30 samples | model |
-| offset_mean | -3 to 3 | 1.027 | 1.973 | mV | tt 2 kHz range, mean of 30 samples | model |
+| offset_sigma | at most 10 | 5.273 | 4.727 | mV | tt 2 kHz range, sigma of 30 samples | model |
+| offset_mean | -3 to 3 | 1.028 | 1.972 | mV | tt 2 kHz range, mean of 30 samples | model |
 | logic_bench | at most 0 | 0.0 | 0.0 |  | RTL, no corner | RTL |
 | logic_reset | at most 0 | 0.0 | 0.0 |  | RTL, no corner | RTL |
 | flow_slack | at least 0 | 0.1222 | 0.1222 | ns | slow and fast Liberty, 5% derate | routed layout |
 | flow_violations | at most 0 | 0.0 | 0.0 |  | slow and fast Liberty, 5% derate | routed layout |
 | postfilter_headroom | at least 0 | 0.02266 | 0.02266 | V | slow_cold quarter bias -40 C | schematic, biquad C extracted |
-| switch_pulse_high | at least 245 | 250.0 | 5.000 | ns | tt | schematic, biquad C extracted |
-| switch_pulse_low | at least 245 | 250.0 | 5.000 | ns | tt | schematic, biquad C extracted |
-| switch_flag_fall | at most 1500 | 1250.5 | 249.5 | ns | tt | schematic, biquad C extracted |
-| switch_flag_rise | 512 to 540 | 530.5 | 9.499 |  | tt | schematic, biquad C extracted |
-| switch_settling | at most 1 | 0.05754 | 0.9425 | % | tt | schematic, biquad C extracted |
+| switch_pulse_high | at least 245 | 250.0 | 5.000 | ns | RTL, no corner | RTL |
+| switch_pulse_low | at least 245 | 250.0 | 5.000 | ns | RTL, no corner | RTL |
+| switch_flag_fall | at most 1500 | 1499.0 | 1.000 | ns | RTL, no corner | RTL |
+| switch_flag_rise | 512 to 540 | 514.0 | 2.031 |  | RTL, no corner | RTL |
+| switch_phase_min | at least 235 | 239.2 | 4.168 | ns | tt | schematic, biquad C extracted |
+| switch_settling | at most 1 | 0.01503 | 0.9850 | % | tt | model with the RTL |
+| model_mean | at most 0.5 | 0.3674 | 0.1326 | mV | tt 20 kHz range | model and schematic |
+| model_gain_fc | -3.5 to -2.5 | -3.083 | 0.4172 | dB | slow_cold 20 kHz range | model |
 
-The drawn biquad C's own configuration (`signoff/biquad_c.toml`: DRC, LVS, extraction of 1603.8 fF of wiring on 69,095 um2, and its loop bench on the extracted cell, lowest margin 67.61 deg) passed in the release run. Three of the four planted faults turned their rows from passing to failing in the release run, and the fourth gave no verdict there and was caught in the CI run (datasheet, section 9).
+The drawn biquad C's own configuration (`signoff/biquad_c.toml`: DRC, LVS, extraction of 1603.8 fF of wiring on 69,095 um2, and its loop bench on the extracted cell, lowest margin 67.61 deg) passed in that CI run and in the release run. All four planted faults turned their rows from passing to failing in the CI run (datasheet, section 9).
 
 ## 3. Use
 
