@@ -442,7 +442,11 @@ fixes were built. The table gives each case, the fix and what covers it.
        sections 3 and 4).
      - ``.ci/run`` prints each stage's wall time, each run of 5 minutes or
        more, and the core-minutes of the spec and faults stages (stage ``run
-       times``). Design notes, section 4, gives the CI run after the cuts.
+       times``). On a clean clone of commit 2d3ff01 it passed in 1967 s, with
+       214 and 11 core-minutes in the spec and faults stages, so the aim of 30
+       minutes is still missed by 2.8 minutes; the design notes (section 4.7)
+       give why the order of the runs cannot close that, and that the cost
+       of a clock cycle is the lever left.
    * - 6.2
      - model_check measured its two sides two ways: the transistor gain by a
        200-cycle tone fit with start-up terms, the model's by a single-bin
