@@ -784,29 +784,29 @@ line, both are recorded from t = 0 over 175 cycles, and both records are read
 by the same tone fit, whose DC term gives the output's mean. On the CI run's
 records, the fit over their first 150 cycles moved the transistor gain by up
 to 0.025 dB and its mean by up to 0.3 mV from the 175-cycle fit, and over
-125 cycles by up to 0.22 dB and 2.9 mV, so 175 cycles are kept. The table
-gives the CI run on commit 4bfc09f, and for fast_hot and 2 MHz the rerun of
-that corner after the fix of row 34 (``signoff sim`` on commit 2ced55f).
+125 cycles by up to 0.22 dB and 2.9 mV, so 175 cycles are kept (records of
+the CI run on commit 4bfc09f). The table gives the CI run on commit 2d3ff01
+(section 4.7). Its figures equal those of the run on 4bfc09f at every corner
+but fast_hot and 2 MHz, where the fix of row 34 came between them.
 
-===========  =======  ============  ==========  ==========  ===============  =============
+===========  =======  ============  ==========  ==========  ===============  =========
 Corner       Clock    Transistors   Model       Gain error  Mean error (mV)  Wall time
-===========  =======  ============  ==========  ==========  ===============  =============
-tt           2 MHz    -3.0543 dB    -3.0607 dB  0.0064 dB   0.367            445 s
-tt           200 kHz  -3.0232 dB    -3.0228 dB  0.0004 dB   0.278            593 s
-slow_cold    2 MHz    -3.0837 dB    -3.0787 dB  0.0050 dB   0.115            429 s
-slow_cold    200 kHz  -3.0241 dB    -3.0246 dB  0.0004 dB   0.127            478 s
-fast_hot     2 MHz    -3.0475 dB    -3.0480 dB  0.0005 dB   0.281            473 s (rerun)
-fast_hot     200 kHz  -3.0206 dB    -3.0212 dB  0.0006 dB   0.252            474 s
-===========  =======  ============  ==========  ==========  ===============  =============
+===========  =======  ============  ==========  ==========  ===============  =========
+tt           2 MHz    -3.0543 dB    -3.0607 dB  0.0064 dB   0.367            374 s
+tt           200 kHz  -3.0232 dB    -3.0228 dB  0.0004 dB   0.278            527 s
+slow_cold    2 MHz    -3.0837 dB    -3.0787 dB  0.0050 dB   0.115            409 s
+slow_cold    200 kHz  -3.0241 dB    -3.0246 dB  0.0004 dB   0.127            473 s
+fast_hot     2 MHz    -3.0475 dB    -3.0480 dB  0.0005 dB   0.281            472 s
+fast_hot     200 kHz  -3.0206 dB    -3.0212 dB  0.0006 dB   0.252            466 s
+===========  =======  ============  ==========  ==========  ===============  =========
 
-The CI run's wall times are with eight runs on the eight cores, the rerun's
-with one other run beside it. The means lie between -0.7 and -1.9 mV on the
-transistors. At tt, a scratch copy of commit 4bfc09f whose model leaves out
-the switch charge (Q1 and Q2 of every biquad) read mean errors of 0.735 mV at
-200 kHz and 0.843 mV at 2 MHz, so the 0.5 mV limit of row model_mean sees
-the switch charge. The tone deck runs on KLU in both ranges, because the
-output's mean is a figure here and the default solver with its 1 pS shunt
-moves the charge at 200 kHz (section 3, row 27).
+The wall times are with eight runs on the eight cores. The means lie between
+-0.7 and -1.9 mV on the transistors. At tt, a scratch copy of commit 4bfc09f
+whose model leaves out the switch charge (Q1 and Q2 of every biquad) read
+mean errors of 0.735 mV at 200 kHz and 0.843 mV at 2 MHz, so the 0.5 mV limit
+of row model_mean sees the switch charge. The tone deck runs on KLU in both
+ranges, because the output's mean is a figure here and the default solver
+with its 1 pS shunt moves the charge at 200 kHz (section 3, row 27).
 
 The model's magnitude response at tt without mismatch, from ``make
 model_sweep`` (59 s), reads -0.008, -0.010, -3.065, -36.35 and -132.5 dB at
