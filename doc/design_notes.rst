@@ -285,10 +285,9 @@ this section.
 
 In the steady state a cycle took about 250 points. About 190 of them fell
 within 25 ns after the two clock edges, and about 60 lay between the edges at
-the 7.8 ns step limit. At each point the node whose truncation error set the
-next step was read from ngspice's debug output: within the edges it was a
-clkgen node at 97 points, a switch gate or capacitor plate of an array at 73,
-a phase line at 15 and a line from the logic's bridges at 4. Each edge is a
+the 7.8 ns step limit. Within the edges the node that limited the step was
+a clkgen node at 97 points, a switch gate or capacitor plate of an array at
+73, a phase line at 15 and a line from the logic's bridges at 4. Each edge is a
 breakpoint, after which ngspice restarts from a 10 ps step, and the first
 seven or so points of each edge are that restart. So the time goes into
 device evaluations at the clock edges, set by the clock generator's and the
