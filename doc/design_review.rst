@@ -403,16 +403,16 @@ change during reset, and synthesis on the kit's standard cells.
 6. Review of the landings up to commit 0a0a6c5 and of the changed plan
 =======================================================================
 
-This fourth review table holds the cases of the review of the landings up to
-commit 0a0a6c5 and of the review of the changed plan. The first cases below
-are those of sign-off cost and of model_check. They come from CI runs of
-commits 064cef6 and 0a0a6c5, the release run of commit 4fc6013, and one
-model record read by both of model_check's measurements; the review of the
-changed plan, which a reviewer made from the specification and the plan
-alone, gave its cases 3.1, 3.4 and 3.5 on the same subjects. Cases 6.4 and
-6.5 were found while the fixes were built. The table gives each case, the
-fix and what covers it. The repairs of the review's other cases are not yet
-built, and are not in this table.
+This table holds the cases of the review of the landings up to commit 0a0a6c5
+and of the review of the changed plan. The first cases below are those of
+sign-off cost and of model_check. They come from CI runs of commits 064cef6
+and 0a0a6c5, the release run of commit 4fc6013, and one model record read by
+both of model_check's measurements; the review of the changed plan, which a
+reviewer made from the specification and the plan alone, gave its cases 3.1,
+3.4 and 3.5 on the same subjects. Cases 6.4 and 6.5 were found while the
+fixes were built. The table gives each case, the fix and what covers it. The
+repairs of the review's other cases are not yet built, and are not in this
+table.
 
 .. list-table::
    :header-rows: 1
