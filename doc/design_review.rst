@@ -408,11 +408,12 @@ and of the review of the changed plan. The first cases below are those of
 sign-off cost and of model_check. They come from CI runs of commits 064cef6
 and 0a0a6c5, the release run of commit 4fc6013, and one model record read by
 both of model_check's measurements; the review of the changed plan, which a
-reviewer made from the specification and the plan alone, gave its cases 3.1,
-3.4 and 3.5 on the same subjects. Cases 6.4 and 6.5 were found while the
-fixes were built. The table gives each case, the fix and what covers it. The
-repairs of the review's other cases are not yet built, and are not in this
-table.
+reviewer made from the specification and the changed plan, with runs of
+opamp_zero's operating point and of the model on scratch copies, gave its
+cases 3.1, 3.4 and 3.5 on the same subjects. Cases 6.4 and 6.5 were found
+while the fixes were built. The table gives each case, the fix and what
+covers it. The repairs of the review's other cases are not yet built, and are
+not in this table.
 
 .. list-table::
    :header-rows: 1
