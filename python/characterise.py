@@ -367,10 +367,8 @@ def fit_tone(time_axis, vin, vout, fclk, cycles):
     The gain is tonefit's own figure, and the mean is the DC term of the same
     fit, start-up modes included."""
     try:
-        gain = tonefit.tone(time_axis, vin, vout, fclk, cycles)["gain_fc_db"]
-        grid, uout = tonefit.uniform(time_axis, vout, fclk, cycles)
-        _, mean, _ = tonefit.fit(grid, uout, [fclk / filter_design.CLOCK_RATIO],
-                                 tonefit.pole_rates(fclk), tonefit.SKIP_CYCLES / fclk)
+        (gain,), mean = tonefit.tone_fit(time_axis, vin, vout, fclk, cycles,
+                                         [fclk / filter_design.CLOCK_RATIO])
     except tonefit.FitError as error:
         raise CharacteriseError(f"tone fit: {error}")
     return gain, mean * 1e3

@@ -114,20 +114,25 @@ def check_length(time, fclk, cycles):
 # Bench measurements
 # ----------------------------------------------------------------------------
 
-def tone_gains(time, vin, vout, fclk, cycles, freqs, poles=None):
-    """Gain in dB from in to out at each tone."""
+def tone_fit(time, vin, vout, fclk, cycles, freqs, poles=None):
+    """Gain in dB from in to out at each tone, and the DC term of the output's fit."""
     check_length(time, fclk, cycles)
     grid, uin = uniform(time, vin, fclk, cycles)
     _, uout = uniform(time, vout, fclk, cycles)
     start = SKIP_CYCLES / fclk
     ain, _, _ = fit(grid, uin, freqs, [], start)
-    aout, _, _ = fit(grid, uout, freqs, pole_rates(fclk, poles), start)
+    aout, mean, _ = fit(grid, uout, freqs, pole_rates(fclk, poles), start)
     gains = []
     for a, b in zip(ain, aout):
         if abs(a) == 0:
             raise FitError("an input tone has zero amplitude")
         gains.append(db(abs(b) / abs(a)))
-    return gains
+    return gains, mean
+
+
+def tone_gains(time, vin, vout, fclk, cycles, freqs, poles=None):
+    """Gain in dB from in to out at each tone."""
+    return tone_fit(time, vin, vout, fclk, cycles, freqs, poles)[0]
 
 
 def response(time, vin, vout, fclk, cycles):
