@@ -503,7 +503,11 @@ before 1640 s, nor the whole CI before about 31 minutes. The last 230 s of
 the stage ran range_switch, which the project's rows start after the 60
 samples of the locked rows, with most cores idle.
 
-So CI misses its aim of 30 minutes by 2.8 minutes on this machine. On the
+So CI misses its aim of 30 minutes by 2.8 minutes on this machine. A
+second ``.ci/run`` on a clean clone of commit 4e96529, with the same runs and
+the same figures, took 2465 s, with 267.4 core-minutes in the spec stage and
+every run about a quarter longer, so the same machine alone varies by that
+much between runs. On the
 review's machine of the same kind runs took 1.7 to 2 times the times recorded
 here, so CI there would take an estimated 56 to 66 minutes, inside one CI
 run of 120 minutes but not within 60. The remaining lever is the cost of a clock cycle (section 4.2), set by the clock

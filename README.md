@@ -24,7 +24,7 @@ Every row of the specification is built and met, and `signoff/pending` is empty.
     SIGNOFF PASS biquad_c: 6 passed; not applicable: lef, rebuilt, goals
     SIGNOFF PASS eskbq6: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-It met 26 of 26 spec items and caught every planted fault. Its spec stage took 1740 s and 214 core-minutes, its faults stage 194 s and 11 core-minutes, and biquad C's configuration 283 s beside them. That is 2.8 minutes over the aim of 30; the design notes (section 4) give where the time goes. No release of the whole filter is cut yet: the last `signoff run --release`, on commit 4fc6013, ended `SIGNOFF FAIL eskbq6 (not signed off): 2 passed; failed: faults`, because the planted Rz fault's run reached its 60-minute time-out, so a release run is still owed.
+It met 26 of 26 spec items and caught every planted fault. Its spec stage took 1740 s and 214 core-minutes, its faults stage 194 s and 11 core-minutes, and biquad C's configuration 283 s beside them. That is 2.8 minutes over the aim of 30. A second run on commit 4e96529, with the same runs and figures, passed in 2465 s (41 minutes), every run about a quarter longer on the same machine; the design notes (section 4) give where the time goes. No release of the whole filter is cut yet: the last `signoff run --release`, on commit 4fc6013, ended `SIGNOFF FAIL eskbq6 (not signed off): 2 passed; failed: faults`, because the planted Rz fault's run reached its 60-minute time-out, so a release run is still owed.
 
 The table gives each row's figure with the least margin over its corners, ranges and bias levels in that CI run, written by `python/datasheet.py --summary` from the run folder. The datasheet `doc/datasheet.rst` gives every condition (section 4), the curves, the logic's timing and the planted faults. "Schematic, biquad C extracted" means the whole circuit on transistors with the logic in the run, every block from its schematic with estimated wire loads except biquad C, which is simulated from its drawn and extracted layout. Model rows come from the real-number model fed by transistor block benches at the same corner and mismatch sample; "model with the RTL" is the model run with range_ctrl in Icarus.
 
