@@ -503,20 +503,20 @@ before 1640 s, nor the whole CI before about 31 minutes. The last 230 s of
 the stage ran range_switch, which the project's rows start after the 60
 samples of the locked rows, with most cores idle.
 
-So CI misses its aim of 30 minutes by 2.8 minutes on this machine. A
-second ``.ci/run`` on a clean clone of commit 4e96529, with the same runs and
-the same figures, took 2465 s, with 267.4 core-minutes in the spec stage and
+So CI misses its aim of 30 minutes by 2.8 minutes on this machine. A second
+``.ci/run`` on a clean clone of commit 4e96529, with the same runs and the
+same figures, took 2465 s, with 267.4 core-minutes in the spec stage and
 every run about a quarter longer, so the same machine alone varies by that
 much between runs. On the review's machine of the same kind runs took 1.7 to
 2 times the times recorded in these notes, so CI there would take an
 estimated 56 to 82 minutes by these two runs: inside one CI run of 120
-minutes, but over 60 for most of that range. The remaining lever is the cost of a clock cycle (section 4.2), set by the clock
-generator's and the switches' edges, which this work does not change. A
-step limit of period/64 in place of period/256 in the model's charge deck
-(tt sample, both ranges) moved the charge by up to 0.0016 fC but cut a run
-only from 28.1 to 22.7 s at 2 MHz and not at all at 200 kHz, and 150 in place
-of 175 cycles in model_check moved its figures (section 9.3), so neither was
-taken.
+minutes, but over 60 for most of that range. The remaining lever is the cost
+of a clock cycle (section 4.2), set by the clock generator's and the
+switches' edges, which this work does not change. A step limit of period/64
+in place of period/256 in the model's charge deck (tt sample, both ranges)
+moved the charge by up to 0.0016 fC but cut a run only from 28.1 to 22.7 s at
+2 MHz and not at all at 200 kHz, and 150 in place of 175 cycles in
+model_check moved its figures (section 9.3), so neither was taken.
 
 5. Post-filter input headroom
 =============================
