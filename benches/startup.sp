@@ -13,7 +13,7 @@
 vdd  vdd 0 pwl(0 0 {ramp} {vdd})
 vsrc src vcm 0
 
-.save v(out) v(vcm)
+.save v(out) v(vcm) v(xdut.xcore.p1) v(xdut.xcore.rst)
 .csparam period = {period}
 .csparam ramp = {ramp}
 
@@ -36,13 +36,20 @@ if period < 1e-6
 else
   option rshunt=1e12
 end
+* Only the last twelve periods are kept, which hold the read and the check
+* of clock and reset that python/startup.py makes.
 let time_stop = ramp + 201*period
-tran $&time_step $&time_stop
+let keep_from = ramp + 189*period
+tran $&time_step $&time_stop $&keep_from
 let window_start = ramp + 199*period
 let window_stop = ramp + 200*period
 meas tran out_avg avg v(out) from=$&window_start to=$&window_stop
 meas tran vcm_avg avg v(vcm) from=$&window_start to=$&window_stop
 let out_error_mv = abs(out_avg - vcm_avg)*1000
 echo "out_error_mv = $&out_error_mv"
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata startup.dat v(out) v(xdut.xcore.p1) v(xdut.xcore.rst)
 .endc
 .end

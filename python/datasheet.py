@@ -106,6 +106,10 @@ def summarise(row, samples):
     return min(samples, key=lambda value: margin(row, value))
 
 
+# Benches that run the IP with the drawn biquad C in place
+WHOLE_FILTER = ("response", "loop", "startup", "thd", "feedthrough", "range_switch")
+
+
 def source(row, netlist):
     bench = bench_of(row)
     if bench == "model":
@@ -120,6 +124,8 @@ def source(row, netlist):
         return "routed layout"
     if netlist == "layout":
         return "extracted layout"
+    if bench not in WHOLE_FILTER:
+        return "schematic, block bench"
     return "schematic, biquad C extracted"
 
 

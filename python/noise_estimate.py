@@ -8,7 +8,8 @@
 #
 #   kT/C      2 kT Cj / C1^2 for each switched capacitor Cj (two phases)
 #   opamp     the follower's total output noise from .noise, once for each
-#             of the biquad's two opamps
+#             of the biquad's two opamps, times the noise gain (C1 + C3)/C1
+#             from the summing node that C1 and C3 sample to the input
 #
 # The variance at out is that sum times the noise bandwidth of the cascade
 # from the biquad onwards, sum(h[n]^2). The post-filter's own noise, from
@@ -48,7 +49,8 @@ def estimate(follower_uvrms, post_uvrms, temp_c, unit_ff=filter_design.UNIT_FF):
         c1 = units["C1"] * unit_ff * 1e-15
         switched = sum(units[name] for name in ("C1", "C2", "C3", "C4")) * unit_ff * 1e-15
         ktc = 2 * BOLTZMANN * kelvin * switched / c1 ** 2
-        opamps = 2 * (follower_uvrms * 1e-6) ** 2
+        noise_gain = (units["C1"] + units["C3"]) / units["C1"]
+        opamps = 2 * (noise_gain * follower_uvrms * 1e-6) ** 2
         bandwidth = noise_bandwidth(sections[index:])
         parts[f"ktc_{section['name']}"] = ktc * bandwidth
         parts[f"opamp_{section['name']}"] = opamps * bandwidth

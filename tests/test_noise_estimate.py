@@ -60,3 +60,13 @@ def test_log_without_figure_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(OSError):
         noise_estimate.read_log(str(tmp_path / "none.log"))
+
+
+def test_opamp_noise_carries_noise_gain():
+    _, parts = noise_estimate.estimate(100.0, 1e-3, 27.0)
+    section = filter_design.design()[0]
+    units = section["units"]
+    gain = (units["C1"] + units["C3"]) / units["C1"]
+    bandwidth = noise_estimate.noise_bandwidth(filter_design.design())
+    expected = math.sqrt(2 * bandwidth) * gain * 100.0
+    assert parts["opamp_a"] == pytest.approx(expected, rel=1e-9)
