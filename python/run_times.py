@@ -52,6 +52,13 @@ def stage_runs(spec_folder):
     return runs
 
 
+def stage_seconds(checks, stage, report_path):
+    try:
+        return float(checks[stage]["seconds"])
+    except (KeyError, TypeError, ValueError):
+        raise TimesError(f"{report_path}: no wall time for the {stage} stage")
+
+
 def configuration_times(folder):
     """Stage name to (wall seconds, runs) of one configuration's run folder."""
     report_path = os.path.join(folder, "report.json")
@@ -68,7 +75,7 @@ def configuration_times(folder):
     if "spec" in checks:
         if not spec:
             raise TimesError(f"{folder}: the spec stage ran but left no run folder")
-        stages["spec"] = (checks["spec"].get("seconds", 0.0), spec)
+        stages["spec"] = (stage_seconds(checks, "spec", report_path), spec)
 
     faults_folder = os.path.join(folder, "faults")
     if os.path.isdir(faults_folder):
@@ -76,7 +83,7 @@ def configuration_times(folder):
         for fault in sorted(os.listdir(faults_folder)):
             for bench, condition, seconds in stage_runs(os.path.join(faults_folder, fault, "run", "spec")):
                 runs.append((f"{fault}/{bench}", condition, seconds))
-        stages["faults"] = (checks.get("faults", {}).get("seconds", 0.0), runs)
+        stages["faults"] = (stage_seconds(checks, "faults", report_path), runs)
     return stages
 
 

@@ -57,7 +57,7 @@ def test_core_minutes_and_long_runs(tmp_path):
 def test_longest_run_listed_first_in_either_order(tmp_path):
     for order in ((100.0, 700.0), (700.0, 100.0)):
         root = str(tmp_path / f"c{order[0]:.0f}")
-        make_configuration(root, [("a", "tt", order[0]), ("b", "tt", order[1])], checks={"spec": {}})
+        make_configuration(root, [("a", "tt", order[0]), ("b", "tt", order[1])], checks={"spec": {"seconds": 800.0}})
         lines = run_times.report([root], long_seconds=50)
         assert lines[1].split()[0] == "700"
         assert lines[2].split()[0] == "100"
@@ -91,4 +91,12 @@ def test_spec_stage_without_runs_fails(tmp_path):
     root = str(tmp_path / "eskbq6")
     make_configuration(root, [])
     with pytest.raises(run_times.TimesError, match="left no run folder"):
+        run_times.configuration_times(root)
+
+
+def test_stage_without_wall_time_fails(tmp_path):
+    root = str(tmp_path / "eskbq6")
+    make_configuration(root, [("response", "tt", 60.0)], [("rz", "loop", "tt", 30.0)],
+                       checks={"spec": {"seconds": 100.0}, "faults": {}})
+    with pytest.raises(run_times.TimesError, match="no wall time for the faults stage"):
         run_times.configuration_times(root)
