@@ -13,7 +13,7 @@ module eskbq6_settle_tb;
     real in = 0.0;
     real out;
     logic clk = 0, rst_n = 0, range_hi = 1;
-    logic fclk, fclk_b, quarter, quarter_b, clear_n, settled;
+    logic fclk, quarter_b, clear_n, settled;
 
     range_ctrl logic_block (.*);
     eskbq6_model dut (.in(in), .fclk(fclk), .quarter_b(quarter_b), .out(out));

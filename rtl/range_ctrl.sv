@@ -12,8 +12,6 @@ module range_ctrl #(
     input  logic rst_n,
     input  logic range_hi,
     output logic fclk,
-    output logic fclk_b,
-    output logic quarter,
     output logic quarter_b,
     output logic clear_n,
     output logic settled
@@ -48,7 +46,6 @@ module range_ctrl #(
         if (!reset_sync_n)          range_now <= 1'b0;
         else if (change && !settled) range_now <= range_sync;
 
-    assign quarter   = !range_now;
     assign quarter_b = range_now;
 
     // ------------------------------------------------------------------------
@@ -56,14 +53,17 @@ module range_ctrl #(
     // ------------------------------------------------------------------------
 
     logic [3:0] count;
-    logic       clk_div;
+    logic       clk_div, div_fell;
 
+    // div_fell is high for the clk period that follows each fall of clk_div.
     always_ff @(posedge clk or negedge reset_sync_n)
         if (!reset_sync_n) begin
-            count   <= '0;
-            clk_div <= 1'b0;
+            count    <= '0;
+            clk_div  <= 1'b0;
+            div_fell <= 1'b0;
         end else begin
-            count <= (count == 4'd9) ? '0 : count + 4'd1;
+            count    <= (count == 4'd9) ? '0 : count + 4'd1;
+            div_fell <= count == 4'd9;
             if (count == 4'd4 || count == 4'd9) clk_div <= !clk_div;
         end
 
@@ -77,12 +77,15 @@ module range_ctrl #(
         if (!reset_sync_n) {fast_en, fast_meta} <= 2'b00;
         else               {fast_en, fast_meta} <= {fast_meta, range_now && !slow_en};
 
-    always_ff @(negedge clk_div or negedge reset_sync_n)
+    // The slow pair moves on the first falling edge of clk after clk_div has
+    // fallen, four and a half master periods before clk_div rises again. It
+    // runs on clk with an enable, not on clk_div, so that no register is
+    // clocked by a logic output.
+    always_ff @(negedge clk or negedge reset_sync_n)
         if (!reset_sync_n) {slow_en, slow_meta} <= 2'b00;
-        else               {slow_en, slow_meta} <= {slow_meta, !range_now && !fast_en};
+        else if (div_fell) {slow_en, slow_meta} <= {slow_meta, !range_now && !fast_en};
 
-    assign fclk   = (clk && fast_en) || (clk_div && slow_en);
-    assign fclk_b = !fclk;
+    assign fclk = (clk && fast_en) || (clk_div && slow_en);
 
     // ------------------------------------------------------------------------
     // Settle counter and integrator release

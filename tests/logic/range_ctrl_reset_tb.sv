@@ -7,8 +7,8 @@
 module range_ctrl_reset_tb;
 
     logic clk = 0, rst_n = 1'bx, range_hi = 0;
-    logic fclk, fclk_b, quarter, quarter_b, clear_n, settled;
-    logic [5:0] unknown = '0;
+    logic fclk, quarter_b, clear_n, settled;
+    logic [3:0] unknown = '0;
     logic       checking = 0;
 
     range_ctrl dut (.*);
@@ -17,10 +17,10 @@ module range_ctrl_reset_tb;
     // Output watch
     // ------------------------------------------------------------------------
 
-    always @(fclk, fclk_b, quarter, quarter_b, clear_n, settled, posedge clk, negedge clk)
+    always @(fclk, quarter_b, clear_n, settled, posedge clk, negedge clk)
         if (checking) #0.001
-            unknown = unknown | {$isunknown(fclk), $isunknown(fclk_b), $isunknown(quarter),
-                                 $isunknown(quarter_b), $isunknown(clear_n), $isunknown(settled)};
+            unknown = unknown | {$isunknown(fclk), $isunknown(quarter_b), $isunknown(clear_n),
+                                 $isunknown(settled)};
 
     // ------------------------------------------------------------------------
     // Sequence
@@ -41,7 +41,7 @@ module range_ctrl_reset_tb;
         repeat (20) #250 clk = !clk;
         #130 rst_n = 1;
         repeat (6000) #250 clk = !clk;
-        $display("outputs unknown: %b (fclk fclk_b quarter quarter_b clear_n settled)", unknown);
+        $display("outputs unknown: %b (fclk quarter_b clear_n settled)", unknown);
         $display("reset_unknowns = %0d", $countones(unknown));
         $finish;
     end

@@ -12,7 +12,7 @@ module range_ctrl_switch_tb;
     localparam real PHASE_NS = 10 * CLK_NS / PHASES;
 
     logic clk = 0, rst_n = 0, range_hi = 1;
-    logic fclk, fclk_b, quarter, quarter_b, clear_n, settled;
+    logic fclk, quarter_b, clear_n, settled;
 
     range_ctrl dut (.*);
 

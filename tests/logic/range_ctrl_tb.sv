@@ -12,7 +12,7 @@ module range_ctrl_tb;
     localparam int  RANDOM_CHANGES = 40;
 
     logic clk = 0, rst_n = 0, range_hi = 0;
-    logic fclk, fclk_b, quarter, quarter_b, clear_n, settled;
+    logic fclk, quarter_b, clear_n, settled;
     int   failures = 0;
 
     range_ctrl dut (.*);
@@ -25,7 +25,7 @@ module range_ctrl_tb;
     endtask
 
     function automatic real period_now();
-        return quarter ? 10 * CLK_NS : CLK_NS;
+        return quarter_b ? CLK_NS : 10 * CLK_NS;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -40,12 +40,12 @@ module range_ctrl_tb;
         {reset_sync, reset_meta, range_sync, range_meta} = '0;
     end
 
-    logic pending, was_set, quarter_0, target;
+    logic pending, was_set, quarter_b_0, target;
 
     always @(posedge clk) begin
-        pending   = reset_sync && (range_sync != !quarter);
+        pending   = reset_sync && (range_sync != quarter_b);
         was_set   = settled;
-        quarter_0 = quarter;
+        quarter_b_0 = quarter_b;
         target    = range_sync;
         if (!reset_sync) last_clear = $realtime;
         if (pending) last_clear = $realtime;
@@ -58,20 +58,23 @@ module range_ctrl_tb;
         #1;
         if (!rst_n) ;
         else if (pending && was_set && settled)   fail("settled held high with a range change pending");
-        else if (pending && was_set && quarter != quarter_0)
-            fail("quarter moved at the edge at which settled fell");
-        else if (pending && !was_set && quarter != !target)
+        else if (pending && was_set && quarter_b != quarter_b_0)
+            fail("quarter_b moved at the edge at which settled fell");
+        else if (pending && !was_set && quarter_b != target)
             fail("applied range did not follow the synchronised range_hi");
-        else if (!pending && quarter != quarter_0) fail("quarter moved with no change pending");
+        else if (!pending && quarter_b != quarter_b_0) fail("quarter_b moved with no change pending");
     end
 
     // ------------------------------------------------------------------------
-    // Complements
+    // Safe state in reset
     // ------------------------------------------------------------------------
+    // The analog core reads all three lines at zero as clock stopped, quarter
+    // bias and integrators held, which is also where d_cosim starts them.
 
-    always @(fclk, fclk_b) #0.001 if (fclk_b !== !fclk) fail("fclk_b is not the complement of fclk");
-    always @(quarter, quarter_b) #0.001
-        if (quarter_b !== !quarter) fail("quarter_b is not the complement of quarter");
+    always @(negedge rst_n) #1
+        if (!rst_n && {fclk, quarter_b, clear_n, settled} !== 4'b0000)
+            fail($sformatf("outputs %b in reset (fclk quarter_b clear_n settled)",
+                           {fclk, quarter_b, clear_n, settled}));
 
     // ------------------------------------------------------------------------
     // Pulse widths of fclk
@@ -100,7 +103,7 @@ module range_ctrl_tb;
     real switch_longest = 0;
     int  ticks = 0, rises_after_reset = 0;
 
-    always @(quarter) quarter_moved = $realtime;
+    always @(quarter_b) quarter_moved = $realtime;
     always @(posedge settled) settled_rose = $realtime;
 
     always @(negedge rst_n) begin
@@ -174,10 +177,10 @@ module range_ctrl_tb;
 
     task automatic wait_settled(input string name);
         automatic real limit = $realtime + 40 * CLK_NS + (SETTLE + 2) * 10 * CLK_NS;
-        while (!(settled && reset_sync && range_sync == range_hi && quarter == !range_hi)
+        while (!(settled && reset_sync && range_sync == range_hi && quarter_b == range_hi)
                && $realtime < limit) #(CLK_NS);
         if (!settled) fail({name, ": settled never rose"});
-        else if (quarter != !range_hi) fail({name, ": settled with the wrong range"});
+        else if (quarter_b != range_hi) fail({name, ": settled with the wrong range"});
         else $display("case %s: settled at %0.1f us", name, $realtime / 1000.0);
     endtask
 
