@@ -18,7 +18,7 @@ all: netlists layout
 # xschem can exit 0 without writing a netlist, so the result is checked for
 # its .subckt line.
 
-netlists: $(NETLISTS) build/logic/range_ctrl.vvp
+netlists: $(NETLISTS) build/logic/range_ctrl.vvp build/netlist/stdcell_buffers.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -36,6 +36,18 @@ build/netlist/%.spice: xschem/%.sch
 build/logic/range_ctrl.vvp: rtl/range_ctrl.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
+
+# The kit's buffer that takes each logic line into the core, copied from the
+# kit's standard-cell netlist at build time
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+STDCELLS      := sg13g2_buf_1
+
+build/netlist/stdcell_buffers.spice: $(STDCELL_SPICE)
+	@mkdir -p build/netlist
+	awk -v cells=" $(STDCELLS) " '/^\.subckt / { keep = index(cells, " " $$2 " ") > 0 } \
+	  keep { print } /^\.ends/ { keep = 0 }' $< > $@
+	@for cell in $(STDCELLS); do \
+	  grep -q "^\.subckt $$cell " $@ || { echo "no subcircuit $$cell in $<"; rm -f $@; exit 1; }; done
 
 # ----------------------------------------------------------------------------
 # Drawn biquad C

@@ -69,9 +69,8 @@ xi2   out  amp2 sum2 joint_probe
 vdd   vdd  0 {vdd}
 vddl  vddl 0 {vddl}
 ibias vdd ibias 10u
-vqtr  quarter   0 {lowbias*vddl}
 vqtrb quarter_b 0 {(1-lowbias)*vddl}
-xbias vdd 0 vddl ibias quarter quarter_b vbn vcm_div vbn_pf bias
+xbias vdd 0 vddl ibias quarter_b vbn vcm_div vbn_pf bias
 
 * ----------------------------------------------------------------------------
 * Held clock states

@@ -10,40 +10,40 @@
 * clk, rst_n, range_hi and settled are event nodes. The logic is compiled
 * with the leaf netlists (make netlists).
 
-alogic [clk rst_n range_hi] [fclk_d fclk_b_d quarter_d quarter_b_d clear_n_d settled] range_logic
+alogic [clk rst_n range_hi] [fclk_d quarter_b_d clear_n_d settled] range_logic
 .model range_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/range_ctrl.vvp"]
 
 * ----------------------------------------------------------------------------
 * Output buffers of the logic
 * ----------------------------------------------------------------------------
-* d_cosim holds every output at zero through the operating point and until
-* its first event. The core's fclk_b, quarter and reset are therefore taken
-* through inverters from fclk, quarter_b and clear_n, which the event-driven
-* operating point does evaluate, so the core starts as the logic's reset
-* state has it: clock low, quarter bias and the integrators in reset. The
-* logic's own fclk_b and quarter outputs are the same functions and are left
-* unused here. The bridges swing to the parameter vddl, not to the vddl port,
-* so the bench must hold that port at .param vddl.
+* Each line leaves the logic through a kit buffer on the vddl port and runs
+* straight into the core. d_cosim holds its outputs at zero through the
+* operating point, which the core takes as clock stopped, quarter bias and
+* integrators in reset. The bridges swing to the parameter vddl, not to the
+* vddl port, so the bench must hold that port at .param vddl.
 
-ainvclk fclk_d      fclk_b_i   logic_inverter
-ainvqtr quarter_b_d quarter_i  logic_inverter
-ainvrst clear_n_d   reset_i    logic_inverter
-.model logic_inverter d_inverter rise_delay=10p fall_delay=10p
+abridge [fclk_d quarter_b_d clear_n_d] [fclk_a quarter_b_a clear_n_a] logic_bridge
+.model logic_bridge dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n
 
-abuffer [fclk_d fclk_b_i quarter_i quarter_b_d reset_i]
-+       [fclk_s fclk_b_s quarter_s quarter_b_s reset_s] logic_buffer
-.model logic_buffer dac_bridge out_low=0 out_high={vddl} t_rise=2n t_fall=2n
-
-rfclk   fclk_s       fclk       200
-rfclkb  fclk_b_s     fclk_b     200
-rqtr    quarter_s    quarter    200
-rqtrb   quarter_b_s  quarter_b  200
-rreset  reset_s      reset      200
+* About 30 fF a line: 20 fF of wire and 8 fF of level-shifter input, so the
+* smallest buffer gives edges far below a nanosecond.
+xbuffclk  fclk      fclk_a      vddl vss sg13g2_buf_1
+xbufqtrb  quarter_b quarter_b_a vddl vss sg13g2_buf_1
+xbufclear clear_n   clear_n_a   vddl vss sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
 * Analog core
 * ----------------------------------------------------------------------------
 
-xcore vdd vss vddl in out vcm ibias fclk fclk_b quarter quarter_b reset eskbq6_core
+xcore vdd vss vddl in out vcm ibias fclk quarter_b clear_n eskbq6_core
+
+* ----------------------------------------------------------------------------
+* Wire load estimates
+* ----------------------------------------------------------------------------
+* The three lines run about 300 um from the logic to the level shifters.
+
+cw_fclk   fclk      vss 20f
+cw_qtrb   quarter_b vss 20f
+cw_clear  clear_n   vss 20f
 
 .ends eskbq6

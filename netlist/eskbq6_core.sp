@@ -2,14 +2,14 @@
 * eskbq6_core.sp   Analog core of the SC Butterworth filter
 * ============================================================================
 
-.subckt eskbq6_core vdd vss vddl in out vcm ibias fclk fclk_b quarter quarter_b reset
+.subckt eskbq6_core vdd vss vddl in out vcm ibias fclk quarter_b clear_n
 
 * ----------------------------------------------------------------------------
 * Bias, clocks and analog ground
 * ----------------------------------------------------------------------------
 
-xbias  vdd vss vddl ibias quarter quarter_b vbn vcm_div vbn_pf bias
-xclock vdd vss vddl fclk fclk_b reset p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b clkgen
+xbias  vdd vss vddl ibias quarter_b vbn vcm_div vbn_pf bias
+xclock vdd vss vddl fclk clear_n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b clkgen
 
 xvcmbuf vdd vss vcm_div vcm_buf vcm_buf vbn opamp
 xvcmflt vcm_buf vcm vss vcm_filter

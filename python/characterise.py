@@ -411,7 +411,7 @@ def check_bench():
                  {"CYCLES": CHECK_CYCLES, "AMPLITUDE": TONE_AMPLITUDE, "RESET_CYCLES": TONE_RESET_CYCLES})
     try:
         time_axis, (vin, vout, vcm, reset) = tonefit.read_record(
-            sample.path("tone.dat"), ["v(in)", "v(out)", "v(vcm)", "v(xdut.reset)"])
+            sample.path("tone.dat"), ["v(in)", "v(out)", "v(vcm)", "v(xdut.xcore.rst)"])
     except (tonefit.FitError, RecordError) as error:
         raise CharacteriseError(f"tone record: {error}")
     release = release_time(time_axis, reset)

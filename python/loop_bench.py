@@ -16,7 +16,7 @@ from records import RecordError, read_table  # noqa: E402
 # stops with an error. vddl and each probe's node f (between the 0 V sources
 # of biquad C's joints) are such nodes. The nodes held by the decks' sources
 # are left out with them, and every f sits 0 V from a node that has one.
-HELD_NODES = {"vdd", "vddl", "hi", "quarter", "quarter_b"}
+HELD_NODES = {"vdd", "vddl", "hi", "quarter_b"}
 
 # ngspice's last resort when gmin and source stepping fail
 TRANSIENT_START = "Transient op started"

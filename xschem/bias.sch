@@ -6,13 +6,12 @@ S {}
 E {}
 T {bias.sch   Bias mirror, quarter switch and vcm divider} 0 -400 0 0 0.6 0.6 {}
 L 4 0 -350 3600 -350 {}
-T {vddl is not used inside. The level shifter takes quarter and quarter_b as a pair.} 0 -280 0 0 0.25 0.25 {}
+T {The level shifter makes qh and qbh from quarter_b alone, with M7 source-driven from vddl.} 0 -280 0 0 0.25 0.25 {}
 T {Ports} 0 -90 0 0 0.3 0.3 {}
 C {iopin.sym} 150 -30 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 150 10 0 0 {name=p2 lab=vss}
 C {iopin.sym} 150 50 0 0 {name=p3 lab=vddl}
 C {ipin.sym} 150 90 0 0 {name=p4 lab=ibias}
-C {ipin.sym} 150 130 0 0 {name=p5 lab=quarter}
 C {ipin.sym} 150 170 0 0 {name=p6 lab=quarter_b}
 C {opin.sym} 150 210 0 0 {name=p7 lab=vbn}
 C {opin.sym} 150 250 0 0 {name=p8 lab=vcm_div}
@@ -88,12 +87,12 @@ T {level shifter load, weak against M8} 772 665 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 590 0 0 {name=M7 l=0.45u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.544p ad=0.544p ps=3.88u pd=3.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1160 560 1160 530 {lab=qbh}
 C {lab_pin.sym} 1160 530 0 1 {name=l27 sig_type=std_logic lab=qbh}
-C {lab_pin.sym} 1120 590 0 0 {name=l28 sig_type=std_logic lab=quarter}
-N 1160 620 1160 650 {lab=vss}
-C {lab_pin.sym} 1160 650 0 1 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1120 590 0 0 {name=l28 sig_type=std_logic lab=vddl}
+N 1160 620 1160 650 {lab=quarter_b}
+C {lab_pin.sym} 1160 650 0 1 {name=l29 sig_type=std_logic lab=quarter_b}
 N 1160 590 1240 590 {lab=vss}
 C {lab_pin.sym} 1240 590 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {pull-down, 14 x M5 in W/L for 0.25 V overdrive at slow_cold} 1043 665 0 0 0.2 0.2 {}
+T {gate on vddl, source on quarter_b: pulls qbh low while quarter_b is low, 14 x M5 in W/L for 0.25 V overdrive at slow_cold} 1043 665 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1570 590 0 0 {name=M8 l=0.45u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.544p ad=0.544p ps=3.88u pd=3.88u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1590 560 1590 530 {lab=qh}
 C {lab_pin.sym} 1590 530 0 1 {name=l31 sig_type=std_logic lab=qh}

@@ -11,8 +11,7 @@ C {iopin.sym} 150 -60 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 150 -20 0 0 {name=p2 lab=vss}
 C {iopin.sym} 150 20 0 0 {name=p3 lab=vddl}
 C {ipin.sym} 150 60 0 0 {name=p4 lab=fclk}
-C {ipin.sym} 150 100 0 0 {name=p5 lab=fclk_b}
-C {ipin.sym} 150 140 0 0 {name=p6 lab=reset}
+C {ipin.sym} 150 100 0 0 {name=p5 lab=clear_n}
 C {opin.sym} 150 180 0 0 {name=p7 lab=p1}
 C {opin.sym} 150 220 0 0 {name=p8 lab=p1_b}
 C {opin.sym} 150 260 0 0 {name=p9 lab=p1e}
@@ -34,7 +33,7 @@ T {Phase 2 NOR and early drivers} 460 1130 0 0 0.3 0.3 {}
 L 4 460 1600 3600 1600 {}
 T {Phase 2 delay and main drivers} 460 1610 0 0 0.3 0.3 {}
 L 4 460 2080 3600 2080 {}
-T {Reset level shifter and drivers} 460 2090 0 0 0.3 0.3 {}
+T {Reset level shifter and drivers, rst high while clear_n is low} 460 2090 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 550 0 0 0 {name=MLP1 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 570 -30 570 -60 {lab=vdd}
 C {lab_pin.sym} 570 -60 0 1 {name=l1 sig_type=std_logic lab=vdd}
@@ -61,16 +60,16 @@ N 1150 30 1150 60 {lab=vss}
 C {lab_pin.sym} 1150 60 0 1 {name=l11 sig_type=std_logic lab=vss}
 N 1150 0 1230 0 {lab=vss}
 C {lab_pin.sym} 1230 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {22x load W/L for 0.25 V overdrive} 1062 75 0 0 0.2 0.2 {}
+T {22x load W/L for 0.25 V overdrive at slow_cold} 1062 75 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1420 0 0 0 {name=MLN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1440 -30 1440 -60 {lab=ck}
 C {lab_pin.sym} 1440 -60 0 1 {name=l13 sig_type=std_logic lab=ck}
-C {lab_pin.sym} 1400 0 0 0 {name=l14 sig_type=std_logic lab=fclk_b}
-N 1440 30 1440 60 {lab=vss}
-C {lab_pin.sym} 1440 60 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1400 0 0 0 {name=l14 sig_type=std_logic lab=vddl}
+N 1440 30 1440 60 {lab=fclk}
+C {lab_pin.sym} 1440 60 0 1 {name=l15 sig_type=std_logic lab=fclk}
 N 1440 0 1520 0 {lab=vss}
 C {lab_pin.sym} 1520 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {22x load W/L for 0.25 V overdrive} 1333 75 0 0 0.2 0.2 {}
+T {gate on vddl, source on fclk: MLN1's overdrive with fclk low} 1333 75 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1650 0 0 0 {name=Cw1 m=1 value=3f device="wire load"}
 C {lab_pin.sym} 1650 -30 0 0 {name=l17 sig_type=std_logic lab=ck}
 C {lab_pin.sym} 1650 30 0 0 {name=l18 sig_type=std_logic lab=vss}
@@ -563,24 +562,24 @@ C {devices/capa.sym} 710 1920 0 0 {name=Cw27 m=1 value=3f device="wire load"}
 C {lab_pin.sym} 710 1890 0 0 {name=l239 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 710 1950 0 0 {name=l240 sig_type=std_logic lab=vss}
 T {wire load estimate} 672 1995 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 2200 0 0 {name=MRP l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 2200 0 0 {name=MRP l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 580 2170 580 2140 {lab=vdd}
 C {lab_pin.sym} 580 2140 0 1 {name=l241 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 540 2200 0 0 {name=l242 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2200 0 0 {name=l242 sig_type=std_logic lab=rsxb}
 N 580 2230 580 2260 {lab=rsx}
 C {lab_pin.sym} 580 2260 0 1 {name=l243 sig_type=std_logic lab=rsx}
 N 580 2200 660 2200 {lab=vdd}
 C {lab_pin.sym} 660 2200 0 1 {name=l244 sig_type=std_logic lab=vdd}
-T {always-on load, few uA during reset only} 502 2275 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 2200 0 0 {name=MRN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {weak load, loses to MRN at slow_cold} 502 2275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 2200 0 0 {name=MRN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 900 2170 900 2140 {lab=rsx}
 C {lab_pin.sym} 900 2140 0 1 {name=l245 sig_type=std_logic lab=rsx}
-C {lab_pin.sym} 860 2200 0 0 {name=l246 sig_type=std_logic lab=reset}
-N 900 2230 900 2260 {lab=vss}
-C {lab_pin.sym} 900 2260 0 1 {name=l247 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 860 2200 0 0 {name=l246 sig_type=std_logic lab=vddl}
+N 900 2230 900 2260 {lab=clear_n}
+C {lab_pin.sym} 900 2260 0 1 {name=l247 sig_type=std_logic lab=clear_n}
 N 900 2200 980 2200 {lab=vss}
 C {lab_pin.sym} 980 2200 0 1 {name=l248 sig_type=std_logic lab=vss}
-T {outpulls MRP tenfold at slow_cold} 803 2275 0 0 0.2 0.2 {}
+T {gate on vddl, source on clear_n: pulls rsx low while clear_n is low} 803 2275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1130 2200 0 0 {name=MRNA l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1150 2170 1150 2140 {lab=rsy}
 C {lab_pin.sym} 1150 2140 0 1 {name=l249 sig_type=std_logic lab=rsy}
@@ -661,3 +660,25 @@ C {lab_pin.sym} 1520 1500 0 1 {name=l513 sig_type=std_logic lab=vss}
 N 1520 1440 1600 1440 {lab=vss}
 C {lab_pin.sym} 1600 1440 0 1 {name=l514 sig_type=std_logic lab=vss}
 T {holds n2 low while M2PA is off, so n2 never floats} 1452 1515 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3030 2200 0 0 {name=MRP2 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 3050 2170 3050 2140 {lab=vdd}
+C {lab_pin.sym} 3050 2140 0 1 {name=l521 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3010 2200 0 0 {name=l522 sig_type=std_logic lab=rsx}
+N 3050 2230 3050 2260 {lab=rsxb}
+C {lab_pin.sym} 3050 2260 0 1 {name=l523 sig_type=std_logic lab=rsxb}
+N 3050 2200 3130 2200 {lab=vdd}
+C {lab_pin.sym} 3130 2200 0 1 {name=l524 sig_type=std_logic lab=vdd}
+T {weak load, loses to MRN2 at slow_cold} 2972 2275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3320 2200 0 0 {name=MRN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 3340 2170 3340 2140 {lab=rsxb}
+C {lab_pin.sym} 3340 2140 0 1 {name=l525 sig_type=std_logic lab=rsxb}
+C {lab_pin.sym} 3300 2200 0 0 {name=l526 sig_type=std_logic lab=clear_n}
+N 3340 2230 3340 2260 {lab=vss}
+C {lab_pin.sym} 3340 2260 0 1 {name=l527 sig_type=std_logic lab=vss}
+N 3340 2200 3420 2200 {lab=vss}
+C {lab_pin.sym} 3420 2200 0 1 {name=l528 sig_type=std_logic lab=vss}
+T {22x load W/L for 0.25 V overdrive at slow_cold} 3262 2275 0 0 0.2 0.2 {}
+C {devices/capa.sym} 540 2400 0 0 {name=Cw5 m=1 value=3f device="wire load"}
+C {lab_pin.sym} 540 2370 0 0 {name=l529 sig_type=std_logic lab=rsxb}
+C {lab_pin.sym} 540 2430 0 0 {name=l530 sig_type=std_logic lab=vss}
+T {wire load estimate} 502 2475 0 0 0.2 0.2 {}

@@ -6,8 +6,9 @@ clkgen_phases: two-phase clock generator, gaps, leads, edges and current
 * ----------------------------------------------------------------------------
 * Supplies and inputs
 * ----------------------------------------------------------------------------
-* The clock pair rises at a quarter period so that no edge sits on a period
-* boundary, where the measurement windows start.
+* The clock rises at a quarter period so that no edge sits on a period
+* boundary, where the measurement windows start. clear_n holds the reset for
+* two periods.
 
 .param tclk  = {1/fclk}
 .param tedge = 2n
@@ -18,17 +19,15 @@ Vddl   vddl   0  {vddl}
 Vfclk  fsense 0  {fclk}
 
 Vck    cks    0  pulse(0 {vddl} {tclk/4} {tedge} {tedge} {tclk/2-tedge} {tclk})
-Vckb   ckbs   0  pulse({vddl} 0 {tclk/4} {tedge} {tedge} {tclk/2-tedge} {tclk})
-Vrst   rsts   0  pwl(0 {vddl} {2*tclk} {vddl} {2*tclk+tedge} 0)
-Rck    cks    fclk    1k
-Rckb   ckbs   fclk_b  1k
-Rrst   rsts   reset   1k
+Vclear clears 0  pwl(0 0 {2*tclk} 0 {2*tclk+tedge} {vddl})
+Rck    cks    fclk     1k
+Rclear clears clear_n  1k
 
 * ----------------------------------------------------------------------------
 * Device under test and line loads
 * ----------------------------------------------------------------------------
 
-Xdut vdd vss vddl fclk fclk_b reset p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b clkgen
+Xdut vdd vss vddl fclk clear_n p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b clkgen
 
 Cp1    p1     0  0.4p
 Cp1b   p1_b   0  0.4p
@@ -158,6 +157,26 @@ foreach line p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b
 end
 
 * ----------------------------------------------------------------------------
+* Level shifter delays
+* ----------------------------------------------------------------------------
+* From fclk at half vddl to ck and ckb at mid-supply, in period 3
+
+let tw    = 3*tc
+let vlmid = v(vddl)[0]/2
+let ckup   = 1
+let ckdown = 1
+let ckbup  = 1
+let ckbdn  = 1
+meas tran ckup   trig v(fclk) val=$&vlmid rise=1 td=$&tw targ v(xdut.ck)  val=$&vmid rise=1 td=$&tw
+meas tran ckdown trig v(fclk) val=$&vlmid fall=1 td=$&tw targ v(xdut.ck)  val=$&vmid fall=1 td=$&tw
+meas tran ckbdn  trig v(fclk) val=$&vlmid rise=1 td=$&tw targ v(xdut.ckb) val=$&vmid fall=1 td=$&tw
+meas tran ckbup  trig v(fclk) val=$&vlmid fall=1 td=$&tw targ v(xdut.ckb) val=$&vmid rise=1 td=$&tw
+let ls_ck_rise_ns  = ckup*1e9
+let ls_ck_fall_ns  = ckdown*1e9
+let ls_ckb_fall_ns = ckbdn*1e9
+let ls_ckb_rise_ns = ckbup*1e9
+
+* ----------------------------------------------------------------------------
 * Supply current, reset lines and step count
 * ----------------------------------------------------------------------------
 
@@ -202,6 +221,10 @@ echo "edge_ns = $&edgens"
 echo "skew_ns = $&skewns"
 echo "idd_ua = $&idd"
 echo "rst_ok = $&rstok"
+echo "ls_ck_rise_ns = $&ls_ck_rise_ns"
+echo "ls_ck_fall_ns = $&ls_ck_fall_ns"
+echo "ls_ckb_fall_ns = $&ls_ckb_fall_ns"
+echo "ls_ckb_rise_ns = $&ls_ckb_rise_ns"
 echo "steps_per_cycle = $&spc"
 .endc
 

@@ -13,10 +13,9 @@ noise: output noise of the opamp follower and the post-filter
 vdd    vdd    0  {vdd}
 vddl   vddl   0  {vddl}
 vcm    vcm    0  {vdd/2}
-vqtr   quarter   0 {lowbias*vddl}
 vqtrb  quarter_b 0 {(1-lowbias)*vddl}
 ibias  vdd    ibias  10u
-xbias  vdd 0 vddl ibias quarter quarter_b vbn vcm_div vbn_pf bias
+xbias  vdd 0 vddl ibias quarter_b vbn vcm_div vbn_pf bias
 
 * ----------------------------------------------------------------------------
 * Follower with an integrator's load

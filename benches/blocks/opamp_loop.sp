@@ -11,9 +11,9 @@
 * The Tian probe sits between the opamp output and the feedback network.
 * Rdc is bench-only and holds the operating point of the capacitive loop.
 
-.subckt loop_cell vdd vddl vcm quarter quarter_b ci=3p cin=0.95p cl=1p rsw=1t
+.subckt loop_cell vdd vddl vcm quarter_b ci=3p cin=0.95p cl=1p rsw=1t
 ibias   vdd  ibias      10u
-xbias   vdd  0  vddl  ibias  quarter  quarter_b  vbn  vcm_div  vbn_pf  bias
+xbias   vdd  0  vddl  ibias  quarter_b  vbn  vcm_div  vbn_pf  bias
 xamp    vdd  0  vcm   inn    amp_out  vbn  opamp
 vt      out  amp_out    dc 0 ac {vinj}
 ii      0    out        dc 0 ac {iinj}
@@ -31,12 +31,12 @@ vhigh   high    0   {vddl}
 vlow    low     0   0
 
 * integrating phase, feedback factor 0.76
-xfull     vdd vddl vcm low  high loop_cell
-xquarter  vdd vddl vcm high low  loop_cell
+xfull     vdd vddl vcm high loop_cell
+xquarter  vdd vddl vcm low  loop_cell
 
 * reset switch closed, feedback factor 1
-xunity_full     vdd vddl vcm low  high loop_cell ci=3p cin=1.2p cl=1p rsw=1k
-xunity_quarter  vdd vddl vcm high low  loop_cell ci=3p cin=1.2p cl=1p rsw=1k
+xunity_full     vdd vddl vcm high loop_cell ci=3p cin=1.2p cl=1p rsw=1k
+xunity_quarter  vdd vddl vcm low  loop_cell ci=3p cin=1.2p cl=1p rsw=1k
 
 .control
 set num_threads=1

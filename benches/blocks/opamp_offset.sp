@@ -32,14 +32,10 @@ vddl  vddl  0 {vddl}
 ibias vdd   ibias 10u
 
 vclk   clk_src   0 0
-vclkb  clkb_src  0 {vddl}
-vrst   rst_src   0 {vddl}
-vqtr   qtr_src   0 {lowbias*vddl}
+vclear clear_src 0 0
 vqtrb  qtrb_src  0 {(1-lowbias)*vddl}
 rclk   clk_src   fclk      200
-rclkb  clkb_src  fclk_b    200
-rrst   rst_src   reset     200
-rqtr   qtr_src   quarter   200
+rclear clear_src clear_n   200
 rqtrb  qtrb_src  quarter_b 200
 
 * ----------------------------------------------------------------------------
@@ -47,7 +43,7 @@ rqtrb  qtrb_src  quarter_b 200
 * ----------------------------------------------------------------------------
 
 rsrc  vcm in 1k
-xdut  vdd 0 vddl in out vcm ibias fclk fclk_b quarter quarter_b reset eskbq6_core
+xdut  vdd 0 vddl in out vcm ibias fclk quarter_b clear_n eskbq6_core
 cload out 0 2p
 
 .control

@@ -14,11 +14,10 @@
 vdd     vdd     0   {vdd}
 vddl    vddl    0   {vddl}
 vcm     vcm     0   {vdd/2}
-vquart  quarter 0   0
-vquartb quarterb 0  {vddl}
+vquartb quarter_b 0 {vddl}
 ibias   vdd     ibias  10u
 
-xbias   vdd  0  vddl  ibias  quarter  quarterb  vbn  vcm_div  vbn_pf  bias
+xbias   vdd  0  vddl  ibias  quarter_b  vbn  vcm_div  vbn_pf  bias
 xamp    vdd  0  vcm   inn    out      vbn  opamp
 
 vin     in      vcm  pulse(0 {step} 100n 1n 1n 1u 10u)

@@ -12,9 +12,9 @@
 * corner. lbrk joins the opamp to its load at DC only, so that the AC source
 * behind cbig reads the network admittance with the opamp cut off.
 
-.subckt zero_cell vdd vddl vcm quarter quarter_b
+.subckt zero_cell vdd vddl vcm quarter_b
 ibias   vdd  ibias  10u
-xbias   vdd  0  vddl  ibias  quarter  quarter_b  vbn  vcm_div  vbn_pf  bias
+xbias   vdd  0  vddl  ibias  quarter_b  vbn  vcm_div  vbn_pf  bias
 xamp    vdd  0  vcm  inn  amp_out  vbn  opamp
 lbrk    amp_out  out  1k
 xcf     inn  out  cap_cmim w=55.1u l=55.1u
@@ -31,8 +31,8 @@ vcm     vcm     0   {vdd/2}
 vhigh   high    0   {vddl}
 vlow    low     0   0
 
-xfull     vdd vddl vcm low  high zero_cell
-xquarter  vdd vddl vcm high low  zero_cell
+xfull     vdd vddl vcm high zero_cell
+xquarter  vdd vddl vcm low  zero_cell
 
 * Cc alone at the corner
 xcc     cc_top  0  cap_cmim w=35.1e-6 l=35.1e-6

@@ -15,11 +15,10 @@
 
 vdd     vdd       0   {vdd}
 vddl    vddl      0   {vddl}
-vquart  quarter   0   {quarter*vddl}
 vquartb quarter_b 0   {(1-quarter)*vddl}
 ibias   vdd       ibias  10u
 
-xbias   vdd  0  vddl  ibias  quarter  quarter_b  vbn  vcm_div  vbn_pf  bias
+xbias   vdd  0  vddl  ibias  quarter_b  vbn  vcm_div  vbn_pf  bias
 
 * slow sine, vcm +- 0.5 V
 vsine   src_sine  0   sin({vdd/2} 0.5 100)

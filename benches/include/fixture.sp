@@ -25,18 +25,14 @@ ibias vdd ibias 10u
 * ----------------------------------------------------------------------------
 * Clock, range and reset at vddl levels
 * ----------------------------------------------------------------------------
-* Each input is driven through 200 Ohm with 2 ns edges, as from a core-supply
-* buffer.
+* Each line is driven through 200 Ohm with 2 ns edges, as from a core-supply
+* buffer. clear_n is low for the first reset_cycles periods.
 
 vclk   clk_src   0 pulse(0 {vddl} {period/4} {edge} {edge} {period/2-edge} {period})
-vclkb  clkb_src  0 pulse({vddl} 0 {period/4} {edge} {edge} {period/2-edge} {period})
-vrst   rst_src   0 pwl(0 {vddl} {reset_cycles*period} {vddl} {reset_cycles*period+edge} 0)
-vqtr   qtr_src   0 {lowrange*vddl}
+vclear clear_src 0 pwl(0 0 {reset_cycles*period} 0 {reset_cycles*period+edge} {vddl})
 vqtrb  qtrb_src  0 {(1-lowrange)*vddl}
 rclk   clk_src   fclk      200
-rclkb  clkb_src  fclk_b    200
-rrst   rst_src   reset     200
-rqtr   qtr_src   quarter   200
+rclear clear_src clear_n   200
 rqtrb  qtrb_src  quarter_b 200
 
 * ----------------------------------------------------------------------------
@@ -44,5 +40,5 @@ rqtrb  qtrb_src  quarter_b 200
 * ----------------------------------------------------------------------------
 
 rsrc src in 1k
-xdut vdd 0 vddl in out vcm ibias fclk fclk_b quarter quarter_b reset eskbq6_core
+xdut vdd 0 vddl in out vcm ibias fclk quarter_b clear_n eskbq6_core
 cload out 0 2p

@@ -13,6 +13,7 @@
 .include $ROOT/netlist/vcm_filter.sp
 .include $ROOT/netlist/eskbq6_core.sp
 .include $ROOT/netlist/eskbq6.sp
+.include $ROOT/build/netlist/stdcell_buffers.spice
 
 .param period   = {1/fclk}
 .param edge     = 2n

@@ -14,10 +14,9 @@ model opamp: open-loop gain of the opamp and response of the post-filter
 vdd     vdd      0  {vdd}
 vddl    vddl     0  {vddl}
 vcm     vcm      0  {vdd/2}
-vqtr    quarter  0  {lowbias*vddl}
-vqtrb   quarterb 0  {(1-lowbias)*vddl}
+vqtrb   quarter_b 0 {(1-lowbias)*vddl}
 ibias   vdd      ibias  10u
-xbias   vdd 0 vddl ibias quarter quarterb vbn vcm_div vbn_pf bias
+xbias   vdd 0 vddl ibias quarter_b vbn vcm_div vbn_pf bias
 
 * ----------------------------------------------------------------------------
 * Opamp, open loop

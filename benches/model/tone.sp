@@ -13,7 +13,7 @@ model tone: gain at fc of the whole filter on transistors
 vdd  vdd 0 {vdd}
 vfc  src vcm sin(0 {tone} {fclk/100})
 
-.save v(in) v(out) v(vcm) v(xdut.reset)
+.save v(in) v(out) v(vcm) v(xdut.xcore.rst)
 .csparam period = {period}
 
 .control
@@ -36,6 +36,6 @@ echo "steps_per_cycle = $&steps_per_cycle"
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata tone.dat v(in) v(out) v(vcm) v(xdut.reset)
+wrdata tone.dat v(in) v(out) v(vcm) v(xdut.xcore.rst)
 .endc
 .end
