@@ -26,10 +26,10 @@ The block diagram is shown below.
 
 ::
 
-   clk 2 MHz --> range_ctrl --fclk, fclk_b--> clkgen --phases, rst--+
-   range_hi  -->   (1.2 V)  --quarter, _b--> bias --vbn, vbn_pf--+  |
-   rst_n     -->            --reset---------> clkgen             |  |
-                            --> settled      --vcm_div--> vcm follower --> vcm
+   clk 2 MHz --> range_ctrl --fclk------> clkgen --phases, rst--+
+   range_hi  -->   (1.2 V)  --quarter_b-> bias --vbn, vbn_pf--+  |
+   rst_n     -->            --clear_n---> clkgen             |  |
+                            --> settled   --vcm_div--> vcm follower --> vcm
    in --> biquad A --> biquad B --> biquad C --> post-filter --> out
           Q 0.518      Q 0.707      Q 1.932      Sallen-Key 100 kHz
 
@@ -200,10 +200,11 @@ Shortest fclk high or low time          250 ns (half a master period)
 After changing range_hi, a user should wait 1.5 us and then poll settled, and
 take the output once settled is high. The integrators keep their state
 through a range change, so the output moves only by the disturbance of the
-bias and clock change. The fclk_b, quarter and reset lines to the core are
-complements of fclk, quarter_b and clear_n made in the logic, so the core
-starts in the logic's reset state (clock low, quarter bias, integrators in
-reset).
+bias and clock change. The core takes the logic's fclk, quarter_b and
+clear_n at vddl levels, each through one standard-cell buffer, and each level
+shifter makes its line's complement at 3.3 V. The three lines at zero stop
+the clock low, select quarter bias and hold the integrators in reset, which
+is the logic's reset state.
 
 A range change was run in place on transistors (``make range_switch_full``,
 schematic with biquad C extracted and the logic in the run, tt, commit

@@ -232,6 +232,13 @@ No  Cause                                                       Fix
     still rising from the ramp through the record, 0.94 to      at fast_hot and 2 MHz then read 0.281 mV, and the model
     1.66 V, so the follower's offset was read while it          bench's offset at out -1.15 mV in place of -6.53 mV.
     tracked.
+35  The first enable of the slow clock-switch pair on clk's     A registered enable, div_fell, set at the clk rising edge
+    falling edge was count == 0. count is zero throughout       at which count wraps, so the pair moves only after a real
+    reset, so the pair moved in the first clk period after      fall of clk_div. The switch testbench then read 250, 250
+    reset and took the low range while range_now moved to the   and 1499 ns and 514.0 periods.
+    high range. slow_en rose 3 us after fast_en, the two were
+    high together for 1 us, and settled rose too late for the
+    switch testbench's range_hi edge at 270 us.
 ==  ==========================================================  ==========================================================
 
 4. Simulation cost
@@ -858,7 +865,7 @@ on the second clk rising edge after rst_n rises.
 10.1 Registers
 --------------
 
-The design holds the following 28 flip-flops.
+The design holds the following 29 flip-flops.
 
 ==================  ====  =================  ==========================================
 Register            Bits  Clock              Function
@@ -870,8 +877,9 @@ range_sync          1     clk rising         range_hi synchroniser, second stage
 range_now           1     clk rising         applied range, quarter = !range_now
 count               4     clk rising         prescaler count 0 to 9
 clk_div             1     clk rising         clk / 10, toggles at counts 4 and 9
+div_fell            1     clk rising         high for the clk period after clk_div falls
 fast_meta, fast_en  2     clk falling        enable of the clk branch
-slow_meta, slow_en  2     clk_div falling    enable of the clk_div branch
+slow_meta, slow_en  2     clk falling        enable of the clk_div branch, on div_fell
 periods             10    clk rising         fclk rising edges since the switch
 settled             1     clk rising         settle flag
 release_count       3     clk rising         fclk edges before clear_n rises
@@ -895,37 +903,67 @@ phase, while clear_n falls at the same instant. clear_n is active low because
 a co-simulated output starts from zero at the operating point, which must hold
 the integrators in reset.
 
+The slow branch's enable pair runs on clk's falling edge and moves only in
+the clk period after clk_div falls (div_fell), four and a half master periods
+before clk_div rises again. Clocked by clk_div itself, the RTL took the new
+range_now at the edge at which routed gates that meet hold take the old one,
+so silicon would have switched one divided period later than every
+simulation. With one clock the two agree.
+
 The testbench (tests/logic/range_ctrl_tb.sv, run by scripts/logic through
 ``signoff sim signoff/eskbq6.toml logic`` on commit 643d6ea) found no failure
 over 64 named cases, 40 changes at seeded random times and 99.9 ms of
 simulated time. Its shortest fclk pulse was 250 ns, and the longest time from
 a move of quarter to the first fclk edge of the new range was 17.5 us. The
-reset test found no unknown output.
+reset test found no unknown output. The testbench also checks that every
+output is zero while rst_n is low. On commit 949e970, with the slow pair on
+clk, it read no failure and no unknown output, and the switch figures below.
+
+=========================  ==========  =========  ===================
+Figure                     949e970     c989bf8    Row limit
+=========================  ==========  =========  ===================
+Shortest fclk high, low    250, 250    250, 250   at least 245 ns
+Longest fall of settled    1499 ns     1499 ns    at most 1500 ns
+Fewest periods to settled  514.025     514.031    512 to 540
+Most periods to settled    537.748     536.748    512 to 540
+=========================  ==========  =========  ===================
+
+The largest count, from a change to the high range, grows by one period
+(500 ns), because slow_en now clears half a master period after clk_div falls
+and fast_meta takes the cleared enable one falling edge later.
 
 10.3 Flow
 ---------
 
 scripts/flow runs the stock OpenROAD flow with CORNERS = slow fast, the
 sg13g2_stdcell slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5%
-derate, then times the routed design at each corner in its own session. The
-divided clock is generated on the inverter that clk_div drives into the
-clock pins of the slow branch, because a generated clock on the divider's own
-output stops the clock-tree builder. range_hi and rst_n are false paths into
-their synchronisers. The table gives the routed results of
-``signoff sim signoff/eskbq6.toml flow`` on commit 643d6ea, with the flow on
-two cores.
+derate, then times the routed design at each corner in its own session.
+Every register is clocked by clk, so the SDC holds the master clock alone.
+range_hi and rst_n are false paths into their synchronisers.
+flow/timing.tcl prints the number of registers and the number clocked by
+clk, and runs ``check_setup -verbose -no_clock -multiple_clock -loops
+-generated_clocks`` between two markers. scripts/flow fails unless both
+counts are printed and equal and nothing is printed between the markers. On
+a scratch copy with the slow pair put back on clk_div, the flow stopped with
+"28 registers, 26 clocked by clk at slow", and check_setup listed the two
+unclocked clock pins.
 
-=============================  ===================
-Figure                         Value
-=============================  ===================
-Cells, fill excluded           150
-Cell area                      2529 um2
-Core, die                      60 x 60 um, 100 x 100 um
-Setup slack, slow and fast     248.07 ns, 249.21 ns
-Hold slack, slow and fast      0.262 ns, 0.112 ns
-Routing DRC and other checks   0 violations
-Flow run time                  91 s
-=============================  ===================
+The table gives the routed results of ``signoff sim signoff/eskbq6.toml
+flow`` on commit 949e970, and those of commit c989bf8 (slow pair on clk_div,
+a generated clock on its inverter), run by scripts/flow on a scratch copy.
+The core is 60 x 60 um in a 100 x 100 um die on both.
+
+============================  ===================  ===================
+Figure                        949e970              c989bf8
+============================  ===================  ===================
+Cells, fill excluded          158                  152
+Cell area                     2665.3 um2           2545.6 um2
+Registers clocked by clk      29 of 29             not checked
+Setup slack, slow and fast    248.32, 249.31 ns    248.19, 249.26 ns
+Hold slack, slow and fast     0.271, 0.114 ns      0.290, 0.122 ns
+Routing DRC and other checks  0 violations         0 violations
+Flow run time                 116 s                144 s
+============================  ===================  ===================
 
 11. Top level
 =============
@@ -933,23 +971,113 @@ Flow run time                  91 s
 The IP netlist ``eskbq6`` joins the core to ``range_ctrl``, which runs in
 Icarus inside ngspice through d_cosim. The logic is compiled with the leaf
 netlists (``make netlists``). clk, rst_n, range_hi and settled are event
-nodes. The five lines to the core leave through dac_bridges that swing from
-0 to vddl with 2 ns edges, each followed by 200 Ohm, as the core fixture
-drove them. The whole-filter fixture around the IP makes the 2 MHz master
-clock with a digital oscillator and brings range_hi and rst_n in through an
-adc_bridge at vddl/2.
+nodes. The core takes exactly the three lines that range_ctrl drives, at
+vddl levels and at their own polarity: fclk, quarter_b and clear_n. Each
+leaves a dac_bridge (0 to vddl, 2 ns edges) through the kit's sg13g2_buf_1 at
+transistor level on the vddl port, and runs straight into the core with an
+estimated 20 fF of wire (about 300 um to the level shifters). The Makefile
+takes the buffer's subcircuit from the kit's standard-cell netlist into
+``build/netlist/stdcell_buffers.spice``. The whole-filter fixture around the
+IP makes the 2 MHz master clock with a digital oscillator and brings
+range_hi and rst_n in through an adc_bridge at vddl/2.
 
 Three simulator facts shape the netlist and the benches. XSPICE devices cut
 trtol from 7 to 1, which nearly doubled the steps a cycle (454.6 against
 236.5 at 2 MHz), so every transient deck sets it back (``set xtrtol=7``).
 d_cosim holds its outputs at zero through the operating point and until its
-first event, so the core's fclk_b, quarter and reset are made by XSPICE
-inverters from fclk, quarter_b and clear_n, which the operating point does
-evaluate, and the core starts in the logic's reset state. d_osc schedules
+first event, and the three lines at zero are the core's safe state (clock
+low, quarter bias, integrators in reset), so the core starts in the logic's
+reset state. d_osc schedules
 only its next edge from each analog time point, so every deck with the logic
 keeps its step at 40 ns or less.
 
-11.1 Cost and figures with the logic
+11.1 Level shifters
+-------------------
+
+Each line enters one level shifter, which makes the line and its complement
+at 3.3 V from that single input. Each shifter is a cross-coupled pair of weak
+hv PMOS loads with two hv NMOS. One NMOS has its gate on the line. The other
+has its gate on vddl and its source on the line, so with the line low it
+sees the full vddl as its gate-source voltage and pulls its side to the
+line's zero, with the same 0.23 to 0.28 V of overdrive at slow_cold as the
+gate-driven one. With the line at vddl it is off. Neither state draws static
+current. The table gives what each line selects at zero, and the devices.
+
+=========  ===========  ===================  ===================================
+Line       Shifter      Outputs              At zero
+=========  ===========  ===================  ===================================
+fclk       clkgen       ck, ckb, all phases  clock low (p2 and p2e high, p1 low)
+clear_n    clkgen       rst, rst_b           rst high, integrators in reset
+quarter_b  bias         qh, qbh              qh high, quarter bias
+=========  ===========  ===================  ===================================
+
+=========  ========  ==========  ==========  ==============================================
+Device     Block     W/L (um)    Gate        Role
+=========  ========  ==========  ==========  ==============================================
+MLN1       clkgen    2 / 0.45    fclk        pulls ckb low while fclk is high
+MLN2       clkgen    2 / 0.45    vddl        source on fclk, pulls ck low while fclk is low
+MLP1, 2    clkgen    0.3 / 1.5   ck, ckb     cross-coupled loads
+MRN2       clkgen    2 / 0.45    clear_n     pulls rsxb low while clear_n is high
+MRN        clkgen    2 / 0.45    vddl        source on clear_n, pulls rsx low
+MRP, MRP2  clkgen    0.3 / 1.5   rsxb, rsx   cross-coupled loads
+M8         bias      1.6 / 0.45  quarter_b   pulls qh low at full bias
+M7         bias      1.6 / 0.45  vddl        source on quarter_b, pulls qbh low
+M5, M6     bias      0.4 / 1.6   qh, qbh     cross-coupled loads
+=========  ========  ==========  ==========  ==============================================
+
+The reset input was a 10 um long always-on PMOS against one NMOS, which drew
+current while the filter was held in reset; it is now the same pair. The
+delays below run from the line at vddl/2 to the output at vdd/2, from the
+block benches clkgen_phases (fclk through 1 kOhm, 2 ns edges, 2 MHz) and
+bias_levels (quarter_b from an ideal source) on the schematic, commit
+af1aa7a.
+
+=============  =========  =========  =========  =========  ==========
+Corner         ck rise    ck fall    ckb fall   ckb rise   Unit
+=============  =========  =========  =========  =========  ==========
+tt             1.89       0.93       0.78       2.53       ns
+slow_cold      2.22       1.21       1.00       2.89       ns
+fast_hot       1.80       0.78       0.60       2.55       ns
+=============  =========  =========  =========  =========  ==========
+
+=============  =========  ==========  =========  ==========  ==========
+Corner         qh rise    qbh fall    qh fall    qbh rise    Unit
+=============  =========  ==========  =========  ==========  ==========
+tt             1.95       0.92        0.81       1.56        ns
+slow_cold      2.35       1.18        1.09       1.95        ns
+=============  =========  ==========  =========  ==========  ==========
+
+ck rises about 1 ns later than it falls, so it is high about 1 ns less than
+fclk. The phases are set by the non-overlap chain after the shifter: against
+commit c989bf8 (two complementary inputs), clkgen_phases read the gap, lead,
+edge, skew and supply current within 0.03 ns and 0.05 uA at every corner
+(gap 6.794, 7.167 and 7.103 ns at tt, slow_cold and fast_hot), and
+bias_levels the same currents and voltages at tt and slow_cold. The
+range_switch bench at tt (commit af1aa7a) read shortest high times of
+243.36 ns (p1), 242.31 ns (p2), 239.72 ns (p1e) and 238.66 ns (p2e), against
+242.8 and 239.2 ns before, and range_settle read 0.0150% as before.
+
+The response bench cut to its first tenth of a cycle on a scratch copy of
+af1aa7a gave the whole filter's operating point at every corner and in both
+ranges. Each converged by dynamic gmin stepping without a transient fallback,
+with the three lines within 17 uV of zero, ck low, p2 and p2e high, p1 and
+p1e low, rst at the supply, rst_b at zero and qh at the supply.
+
+Against two complementary inputs, the buffers and single-input shifters cost
+1% more steps a cycle, 10% more Newton iterations and 5% more time, from a
+30-cycle response at tt and 2 MHz with ``rusage all`` on scratch copies of
+commits c989bf8 and af1aa7a, run back to back.
+
+=======================  ==========  ==========
+Figure                   c989bf8     af1aa7a
+=======================  ==========  ==========
+Steps a cycle            180.1       181.9
+Transient iterations     27,164      29,859
+Rejected time points     1521        1705
+Transient analysis time  61.1 s      64.0 s
+=======================  ==========  ==========
+
+11.2 Cost and figures with the logic
 ------------------------------------
 
 The runs below were made with ``signoff sim`` at tt on commit bd9d351 (the
@@ -980,7 +1108,7 @@ no operating point on KLU, started from the transient fallback and read
 -2.636 dB at fc and +0.875 dB at fc/2 (commit 59135ba), because its start
 left a transient that is not one of the filter's modes.
 
-11.2 Range switch
+11.3 Range switch
 -----------------
 
 The logic sets the switch's timing, so those figures come from range_ctrl in
@@ -1021,7 +1149,7 @@ range and 2.20 mV at the return. The same averages over the whole run read
 0.93 and 1.14 mV. The 7.4 and 7.5 mV once recorded here for the release run
 came from another averaging of its record and were not reproduced.
 
-11.3 Settling with the model
+11.4 Settling with the model
 ----------------------------
 
 The range_settle bench characterises the model at tt at 2 MHz and at 200 kHz

@@ -494,7 +494,7 @@ not in this table.
        error at the rise printed beside it.
      - Row ``switch_settling`` (bench ``range_settle``). On a scratch copy
        whose settle count is 250 periods in place of 512 the error read
-       1.016%, against 0.015% (design notes, section 11.3).
+       1.016%, against 0.015% (design notes, section 11.4).
    * - 6.5
      - In a per-biquad loop deck the operating point can fail gmin and
        source stepping on a held integrator and fall back to a transient

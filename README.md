@@ -7,8 +7,8 @@ Every amplifier is the same two-stage Miller opamp. Its nulling resistor is a tr
 ## 1. Block diagram
 
 ```
- clk 2 MHz --> range_ctrl --fclk, fclk_b, reset--> clkgen --p1 p1e p2 p2e (+ complements), rst--+
- range_hi  -->  (vddl)    --quarter, quarter_b--> bias --vbn--> biquad and vcm opamps            |
+ clk 2 MHz --> range_ctrl --fclk, clear_n-------> clkgen --p1 p1e p2 p2e (+ complements), rst--+
+ range_hi  -->  (vddl)    --quarter_b-----------> bias --vbn--> biquad and vcm opamps            |
  rst_n     -->            --> settled              --vbn_pf--> post-filter follower              |
  ibias (10 uA in) -------------------------------> bias --vcm_div--> vcm follower --> vcm        v
  in (through 1 kOhm) --> biquad A --> biquad B --> biquad C --> post-filter --> out (2 pF)
