@@ -16,11 +16,11 @@ set M3    {4    1    2}
 set M4    {4    1    2}
 set M5    {10   1    4}
 set M6    {9    1    4}
-set M7    {10   1    9}
+set M7    {10   2.5  18}
 set M8    {4    1    1}
-set M9    {4    1    1}
-set M10   {10   1    1}
-set MZ    {5    1    4}
+set M9    {5    2    4}
+set M10   {10   2.5  2}
+set MZ    {3.88 2    16}
 set CC_W  35.1
 
 set SW_N       {2    0.45 1}

@@ -134,14 +134,14 @@ T {wire load estimate} 1323 1225 0 0 0.2 0.2 {}
 L 4 460 1310 3600 1310 {}
 T {Post-filter bias at quarter density in both ranges} 460 1320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 560 1450 0 0 {name=MC l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-N 580 1420 580 1390 {lab=pcopy}
-C {lab_pin.sym} 580 1390 0 1 {name=l901 sig_type=std_logic lab=pcopy}
+N 580 1420 580 1390 {lab=copy_drain}
+C {lab_pin.sym} 580 1390 0 1 {name=l901 sig_type=std_logic lab=copy_drain}
 C {lab_pin.sym} 540 1450 0 0 {name=l902 sig_type=std_logic lab=vbn}
 N 580 1480 580 1510 {lab=vss}
 C {lab_pin.sym} 580 1510 0 1 {name=l903 sig_type=std_logic lab=vss}
 N 580 1450 660 1450 {lab=vss}
 C {lab_pin.sym} 660 1450 0 1 {name=l904 sig_type=std_logic lab=vss}
-T {copy of one reference unit} 502 1525 0 0 0.2 0.2 {}
+T {copy of one reference unit, drain held near the diode's by MK} 502 1525 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 840 1450 0 0 {name=MP1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 860 1420 860 1390 {lab=vdd}
 C {lab_pin.sym} 860 1390 0 1 {name=l905 sig_type=std_logic lab=vdd}
@@ -208,3 +208,16 @@ C {devices/capa.sym} 3100 1450 0 0 {name=Cw8 m=1 value=5f device="wire load"}
 C {lab_pin.sym} 3100 1420 0 0 {name=l933 sig_type=std_logic lab=vqpf}
 C {lab_pin.sym} 3100 1480 0 0 {name=l934 sig_type=std_logic lab=vss}
 T {wire load estimate} 3062 1525 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 1700 0 0 {name=MK l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 580 1670 580 1640 {lab=pcopy}
+C {lab_pin.sym} 580 1640 0 1 {name=l935 sig_type=std_logic lab=pcopy}
+C {lab_pin.sym} 540 1700 0 0 {name=l936 sig_type=std_logic lab=vcm_div}
+N 580 1730 580 1760 {lab=copy_drain}
+C {lab_pin.sym} 580 1760 0 1 {name=l937 sig_type=std_logic lab=copy_drain}
+N 580 1700 660 1700 {lab=vss}
+C {lab_pin.sym} 660 1700 0 1 {name=l938 sig_type=std_logic lab=vss}
+T {cascode at vdd/2, one unit: MC sees 0.54 to 0.94 V of VDS, not 2 V} 502 1775 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3360 1450 0 0 {name=Cw9 m=1 value=3f device="wire load"}
+C {lab_pin.sym} 3360 1420 0 0 {name=l939 sig_type=std_logic lab=copy_drain}
+C {lab_pin.sym} 3360 1480 0 0 {name=l940 sig_type=std_logic lab=vss}
+T {wire load estimate} 3322 1525 0 0 0.2 0.2 {}

@@ -75,7 +75,7 @@ C {lab_pin.sym} 860 340 0 1 {name=l23 sig_type=std_logic lab=out}
 N 860 280 940 280 {lab=vdd}
 C {lab_pin.sym} 940 280 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {second stage, 4.5 x M3 density match at 90 uA} 802 355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1190 280 0 0 {name=M7 l=1u w=90u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X as=18.6p ad=18.6p ps=103.72u pd=103.72u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1190 280 0 0 {name=M7 l=2.5u w=180u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X as=35.7p ad=35.7p ps=197.14u pd=197.14u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1210 250 1210 220 {lab=out}
 C {lab_pin.sym} 1210 220 0 1 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1170 280 0 0 {name=l26 sig_type=std_logic lab=vbn}
@@ -83,7 +83,7 @@ N 1210 310 1210 340 {lab=vss}
 C {lab_pin.sym} 1210 340 0 1 {name=l27 sig_type=std_logic lab=vss}
 N 1210 280 1290 280 {lab=vss}
 C {lab_pin.sym} 1290 280 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {second-stage sink, 9 units (90 uA)} 1132 355 0 0 0.2 0.2 {}
+T {second-stage sink, 9 x M10, long for output conductance (97 uA)} 1132 355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 550 560 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 570 530 570 500 {lab=vdd}
 C {lab_pin.sym} 570 500 0 1 {name=l29 sig_type=std_logic lab=vdd}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 570 620 0 1 {name=l31 sig_type=std_logic lab=ra}
 N 570 560 650 560 {lab=vdd}
 C {lab_pin.sym} 650 560 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {replica of M6 at 10 uA, same density, so VSG8 = VSG6} 502 635 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 920 560 0 0 {name=M9 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 920 560 0 0 {name=M9 l=2u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X as=4.55p ad=4.55p ps=26.82u pd=26.82u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 940 530 940 500 {lab=ra}
 C {lab_pin.sym} 940 500 0 1 {name=l33 sig_type=std_logic lab=ra}
 C {lab_pin.sym} 900 560 0 0 {name=l34 sig_type=std_logic lab=rb}
@@ -101,8 +101,8 @@ N 940 590 940 620 {lab=rb}
 C {lab_pin.sym} 940 620 0 1 {name=l35 sig_type=std_logic lab=rb}
 N 940 560 1020 560 {lab=vdd}
 C {lab_pin.sym} 1020 560 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {sets VSG of MZ, bulk at vdd like MZ, wide for M10 headroom at slow_cold} 872 635 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 560 0 0 {name=M10 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X as=3.4p ad=3.4p ps=20.68u pd=20.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {sets VSG of MZ, bulk at vdd like MZ, 2.5 x M8 so its body effect leaves it at M6's inversion level} 872 635 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 560 0 0 {name=M10 l=2.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=5.3p ad=5.3p ps=31.06u pd=31.06u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1220 530 1220 500 {lab=rb}
 C {lab_pin.sym} 1220 500 0 1 {name=l37 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 1180 560 0 0 {name=l38 sig_type=std_logic lab=vbn}
@@ -110,8 +110,8 @@ N 1220 590 1220 620 {lab=vss}
 C {lab_pin.sym} 1220 620 0 1 {name=l39 sig_type=std_logic lab=vss}
 N 1220 560 1300 560 {lab=vss}
 C {lab_pin.sym} 1300 560 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {replica sink, 1 unit (10 uA)} 1142 635 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 560 0 0 {name=MZ l=1u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X as=4.55p ad=4.55p ps=26.82u pd=26.82u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {replica sink, M7 / 9, keeps its share down to 0.4 V of VDS} 1142 635 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 560 0 0 {name=MZ l=2u w=62.08u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X as=12.377p ad=12.377p ps=72.34u pd=72.34u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1460 530 1460 500 {lab=c}
 C {lab_pin.sym} 1460 500 0 1 {name=l41 sig_type=std_logic lab=c}
 C {lab_pin.sym} 1420 560 0 0 {name=l42 sig_type=std_logic lab=rb}
@@ -119,15 +119,15 @@ N 1460 590 1460 620 {lab=x}
 C {lab_pin.sym} 1460 620 0 1 {name=l43 sig_type=std_logic lab=x}
 N 1460 560 1540 560 {lab=vdd}
 C {lab_pin.sym} 1540 560 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {triode Rz, zero on the second pole for 0.82 pF in place (Rz gm6 1.44)} 1392 635 0 0 0.2 0.2 {}
+T {triode Rz, 2 um like M9, zero on the second pole for 1.0 pF in place} 1392 635 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 540 840 0 0 {name=CC model=cap_cmim w=35.1e-6 l=35.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 540 810 0 0 {name=l45 sig_type=std_logic lab=c}
 C {lab_pin.sym} 540 870 0 0 {name=l46 sig_type=std_logic lab=out}
 T {Miller cap 1.85 pF, 16.9 V/us slew at slow_cold} 502 915 0 0 0.2 0.2 {}
-C {devices/capa.sym} 870 840 0 0 {name=Cw1 m=1 value=120f device="wire load"}
+C {devices/capa.sym} 870 840 0 0 {name=Cw1 m=1 value=140f device="wire load"}
 C {lab_pin.sym} 870 810 0 0 {name=l47 sig_type=std_logic lab=out}
 C {lab_pin.sym} 870 870 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {CC bottom plate and wire load estimate} 832 915 0 0 0.2 0.2 {}
+T {CC bottom plate and wire, 113 and 164 fF extracted in biquad C} 832 915 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1160 840 0 0 {name=Cw2 m=1 value=10f device="wire load"}
 C {lab_pin.sym} 1160 810 0 0 {name=l49 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1160 870 0 0 {name=l50 sig_type=std_logic lab=vss}
