@@ -16,10 +16,10 @@ set M3    {4    1    2}
 set M4    {4    1    2}
 set M5    {10   1    4}
 set M6    {9    1    4}
-set M7    {10   2.5  18}
+set M7    {9.2  2.5  18}
 set M8    {4    1    1}
 set M9    {5    2    4}
-set M10   {10   2.5  2}
+set M10   {9.2  2.5  2}
 set MZ    {3.88 2    16}
 set CC_W  35.1
 

@@ -75,7 +75,7 @@ C {lab_pin.sym} 860 340 0 1 {name=l23 sig_type=std_logic lab=out}
 N 860 280 940 280 {lab=vdd}
 C {lab_pin.sym} 940 280 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {second stage, 4.5 x M3 density match at 90 uA} 802 355 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1190 280 0 0 {name=M7 l=2.5u w=180u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X as=35.7p ad=35.7p ps=197.14u pd=197.14u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1190 280 0 0 {name=M7 l=2.5u w=165.6u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X as=32.844p ad=32.844p ps=181.94u pd=181.94u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1210 250 1210 220 {lab=out}
 C {lab_pin.sym} 1210 220 0 1 {name=l25 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1170 280 0 0 {name=l26 sig_type=std_logic lab=vbn}
@@ -83,7 +83,7 @@ N 1210 310 1210 340 {lab=vss}
 C {lab_pin.sym} 1210 340 0 1 {name=l27 sig_type=std_logic lab=vss}
 N 1210 280 1290 280 {lab=vss}
 C {lab_pin.sym} 1290 280 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {second-stage sink, 9 x M10, long for output conductance (97 uA)} 1132 355 0 0 0.2 0.2 {}
+T {second-stage sink, 9 x M10, long for output conductance (90 uA)} 1132 355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 550 560 0 0 {name=M8 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 570 530 570 500 {lab=vdd}
 C {lab_pin.sym} 570 500 0 1 {name=l29 sig_type=std_logic lab=vdd}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 940 620 0 1 {name=l35 sig_type=std_logic lab=rb}
 N 940 560 1020 560 {lab=vdd}
 C {lab_pin.sym} 1020 560 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {sets VSG of MZ, bulk at vdd like MZ, 2.5 x M8 so its body effect leaves it at M6's inversion level} 872 635 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 560 0 0 {name=M10 l=2.5u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=5.3p ad=5.3p ps=31.06u pd=31.06u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 560 0 0 {name=M10 l=2.5u w=18.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=4.876p ad=4.876p ps=28.66u pd=28.66u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1220 530 1220 500 {lab=rb}
 C {lab_pin.sym} 1220 500 0 1 {name=l37 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 1180 560 0 0 {name=l38 sig_type=std_logic lab=vbn}
