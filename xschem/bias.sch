@@ -216,7 +216,7 @@ N 580 1730 580 1760 {lab=copy_drain}
 C {lab_pin.sym} 580 1760 0 1 {name=l937 sig_type=std_logic lab=copy_drain}
 N 580 1700 660 1700 {lab=vss}
 C {lab_pin.sym} 660 1700 0 1 {name=l938 sig_type=std_logic lab=vss}
-T {cascode at vdd/2, one unit: MC sees 0.54 to 0.94 V of VDS, not 2 V} 502 1775 0 0 0.2 0.2 {}
+T {cascode at vdd/2, one unit, holds MC at 0.5 to 1.0 V of VDS like the diode} 502 1775 0 0 0.2 0.2 {}
 C {devices/capa.sym} 3360 1450 0 0 {name=Cw9 m=1 value=3f device="wire load"}
 C {lab_pin.sym} 3360 1420 0 0 {name=l939 sig_type=std_logic lab=copy_drain}
 C {lab_pin.sym} 3360 1480 0 0 {name=l940 sig_type=std_logic lab=vss}

@@ -101,7 +101,7 @@ N 940 590 940 620 {lab=rb}
 C {lab_pin.sym} 940 620 0 1 {name=l35 sig_type=std_logic lab=rb}
 N 940 560 1020 560 {lab=vdd}
 C {lab_pin.sym} 1020 560 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {sets VSG of MZ, bulk at vdd like MZ, 2.5 x M8 so its body effect leaves it at M6's inversion level} 872 635 0 0 0.2 0.2 {}
+T {sets VSG of MZ, bulk at vdd like MZ, 2.5 x M8 in W/L so its body effect leaves it at the inversion level of M6} 872 635 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 560 0 0 {name=M10 l=2.5u w=18.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X as=4.876p ad=4.876p ps=28.66u pd=28.66u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1220 530 1220 500 {lab=rb}
 C {lab_pin.sym} 1220 500 0 1 {name=l37 sig_type=std_logic lab=rb}
@@ -110,7 +110,7 @@ N 1220 590 1220 620 {lab=vss}
 C {lab_pin.sym} 1220 620 0 1 {name=l39 sig_type=std_logic lab=vss}
 N 1220 560 1300 560 {lab=vss}
 C {lab_pin.sym} 1300 560 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {replica sink, M7 / 9, keeps its share down to 0.4 V of VDS} 1142 635 0 0 0.2 0.2 {}
+T {replica sink, M7 / 9, long like M7 for output conductance} 1142 635 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1440 560 0 0 {name=MZ l=2u w=62.08u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X as=12.377p ad=12.377p ps=72.34u pd=72.34u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1460 530 1460 500 {lab=c}
 C {lab_pin.sym} 1460 500 0 1 {name=l41 sig_type=std_logic lab=c}
