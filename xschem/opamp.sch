@@ -127,7 +127,7 @@ T {Miller cap 1.85 pF, 16.9 V/us slew at slow_cold} 502 915 0 0 0.2 0.2 {}
 C {devices/capa.sym} 870 840 0 0 {name=Cw1 m=1 value=140f device="wire load"}
 C {lab_pin.sym} 870 810 0 0 {name=l47 sig_type=std_logic lab=out}
 C {lab_pin.sym} 870 870 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {CC bottom plate and wire, 113 and 164 fF extracted in biquad C} 832 915 0 0 0.2 0.2 {}
+T {CC bottom plate and wire, 110 and 161 fF extracted in biquad C} 832 915 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1160 840 0 0 {name=Cw2 m=1 value=10f device="wire load"}
 C {lab_pin.sym} 1160 810 0 0 {name=l49 sig_type=std_logic lab=x}
 C {lab_pin.sym} 1160 870 0 0 {name=l50 sig_type=std_logic lab=vss}

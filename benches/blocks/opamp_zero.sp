@@ -13,9 +13,9 @@
 * behind cbig reads the network admittance with the opamp cut off.
 *
 * The network's cap_cmim carry no plate or track capacitance. The extraction
-* of the drawn biquad C (make layout, signoff extract) puts 301 and 308 fF of
+* of the drawn biquad C (make layout, signoff extract) puts 299 and 306 fF of
 * wiring on its two opamp outputs, each less the 30 fF between them, of
-* which 113 and 164 fF lie on the opamp's side of the output pin. The
+* which 110 and 161 fF lie on the opamp's side of the output pin. The
 * output here carries 305 fF of wiring: the opamp's Cw1 (140 fF) and cwire
 * for the array's plates and tracks.
 *
