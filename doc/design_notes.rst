@@ -34,37 +34,124 @@ sampled response is +0.007, -3.024 and -36.13 dB at fc/2, fc and 2fc.
 =====================
 
 The nulling resistor is a triode PMOS (MZ) whose gate is set by a replica
-branch: a PMOS diode (M8) at the current density of the second stage, so its
-VSG equals VSG6, followed by a second diode (M9) whose VSG is also the Rz
-device's. The device-ratio equation
-``(W/L)_z = Cc/(Cc+CL) * sqrt((W/L)_9 (W/L)_6 I6/I9)`` then places the zero on
-the second pole independently of process, temperature and bias current. Cc is
+branch of the same mirror. M8 is a PMOS diode at the current density of the
+second stage M6, so its VSG equals VSG6, and M9 is a second diode whose VSG
+is also MZ's. M10 sinks the branch's current as one ninth of M7. Cc is
 1.85 pF, the smallest that keeps the slew rate above 16 V/us at slow_cold.
+The zero lies on the second pole when R = Rz gm6 equals T = (Cc + CL)/Cc,
+and fz/fp2 = (T - 1)/(R - 1). T - 1 is only about 0.5, so fz/fp2 moves about
+three times as far as R in relative terms, and R must follow T within a few
+percent at every corner and bias level.
 
-CL is the load that each opamp drives in place. The integrator networks load
-their opamps with 0.22 to 0.71 pF at the summing-node feedback factors, and
-each opamp adds about 0.14 pF of its own drain and wire load, so MZ is sized
-for the heaviest, 0.82 pF. The measured Rz gm6 falls about 15% short of the
-square law because M6 and M9 sit in moderate inversion, so MZ is 20u/1u and
-M9 4u/1u. The block bench ``opamp_zero`` puts one opamp into that load and
-prints Rz gm6 against (Cc + CL)/Cc and the zero against the second pole. On
-the schematic at branch commit 2f7423e it read the values in the table below
-(full / quarter bias).
+Three things set how well R follows T.
 
-==========  ===============  ================  ===============
-Corner      Rz gm6           (Cc + CL)/Cc      fz / fp2
-==========  ===============  ================  ===============
-tt          1.536 / 1.427    1.440 / 1.433     0.82 / 1.01
-slow_cold   1.724 / 1.622    1.430 / 1.424     0.59 / 0.68
-fast_hot    1.397 / 1.268    1.452 / 1.443     1.14 / 1.66
-==========  ===============  ================  ===============
+* The replica must carry its share of M7 (I10 = I7/9). M10 sits at 0.45 V of
+  VDS at slow_cold and full bias, against about 1.5 V on M7, and a cascode
+  does not fit in 0.45 V. The sg13_hv NMOS loses current with falling VDS
+  even when long: on a scratch deck at slow_cold, from 1.6 V down to 0.35 V
+  of VDS, it lost 15% at 1 um, 5% at 3 um and 3% at 5 um. M7 and M10 are
+  therefore 2.5 um long, which holds the share within 5% at every corner and
+  bias level.
+* M6 and M9 must sit at one inversion level. At equal density they do not,
+  because M9's source sits a VSG below its bulk, and its body effect moves it
+  to a higher inversion level than M6. With an exact replica current (scratch
+  deck) R still fell by 3.3% from full to quarter bias at tt. With M9 at 2.5
+  times M8's W/L the two bias levels give R within 0.5% of each other at
+  every corner. MZ shares M9's gate, source and bulk voltages, so it follows
+  M9.
+* M9 is saturated at VDS = VSG9 while MZ sits at VDS = 0, so DIBL lowers
+  M9's VSG against MZ's threshold, most at slow_cold where VSG9 is largest.
+  M9 and MZ are 2 um long for this.
 
-Before the resize the zero sat at 0.29 to 0.60 of the second pole. The same
-bench prints the replica sink's margin from triode at slow_cold: M10 has
-0.185 V of VDS above Vdsat (0.057 V before), and the replica carries 9.22 uA
-against 9.68 uA a unit.
+MZ is sized on the load of biquad C's second integrator, the heaviest in
+place, with the wiring of the drawn cell. The extraction of biquad C (``make
+layout``, ``signoff extract``) puts 299 and 306 fF of wiring on the two
+opamp outputs, each less the 30 fF between them. Of this, 110 and 161 fF lie
+on the opamp's side of its output pin, so the opamp schematic carries 140 fF
+(Cw1) and the rest stays with the arrays. The block bench ``opamp_zero``
+carries 165 fF more (cwire) beside its cap_cmim network, which has no plate
+or track capacitance, so its output sees 305 fF of wiring. The sizes are
+given below.
 
-The comparison below was made in place, in the whole filter's loop bench, by
+======  ==============  =====================================================
+Device  W/L             Reason
+======  ==============  =====================================================
+M6      36u/1u          second stage, 90 uA at full bias
+M7      165.6u/2.5u     9 x M10, long so that M10 follows it at low VDS
+M8      4u/1u           M6 / 9, same density, VSG8 = VSG6
+M9      20u/2u          2.5 x M8 in W/L, at M6's inversion level
+M10     18.4u/2.5u      M7 / 9
+MZ      62.08u/2u       zero on the second pole with 1.0 pF in place
+======  ==============  =====================================================
+
+``opamp_zero`` runs one bias level a run and prints the replica's share, R,
+T, R/T and fz/fp2. The project row ``rz_tracking`` holds R/T between 0.85
+and 1.15 at every corner and both bias levels. On the schematic at commit
+d47285a it read the values in the table below (full / quarter bias).
+
+==========  ===============  ===============  ===============  ===============  ===============
+Corner      I10 / (I7/9)     Rz gm6           (Cc + CL)/Cc     R / T            fz / fp2
+==========  ===============  ===============  ===============  ===============  ===============
+tt          0.975 / 0.986    1.541 / 1.542    1.544 / 1.538    0.998 / 1.003    1.01 / 0.99
+slow_cold   0.949 / 0.960    1.628 / 1.627    1.525 / 1.520    1.067 / 1.070    0.84 / 0.83
+fast_hot    0.992 / 1.004    1.470 / 1.466    1.567 / 1.559    0.938 / 0.940    1.21 / 1.20
+==========  ===============  ===============  ===============  ===============  ===============
+
+The zero thus lies between 0.83 and 1.21 of the second pole at the six
+settings. At commit c989bf8, with 137 fF of own output load in the bench, the
+replica carried 0.86 to 1.01 of its share, R read 1.268 to 1.724 against T of
+1.43 to 1.45, and fz/fp2 lay between 0.59 and 1.66. The spread left comes
+from the replica's 5% shortfall at slow_cold, a drift of R of about 5%
+between slow_cold and fast_hot that remains with an exact replica current
+(scratch deck), and a 3% drift of T, because the fixed wiring does not follow
+the cap_cmim corner.
+
+The phase margin in place (loop bench, schematic with the extracted biquad
+C, commit d47285a) is given in degrees in the table below (full / quarter
+bias). The worst values were 67.53 and 55.04 deg before.
+
+==========  ===============  ===============
+Corner      pm               pm_buffers
+==========  ===============  ===============
+tt          70.93 / 72.24    62.78 / 63.77
+slow_cold   76.49 / 76.38    66.64 / 67.53
+fast_hot    65.93 / 68.28    59.22 / 60.28
+==========  ===============  ===============
+
+Inside the extracted biquad C alone (bench bqc_loop, ``signoff run
+signoff/biquad_c.toml``) the margin is 65.50 deg or more. The longer M7 and
+M10 widen the amplifier rows, so the drawn cell grows from 69,095 to
+85,380 um2.
+
+The opamp's block benches at tt changed as the table below gives (commit
+c989bf8 against commit d47285a). The currents are those of bias_levels.
+
+===========================  ==============  ==============
+Figure                       c989bf8         d47285a
+===========================  ==============  ==============
+DC gain, full / quarter      74.3 / 77.4 dB  82.7 / 85.8 dB
+UGB in integrator, full      17.43 MHz       16.67 MHz
+PM in integrator, full       68.3 deg        67.1 deg
+Slew rate                    18.96 V/us      20.21 V/us
+0.1% settling, rise / fall   69 / 116 ns     100 / 157 ns
+Second stage (uA)            98.4 / 25.8     89.8 / 28.8
+Supply, full / quarter (uA)  235.5 / 113.7   222.5 / 111.2
+===========================  ==============  ==============
+
+Settling to 0.1% takes 101 ns rising and 126 ns falling at slow_cold (84 and
+103 ns before), and 101 and 166 ns at fast_hot (86 and 123 ns before),
+against the 192 ns left in a 2 MHz phase. On scratch copies at tt the 2.5 um
+M7 and M10 account for about 25 ns of the rising step and 13 ns of the
+falling one, and the 2 um MZ and M9 for about 13 ns of the falling one. The
+second stage's quarter-bias current is 28.8 uA in place of the plan's
+22.5 uA, because the long M7 does not scale with the 1 um reference diode
+between the two bias levels. The unity-feedback margin of opamp_loop at tt
+and full bias is 54.2 deg (54.9 deg before), which no row holds. The
+systematic input offset (opamp_offset, tt) is -0.21 mV at quarter bias and
+0.02 mV at full bias (-0.10 and -0.16 mV before).
+
+The two comparisons below were made before that resize, on MZ at 20u/1u and
+M9 at 4u/1u. The first was made in place, in the whole filter's loop bench, by
 ``make rz_compare`` on patched copies of branch commit 2f7423e (schematic,
 KLU). Each figure is the lowest margin of the 18 integrator opamps in three
 held clock states, then the lower margin of the post-filter and vcm
@@ -239,6 +326,25 @@ No  Cause                                                       Fix
     high range. slow_en rose 3 us after fast_en, the two were
     high together for 1 us, and settled rose too late for the
     switch testbench's range_hi edge at 270 us.
+36  The replica carried 0.86 to 1.01 of M7/9, because M10       M7 and M10 at 2.5 um (165.6u and 18.4u) and M9 wider,
+    (1 um) sat at 0.32 V of VDS at slow_cold against M7's       which gives M10 0.45 V: 0.95 to 1.00 of M7/9 (section 2).
+    1.5 V, and the hv NMOS loses current with VDS even when
+    long.
+37  At equal density M9 ran at a higher inversion level than    M9 at 2.5 times M8's W/L. R at full and quarter bias now
+    M6 because of its body effect, so R fell by 3.3% from       agree within 0.5%.
+    full to quarter bias with an exact replica current.
+38  DIBL in the saturated M9 against MZ at VDS = 0 raised Rz    M9 and MZ at 2 um.
+    most at slow_cold.
+39  MZ was sized with 137 fF of own output load, while the      Cw1 140 fF, 165 fF more on the bench's output, and MZ
+    drawn biquad C puts about 300 fF of wiring on each          re-centred (62.08u/2u).
+    output, and the bench's cap_cmim network has no plate or
+    track capacitance.
+40  The post-filter tail ran 16 and 28% high at tt from DIBL    Cascode MK at vcm_div: 3 and 6% high, tail margin 32.3 mV
+    in MC, whose drain sat near 2 V.                            at slow_cold (22.7 mV before, section 5).
+41  opamp_zero's check that its figures are finite never        gt and lt in place of > and <, and the target taken as
+    passed: ngspice took ``>`` in a let as an output            real().
+    redirect, and comparisons of the AC plot's complex values
+    were false.
 ==  ==========================================================  ==========================================================
 
 4. Simulation cost
@@ -556,6 +662,24 @@ Unit 4x, pair 100u/0.5u    +28 mV        DC gain 63.6 dB, margin 58.9 deg
 
 Longer sinks, a PMOS-input follower or a level-shifted post-filter remain to be
 studied.
+
+The follower now runs from a bias line of its own, vbn_pf, at a lower tail
+current (design failures, section 3). vbn_pf is made by MC, a copy of one
+reference unit, through the PMOS mirror MP1/MP2 into the post-filter diodes
+MD1/MD2. MC's drain sat at 1.7 to 2.7 V against the reference diode's 0.6 to
+0.8 V, so DIBL ran MC's current 10 to 25% above a unit (scratch deck) and the
+post-filter tail 16 and 28% high at tt. A cascode MK (one unit, gate at
+vcm_div) now holds MC's drain at 0.5 to 1.0 V. The table gives the effect at
+tt (bias_levels) and on the row postfilter_headroom (postfilter_swing,
+slow_cold), on the schematic.
+
+===========================================  =============  =============
+Figure                                       c989bf8        d47285a
+===========================================  =============  =============
+Post-filter tail at tt, full / quarter (uA)  11.64 / 12.83  10.33 / 10.61
+Tail margin, full bias, -40 / 125 C (mV)     27.1 / 84.6    33.0 / 89.7
+Tail margin, quarter bias, -40 / 125 C (mV)  22.7 / 80.0    32.3 / 88.2
+===========================================  =============  =============
 
 6. Switch charge and offset
 ===========================
