@@ -215,7 +215,7 @@ set switch_pmos [list \
 # drains). A supply track that heads the second list has its tap under it.
 
 set amp_sd_n   {vss tail rb d x out}
-set amp_gate_n {vcm inn vbn vss}
+set amp_gate_n {vbn vss sum2 vcm sum1}
 set amp_sd_p   {vdd c ra rb out d x}
 set amp_gate_p {d x ra rb vdd c out}
 
@@ -223,8 +223,7 @@ proc amp_tracks {list} {
     set out {}
     foreach net $list {
         switch $net {
-            vss - vdd - vcm - vbn {lappend out $net}
-            inn {lappend out sum1 sum2}
+            vss - vdd - vcm - vbn - sum1 - sum2 {lappend out $net}
             out {lappend out out1_amp out2_amp}
             default {lappend out a1.$net a2.$net}
         }
@@ -234,9 +233,12 @@ proc amp_tracks {list} {
     return $unique
 }
 
-# Driven nets and virtual grounds are kept apart by the vcm track, so no
-# driven track lies next to a summing node.
-set array_nets {in c1_left c3_left c2_left c4_left out1 out2 vcm sum1 sum2 right1 right2}
+# Each summing node lies between a vcm shield and its own right plate, low
+# in the channel, so the straps and verticals of driven nets end above it
+# and never cross it. A name such as vcm#2 is a further track of the same net.
+set quiet_nets  {vcm sum1 right1 vcm#2 right2 sum2 vcm#3}
+set driven_nets {c1_left c3_left c2_left c4_left out1 out2}
+set array_nets  [concat $quiet_nets in $driven_nets]
 set clocks_n   {p1 p2 p1e p2e rst p1e_b p2e_b}
 set clocks_p   {p1_b p2_b p1e_b p2e_b rst_b p1e p2e}
 
@@ -245,10 +247,13 @@ set channels [list \
     ch1 [amp_tracks $amp_gate_n]           [amp_tracks $amp_sd_p] \
     ch2 [amp_tracks $amp_gate_p]           [concat vss $array_nets] \
     ch3 $clocks_n                          [concat vdd $array_nets] \
-    ch4 $clocks_p                          {vss c1_left c3_left c2_left c4_left out1 out2 vcm sum1 sum2 right1 right2}]
+    ch4 $clocks_p                          [concat vss $quiet_nets $driven_nets]]
 
 # shield tracks run the whole width of their channel
-set shields {ch2,upper,vcm ch3,upper,vcm ch4,upper,vcm}
+set shields {}
+foreach chan {ch2 ch3 ch4} {
+    foreach slot {vcm vcm#2 vcm#3} {lappend shields $chan,upper,$slot}
+}
 
 # rows: name, channel below, channel above
 set rows {an ch0 ch1 ap ch1 ch2 sn ch2 ch3 sp ch3 ch4}
@@ -639,18 +644,26 @@ foreach e $extra {
 set ports {vdd vss in vcm vbn sum1 sum2 out1 out1_amp out2 out2_amp
            p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b}
 
+# shields cover every other track of their channel
+foreach shield $shields {
+    lassign [split $shield ,] chan part
+    foreach key [array names span $chan,$part,*] {
+        widen $shield [lindex $span($key) 0]
+    }
+}
+
 array set net_tracks {}
 foreach key [array names span] {
-    lassign [split $key ,] chan part net
-    lappend net_tracks($net) $key
+    lassign [split $key ,] chan part slot
+    lappend net_tracks([lindex [split $slot #] 0]) $key
 }
 
 # Spines in a fixed order: clocks, then driven nets, then virtual grounds,
 # each group fenced by a quiet net. Each opamp output sits beside the array
-# node that it drives.
+# node that it drives, and each summing node beside its own right plate.
 set spine_order {p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b vdd
                  in c1_left c3_left c2_left c4_left out1 out1_amp out2 out2_amp
-                 vcm sum1 sum2 right1 right2 vss vbn}
+                 vss vbn vcm sum1 right1 right2 sum2}
 set i 0
 foreach net $spine_order {
     if {![info exists net_tracks($net)]} {error "no tracks for spine $net"}
@@ -660,14 +673,6 @@ foreach net $spine_order {
 foreach net [array names net_tracks] {
     if {![info exists spine_x($net)] && [llength $net_tracks($net)] > 1} {
         error "net $net has no spine"
-    }
-}
-
-# shields cover every other track of their channel
-foreach shield $shields {
-    lassign [split $shield ,] chan part
-    foreach key [array names span $chan,$part,*] {
-        widen $shield [lindex $span($key) 0]
     }
 }
 
