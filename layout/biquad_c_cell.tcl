@@ -10,8 +10,8 @@
 # Every position follows from these sizes, so resizing the replica branch,
 # MZ, the tail or the second stage is a change here only.
 
-set M1    {10   1    5}
-set M2    {10   1    5}
+set M1    {5    1    10}
+set M2    {5    1    10}
 set M3    {4    1    2}
 set M4    {4    1    2}
 set M5    {10   1    4}
@@ -166,10 +166,11 @@ proc interleave {pattern a b} {
 # ----------------------------------------------------------------------------
 # Amplifier nets are prefixed a1. and a2.; the two copies sit side by side.
 
+# The pair repeats ABBA, so both devices share one centroid.
 proc amp_nmos {p inn out} {
     global M1 M2 M5 M7 M10
     set dummy [list n [lreplace $M1 2 2 1] vss vss vss]
-    set pair [interleave ABBAABBAAB \
+    set pair [interleave [string repeat ABBA [expr {[lindex $M1 2] / 2}]] \
         [list n $M1 ${p}x vcm ${p}tail] [list n $M2 ${p}d $inn ${p}tail]]
     return [concat [list $dummy] $pair [list $dummy $dummy] \
         [list [list n $M5 ${p}tail vbn vss] [list n $M7 $out vbn vss] \

@@ -21,7 +21,7 @@ L 4 460 440 3600 440 {}
 T {Zero resistor and its replica bias} 460 450 0 0 0.3 0.3 {}
 L 4 460 720 3600 720 {}
 T {Miller capacitor and wire loads} 460 730 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 0 0 0 {name=M1 l=1u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=11p ad=11p ps=62.2u pd=62.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 0 0 0 {name=M1 l=1u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X as=11p ad=11p ps=62.2u pd=62.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 580 -30 580 -60 {lab=x}
 C {lab_pin.sym} 580 -60 0 1 {name=l1 sig_type=std_logic lab=x}
 C {lab_pin.sym} 540 0 0 0 {name=l2 sig_type=std_logic lab=inp}
@@ -30,7 +30,7 @@ C {lab_pin.sym} 580 60 0 1 {name=l3 sig_type=std_logic lab=tail}
 N 580 0 660 0 {lab=vss}
 C {lab_pin.sym} 660 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 T {input pair, 50 um2 for 1 mV offset sigma, weak inversion for low input common mode} 502 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1110 0 0 0 {name=M2 l=1u w=50u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X as=11p ad=11p ps=62.2u pd=62.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1110 0 0 0 {name=M2 l=1u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X as=11p ad=11p ps=62.2u pd=62.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1130 -30 1130 -60 {lab=d}
 C {lab_pin.sym} 1130 -60 0 1 {name=l5 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1090 0 0 0 {name=l6 sig_type=std_logic lab=inn}
