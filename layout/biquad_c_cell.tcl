@@ -33,7 +33,7 @@ set RST_N      {1    0.45 1}
 set RST_P      {1    0.4  1}
 
 set UNIT      10
-set FRAC_CA   5.915
+set FRAC_CA   8.21
 set FRAC_CB   5.1
 set FRAC_C2   3.16
 
@@ -455,7 +455,9 @@ foreach {p out} {a1. out1_amp a2. out2_amp} {
 # one integrator only, so at most two top-plate nets run in each channel.
 # Integrator 2 takes columns 1 3 4 6 8 9 11 and integrator 1 columns 2 5 7 10;
 # both sets are symmetric about column 6. C4 sits at the centre, C2 above and
-# below it, C1 and C3 either side, and the fractional units on row 3.
+# below it, C1 and C3 either side, and the fractional units on row 3. CA's
+# fraction is split into two equal units at columns 2 and 10, which keeps
+# its centroid on column 6.
 
 set int2_cols {1 3 4 6 8 9 11}
 set groups(C1)  {right1 c1_left}
@@ -479,7 +481,7 @@ proc unit_at {col row} {
     switch -- "$col,$row" {
         5,3 {return [list C1 $UNIT]}
         7,3 {return [list C3 $UNIT]}
-        2,3 {return [list CA $FRAC_CA]}
+        2,3 - 10,3 {return [list CA $FRAC_CA]}
     }
     return [list CA $UNIT]
 }
