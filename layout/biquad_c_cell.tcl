@@ -191,9 +191,9 @@ set switch_nmos [list \
     [list n $SW_N out2 p2 c3_left]          [list n $SW_N vcm p1 c3_left] \
     [list n $SW_N out1 p2 c2_left]          [list n $SW_N vcm p1 c2_left] \
     [list n $SW_N out2 p1 c4_left]          [list n $SW_N vcm p2 c4_left] \
-    [list n $SUM_N sum1 p2e right1]         [list n $SUM_DMY_N sum1 p2e_b sum1] \
+    [list n $SUM_N sum1 p2e right1]         [list n $SUM_DMY_N right1 p2e_b right1] \
     [list n $SUM_N vcm p1e right1]          [list n $SUM_DMY_N right1 p1e_b right1] \
-    [list n $SUM_N sum2 p1e right2]         [list n $SUM_DMY_N sum2 p1e_b sum2] \
+    [list n $SUM_N sum2 p1e right2]         [list n $SUM_DMY_N right2 p1e_b right2] \
     [list n $SUM_N vcm p2e right2]          [list n $SUM_DMY_N right2 p2e_b right2] \
     [list n $RST_N sum1 rst out1]           [list n $RST_N sum2 rst out2]]
 
@@ -202,9 +202,9 @@ set switch_pmos [list \
     [list p $SW_P c3_left p2_b out2]        [list p $SW_P c3_left p1_b vcm] \
     [list p $SW_P c2_left p2_b out1]        [list p $SW_P c2_left p1_b vcm] \
     [list p $SW_P c4_left p1_b out2]        [list p $SW_P c4_left p2_b vcm] \
-    [list p $SUM_P right1 p2e_b sum1]       [list p $SUM_DMY_P sum1 p2e sum1] \
+    [list p $SUM_P right1 p2e_b sum1]       [list p $SUM_DMY_P right1 p2e right1] \
     [list p $SUM_P right1 p1e_b vcm]        [list p $SUM_DMY_P right1 p1e right1] \
-    [list p $SUM_P right2 p1e_b sum2]       [list p $SUM_DMY_P sum2 p1e sum2] \
+    [list p $SUM_P right2 p1e_b sum2]       [list p $SUM_DMY_P right2 p1e right2] \
     [list p $SUM_P right2 p2e_b vcm]        [list p $SUM_DMY_P right2 p2e right2] \
     [list p $RST_P out1 rst_b sum1]         [list p $RST_P out2 rst_b sum2]]
 
