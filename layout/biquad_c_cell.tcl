@@ -234,12 +234,14 @@ proc amp_tracks {list} {
     return $unique
 }
 
-# Each summing node lies between a vcm shield and its own right plate, low
-# in the channel, so the straps and verticals of driven nets end above it
-# and never cross it. A name such as vcm#2 is a further track of the same net.
-set quiet_nets  {vcm sum1 right1 vcm#2 right2 sum2 vcm#3}
+# Each summing node runs between two vcm shields, and a name such as vcm#2
+# is a further track of the same net. The right plates keep the top tracks,
+# next to the switch rows and the array. One track lower, their coupling to
+# p1e and p2e no longer balanced, which put about 0.08 fC a clock more into
+# the second integrator of biquad C.
+set quiet_nets  {vcm sum1 vcm#2 sum2 vcm#3 right1 right2}
 set driven_nets {c1_left c3_left c2_left c4_left out1 out2}
-set array_nets  [concat $quiet_nets in $driven_nets]
+set array_nets  [concat in $driven_nets $quiet_nets]
 set clocks_n   {p1 p2 p1e p2e rst p1e_b p2e_b}
 set clocks_p   {p1_b p2_b p1e_b p2e_b rst_b p1e p2e}
 
@@ -248,7 +250,7 @@ set channels [list \
     ch1 [amp_tracks $amp_gate_n]           [amp_tracks $amp_sd_p] \
     ch2 [amp_tracks $amp_gate_p]           [concat vss $array_nets] \
     ch3 $clocks_n                          [concat vdd $array_nets] \
-    ch4 $clocks_p                          [concat vss $quiet_nets $driven_nets]]
+    ch4 $clocks_p                          [concat vss $driven_nets $quiet_nets]]
 
 # shield tracks run the whole width of their channel
 set shields {}
