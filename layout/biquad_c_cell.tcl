@@ -10,8 +10,8 @@
 # Every position follows from these sizes, so resizing the replica branch,
 # MZ, the tail or the second stage is a change here only.
 
-set M1    {10   1    5}
-set M2    {10   1    5}
+set M1    {5    1    10}
+set M2    {5    1    10}
 set M3    {4    1    2}
 set M4    {4    1    2}
 set M5    {10   1    4}
@@ -33,7 +33,7 @@ set RST_N      {1    0.45 1}
 set RST_P      {1    0.4  1}
 
 set UNIT      10
-set FRAC_CA   5.915
+set FRAC_CA   8.21
 set FRAC_CB   5.1
 set FRAC_C2   3.16
 
@@ -166,10 +166,11 @@ proc interleave {pattern a b} {
 # ----------------------------------------------------------------------------
 # Amplifier nets are prefixed a1. and a2.; the two copies sit side by side.
 
+# The pair repeats ABBA, so both devices share one centroid.
 proc amp_nmos {p inn out} {
     global M1 M2 M5 M7 M10
     set dummy [list n [lreplace $M1 2 2 1] vss vss vss]
-    set pair [interleave ABBAABBAAB \
+    set pair [interleave [string repeat ABBA [expr {[lindex $M1 2] / 2}]] \
         [list n $M1 ${p}x vcm ${p}tail] [list n $M2 ${p}d $inn ${p}tail]]
     return [concat [list $dummy] $pair [list $dummy $dummy] \
         [list [list n $M5 ${p}tail vbn vss] [list n $M7 $out vbn vss] \
@@ -215,7 +216,7 @@ set switch_pmos [list \
 # drains). A supply track that heads the second list has its tap under it.
 
 set amp_sd_n   {vss tail rb d x out}
-set amp_gate_n {vcm inn vbn vss}
+set amp_gate_n {vbn vss sum2 vcm sum1}
 set amp_sd_p   {vdd c ra rb out d x}
 set amp_gate_p {d x ra rb vdd c out}
 
@@ -223,8 +224,7 @@ proc amp_tracks {list} {
     set out {}
     foreach net $list {
         switch $net {
-            vss - vdd - vcm - vbn {lappend out $net}
-            inn {lappend out sum1 sum2}
+            vss - vdd - vcm - vbn - sum1 - sum2 {lappend out $net}
             out {lappend out out1_amp out2_amp}
             default {lappend out a1.$net a2.$net}
         }
@@ -234,9 +234,14 @@ proc amp_tracks {list} {
     return $unique
 }
 
-# Driven nets and virtual grounds are kept apart by the vcm track, so no
-# driven track lies next to a summing node.
-set array_nets {in c1_left c3_left c2_left c4_left out1 out2 vcm sum1 sum2 right1 right2}
+# Each summing node runs between two vcm shields, and a name such as vcm#2
+# is a further track of the same net. The right plates keep the top tracks,
+# next to the switch rows and the array. One track lower, their coupling to
+# p1e and p2e no longer balanced, which put about 0.08 fC a clock more into
+# the second integrator of biquad C.
+set quiet_nets  {vcm sum1 vcm#2 sum2 vcm#3 right1 right2}
+set driven_nets {c1_left c3_left c2_left c4_left out1 out2}
+set array_nets  [concat in $driven_nets $quiet_nets]
 set clocks_n   {p1 p2 p1e p2e rst p1e_b p2e_b}
 set clocks_p   {p1_b p2_b p1e_b p2e_b rst_b p1e p2e}
 
@@ -245,10 +250,13 @@ set channels [list \
     ch1 [amp_tracks $amp_gate_n]           [amp_tracks $amp_sd_p] \
     ch2 [amp_tracks $amp_gate_p]           [concat vss $array_nets] \
     ch3 $clocks_n                          [concat vdd $array_nets] \
-    ch4 $clocks_p                          {vss c1_left c3_left c2_left c4_left out1 out2 vcm sum1 sum2 right1 right2}]
+    ch4 $clocks_p                          [concat vss $driven_nets $quiet_nets]]
 
 # shield tracks run the whole width of their channel
-set shields {ch2,upper,vcm ch3,upper,vcm ch4,upper,vcm}
+set shields {}
+foreach chan {ch2 ch3 ch4} {
+    foreach slot {vcm vcm#2 vcm#3} {lappend shields $chan,upper,$slot}
+}
 
 # rows: name, channel below, channel above
 set rows {an ch0 ch1 ap ch1 ch2 sn ch2 ch3 sp ch3 ch4}
@@ -449,7 +457,9 @@ foreach {p out} {a1. out1_amp a2. out2_amp} {
 # one integrator only, so at most two top-plate nets run in each channel.
 # Integrator 2 takes columns 1 3 4 6 8 9 11 and integrator 1 columns 2 5 7 10;
 # both sets are symmetric about column 6. C4 sits at the centre, C2 above and
-# below it, C1 and C3 either side, and the fractional units on row 3.
+# below it, C1 and C3 either side, and the fractional units on row 3. CA's
+# fraction is split into two equal units at columns 2 and 10, which keeps
+# its centroid on column 6.
 
 set int2_cols {1 3 4 6 8 9 11}
 set groups(C1)  {right1 c1_left}
@@ -473,7 +483,7 @@ proc unit_at {col row} {
     switch -- "$col,$row" {
         5,3 {return [list C1 $UNIT]}
         7,3 {return [list C3 $UNIT]}
-        2,3 {return [list CA $FRAC_CA]}
+        2,3 - 10,3 {return [list CA $FRAC_CA]}
     }
     return [list CA $UNIT]
 }
@@ -639,18 +649,26 @@ foreach e $extra {
 set ports {vdd vss in vcm vbn sum1 sum2 out1 out1_amp out2 out2_amp
            p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b}
 
+# shields cover every other track of their channel
+foreach shield $shields {
+    lassign [split $shield ,] chan part
+    foreach key [array names span $chan,$part,*] {
+        widen $shield [lindex $span($key) 0]
+    }
+}
+
 array set net_tracks {}
 foreach key [array names span] {
-    lassign [split $key ,] chan part net
-    lappend net_tracks($net) $key
+    lassign [split $key ,] chan part slot
+    lappend net_tracks([lindex [split $slot #] 0]) $key
 }
 
 # Spines in a fixed order: clocks, then driven nets, then virtual grounds,
 # each group fenced by a quiet net. Each opamp output sits beside the array
-# node that it drives.
+# node that it drives, and each summing node beside its own right plate.
 set spine_order {p1 p1_b p1e p1e_b p2 p2_b p2e p2e_b rst rst_b vdd
                  in c1_left c3_left c2_left c4_left out1 out1_amp out2 out2_amp
-                 vcm sum1 sum2 right1 right2 vss vbn}
+                 vss vbn vcm sum1 right1 right2 sum2}
 set i 0
 foreach net $spine_order {
     if {![info exists net_tracks($net)]} {error "no tracks for spine $net"}
@@ -660,14 +678,6 @@ foreach net $spine_order {
 foreach net [array names net_tracks] {
     if {![info exists spine_x($net)] && [llength $net_tracks($net)] > 1} {
         error "net $net has no spine"
-    }
-}
-
-# shields cover every other track of their channel
-foreach shield $shields {
-    lassign [split $shield ,] chan part
-    foreach key [array names span $chan,$part,*] {
-        widen $shield [lindex $span($key) 0]
     }
 }
 
