@@ -91,7 +91,10 @@ from its drawn and extracted layout. "Model" means the real-number model fed
 by transistor block benches at the same corner and mismatch sample, "model
 and schematic" a comparison of the two on the same tone, and "model with the
 RTL" the model run with range_ctrl in Icarus. The mean and sigma rows are
-over 30 fixed-seed mismatch samples at tt. Rows marked stretch are printed
+over 30 fixed-seed mismatch samples at tt. Each model sample takes its
+capacitors, its opamp figures and its switch charges and offsets from three
+separate block runs, each with its own mismatch draw, so a sample is not one
+drawn core and its spreads are those of independent draws. Rows marked stretch are printed
 and gate nothing. The logic's rows have no process corner: its testbench runs
 the RTL, and the flow times the routed logic at the slow and fast Liberty
 corners. The range switch's pulse widths, flag delays and settle count are

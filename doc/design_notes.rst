@@ -120,8 +120,9 @@ fast_hot    65.93 / 68.28    59.22 / 60.28
 
 Inside the extracted biquad C alone (bench bqc_loop, ``signoff run
 signoff/biquad_c.toml``) the margin is 65.50 deg or more. The longer M7 and
-M10 widen the amplifier rows, so the drawn cell grows from 69,095 to
-85,380 um2.
+M10 widen the amplifier rows, so the drawn cell grew from 69,095 to
+85,380 um2, and with the shields of section 6.1 it is 102,950 um2 (``signoff
+run signoff/biquad_c.toml`` on commit 3975a37, which passed).
 
 The opamp's block benches at tt changed as the table below gives (commit
 c989bf8 against commit d47285a). The currents are those of bias_levels.
@@ -345,6 +346,19 @@ No  Cause                                                       Fix
     passed: ngspice took ``>`` in a let as an output            real().
     redirect, and comparisons of the AC plot's complex values
     were false.
+42  The bus channel's vcm shield of the drawn biquad C was      The shields' tracks are created before that list, and
+    never drawn. Its track was created after the list of        each channel holds three vcm tracks. out2 to sum1 fell to
+    tracks to draw was made, so out2 ran two pitches from       1.24 fF (section 6.1).
+    sum1 (7.59 fF).
+43  With the summing-switch dummies moved to the summing        The dummies went back to the right plates, where they
+    nodes, every node took 1.43 to 1.66 fC a clock at tt and    give back at the switch's closing what the reset throws
+    the offset at out reached -9.73 mV. A dummy on the          away at its opening.
+    summing node returns its charge to the same node and
+    cancels nothing over a clock.
+44  With the right plates moved down beside their summing       The right plates keep the top tracks and each summing
+    nodes, their coupling to p1e and p2e no longer balanced,    node runs between two shields below them: 0.107 fC at tt.
+    and biquad C's second summing node took 0.189 fC a clock
+    at tt (0.243 fC at ff_wcs).
 ==  ==========================================================  ==========================================================
 
 4. Simulation cost
@@ -712,6 +726,203 @@ gives -0.36 mV and the opamps' offsets -0.49 mV. A startup run at tt and
 2 MHz on the same commit read -0.99 mV from vcm. The remaining 0.15 mV has
 not been accounted for.
 
+6.1 Wire loads, shields and dummies
+-----------------------------------
+
+Routing of the summing nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every channel of the drawn biquad C carries three vcm shield tracks. From the
+bottom, a channel holds its supply track, in, the left plates, out1 and
+out2, then vcm, sum1, vcm, sum2 and vcm, and the right plates keep the top
+two tracks next to the switch rows and the array. In the gate channel of the
+opamps the order is vbn, vss, sum2, vcm, sum1, so vbn no longer runs beside
+sum2. The spines end with vss, vbn, vcm, sum1, right1, right2 and sum2.
+
+Before this change the bus channel had no vcm track at all. The shield's
+track was created after the list of tracks to draw had been made, so it was
+never drawn, and out2 ran two pitches from sum1 over the width of the array.
+
+The table below gives the coupling capacitances of the extracted cell
+(``signoff extract signoff/biquad_c.toml``) on commit c989bf8 and on commit
+02428b4.
+
+=============================  ==========  ==========
+Coupling                       c989bf8     02428b4
+=============================  ==========  ==========
+out2 to sum1                   7.59 fF     1.24 fF
+vbn to sum2                    13.01 fF    0.64 fF
+vcm to sum1                    32.65 fF    82.22 fF
+vcm to sum2                    0.75 fF     65.94 fF
+sum1 to sum2                   48.30 fF    6.36 fF
+=============================  ==========  ==========
+
+The remaining 1.24 fF from out2 to sum1 is 0.8% of C3. The cell grew from
+69,095 to 73,621 um2, and its wiring capacitance from 1604 fF to 1806 fF, most of it on vcm.
+
+The right plates must keep the top tracks. With each summing node low in the
+channel between a shield and its own right plate, the right plates' coupling
+to p1e and p2e no longer balanced. Weighted by the clock swing and the phase
+in which each right plate is reset, the extraction gives 0.107 fC a clock of
+clock charge into right2 against 0.022 fC on top, and ``array_charge`` read
+0.189 fC into the second summing node of biquad C on commit d1520f0 against
+0.107 fC with the right plates on top on commit 02428b4 (tt, 2 MHz). Copies with the old order of the gate
+channel (0.191 fC), the old input pair (0.192 fC) and both right plates
+together above a shielded sum2 (0.185 fC) did not change it.
+
+Input pair and capacitor centroids
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+M1 and M2 are drawn as ten 5 um fingers each (50 um by 1 um, as before) in
+the order ABBA repeated five times, so both devices have their centroid at
+the middle of the twenty fingers. The old order ABBAABBAAB put them at 5.4
+and 5.6 finger pitches.
+
+CA's centroid was read from the placement of the layout script, weighted by
+area. Its 0.35-unit fraction sat in column 2 against a whole unit in column
+10, which put the centroid 0.150 column pitch (3.06 um) right of the array's
+centre, not 0.24. The fraction is now split into two units of 8.21 um at both
+ends of row 3, so CA holds 16 whole units and two of 0.674 unit (17.348
+units, against 17.35 designed), centred on column 6. C2 lies 0.143 column
+pitch left of centre (its 0.1-unit part is in column 3) and CB 0.026 column
+pitch right of it. Both were left as they are.
+
+Summing-switch dummies
+~~~~~~~~~~~~~~~~~~~~~~
+
+The half-size dummies of the switches between each right plate and its
+summing node stay on the right plates. A dummy on the right plate takes its
+channel charge from the right plate when the summing switch opens, and p1e
+or p2e then resets that plate to vcm, but it gives the same charge to the
+island of summing node and right plate when the switch closes. Over a clock
+it returns the half of the switch's own charge that the reset throws away. A
+dummy on the summing node takes and returns its charge on the same node and
+cancels nothing over a clock.
+
+Both placements were simulated with ``array_charge`` at 2 MHz on the same
+layout and wire loads (commits d1520f0 and d8340cc). The table below gives
+the charge into each summing node of A, B and C.
+
+============================  ====================  ====================
+Figure                        Dummies on right      Dummies on summing
+                              plates (d1520f0)      nodes (d8340cc)
+============================  ====================  ====================
+Charge at tt                  0.033 to 0.189 fC     1.43 to 1.66 fC
+Charge at ff_wcs              0.063 to 0.243 fC     1.65 to 1.86 fC
+Offset at out, tt             -1.06 mV              -9.73 mV
+Offset at out, ff_wcs         -1.15 mV              -10.12 mV
+============================  ====================  ====================
+
+Wire loads of biquads A and B
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Until A and B are drawn their arrays carry estimates from the extraction of
+biquad C on commit 02428b4. Each net's extracted capacitance, to every other
+net, is split into a part that follows its units and a routing part. The
+part a unit comes from the two integrating capacitors' nets, which differ
+mainly in units, with their coupling to the vcm shields counted as routing:
+4.30 fF a unit on a top plate (sum1 and sum2) and 3.34 fF a unit on a bottom
+plate (out1 and out2). The routing part is scaled by the array's unit count,
+42.52 units for A and 37.98 for B against 52.71 for C (0.807 and 0.721). Each
+bottom plate carries its part on its own unit (Cp), and each net's Cw
+carries the rest.
+
+The table below gives the totals a net.
+
+==========  ===========  ==========  ========  ========
+Net         C extracted  Routing     A         B
+==========  ===========  ==========  ========  ========
+sum1        207.22 fF    132.60 fF   239.3 fF  195.2 fF
+sum2        246.46 fF    116.31 fF   127.2 fF  130.1 fF
+right1      85.63 fF     77.03 fF    70.7 fF   64.1 fF
+right2      78.28 fF     64.95 fF    61.0 fF   55.5 fF
+c1_left     70.75 fF     67.40 fF    57.7 fF   51.9 fF
+c3_left     65.49 fF     62.15 fF    53.5 fF   48.1 fF
+c2_left     87.19 fF     80.16 fF    68.0 fF   61.2 fF
+c4_left     70.94 fF     67.59 fF    57.9 fF   52.1 fF
+out1        162.24 fF    104.21 fF   187.0 fF  152.6 fF
+out2        235.11 fF    133.90 fF   133.9 fF  132.5 fF
+==========  ===========  ==========  ========  ========
+
+In the drawn cell the first opamp's output crosses the second opamp to reach
+the array (out1_amp 126.7 fF against out2_amp 86.4 fF), so the netlists of A
+and B add 40.3 fF on out1. The opamp's own output load stays in its
+schematic. The opamp rows now set the width of biquad C, so scaling the
+routing by unit count may make it light for A and B by up to 24% and 39%.
+
+The old estimates were 5 fF on each summing node, 3 fF on each right plate,
+2 fF on each left plate, 10 fF on each output and 8.6 fF a unit on every
+bottom plate.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The block benches ran at tt on commit c989bf8 (before) and on commit 02428b4
+(after), with ``signoff sim signoff/eskbq6.toml BENCH --corner tt -j 1``.
+array_charge ran at 2 MHz (``--at fclk=2e6``) and opamp_offset at both bias
+levels (``--at quarter=0,1``). Biquad C is the extracted cell in both, and A
+and B are the schematics. The table below gives the main figures.
+
+=====================================  ====================  ====================
+Figure (tt)                            c989bf8               02428b4
+=====================================  ====================  ====================
+Charge into sum1, A, B, C              0.033, 0.056, 0.096   0.052, 0.060, 0.092
+                                       fC                    fC
+Charge into sum2, A, B, C              0.105, 0.101, 0.115   0.076, 0.075, 0.107
+                                       fC                    fC
+Offset at out from charge and opamps   -0.96 mV              -1.05 mV
+Opamp offset in place, full bias       -0.161 mV (A, B),     -0.163 mV (A, B),
+                                       -0.191 mV (C)         -0.193 mV (C)
+Opamp offset in place, quarter bias    -0.099 mV (A, B),     -0.099 mV (A, B),
+                                       -0.113 mV (C)         -0.114 mV (C)
+CA of C from cap_ratio                 2630.63 fF            2630.44 fF
+Gain at fc from the ratios             -3.0050 dB            -3.0044 dB
+=====================================  ====================  ====================
+
+The crossings were run with ``signoff sim benches/crossings.toml
+array_charge --corner ss_cold_high,ff_hot_low,ss_bcs,ff_wcs --at fclk=2e6
+-j 1``. The table below gives the largest charge into a summing node at each
+crossing and the offset at out.
+
+=============  =====================  =====================
+Crossing       c989bf8                02428b4
+=============  =====================  =====================
+ss_cold_high   0.137 fC (C sum2),     0.126 fC (C sum2),
+               -1.02 mV               -1.14 mV
+ff_hot_low     0.116 fC (C sum2),     0.108 fC (C sum2),
+               -1.00 mV               -1.07 mV
+ss_bcs         0.080 fC (C sum2),     0.075 fC (C sum2),
+               -0.93 mV               -1.00 mV
+ff_wcs         0.172 fC (A sum2),     0.153 fC (C sum2),
+               -1.07 mV               -1.17 mV
+=============  =====================  =====================
+
+At the ff_wcs crossing A's and B's second summing nodes fell from 0.172 and
+0.166 fC to 0.119 fC, inside the 0.15 fC that the offset budget allows a
+node, and biquad C's second summing node became the largest at 0.153 fC,
+0.003 fC over it. Every other node at every crossing stays inside. The
+offset at out that the charges and opamp offsets give grew by 0.07 to
+0.12 mV at every crossing and reaches -1.17 mV against the 1 mV budget for
+systematic offset, far inside the 3 mV limit on the mean offset.
+
+The model bench ran with ``signoff sim signoff/eskbq6.toml model --corner tt
+--at fclk=2e5,2e6 -j 1``, each range without mismatch and over 30 mismatch
+samples. The table below gives its rows.
+
+=====================================  ====================  ====================
+Row (tt)                               c989bf8               02428b4
+=====================================  ====================  ====================
+model_gain_fc, 200 kHz and 2 MHz       -3.025, -3.065 dB     -3.024, -3.064 dB
+gain_fc_mismatch, all 60 samples       -3.129 to -2.951 dB   -3.128 to -2.951 dB
+offset_sigma, 200 kHz and 2 MHz        5.27, 5.01 mV         7.09, 7.13 mV
+offset_mean, 200 kHz and 2 MHz         1.03, 0.64 mV         0.75, 1.09 mV
+=====================================  ====================  ====================
+
+The offset sigma grows from about 5.1 to 7.1 mV (limit 10 mV), because the
+right plates now carry 55 to 71 fF in place of 3 fF, and part of each
+charge spread follows the opamp offset through the plate parasitics
+(section 7).
+
 7. Mismatch spreads
 ===================
 
@@ -740,7 +951,12 @@ Capacitor ratios                       as designed           0.07 to 0.13%
 Gain at fc from the ratios             -3.005 dB             0.028 dB
 =====================================  ====================  ===================
 
-The opamp offset sigma lies above the 1.5 mV of the opamp budget. Between 0.4
+The model characterises each of its mismatch samples with three separate
+decks (the capacitors through the held switches, one opamp, and the core's
+charge and offsets), each with its own mismatch draw from the sample's seed.
+Its capacitor, offset and charge spreads therefore come from independent
+draws and not from one sample of one core. The opamp offset sigma lies above
+the 1.5 mV of the opamp budget. Between 0.4
 and 0.7 of each charge spread follows the opamp offset through 10 to 22 fF of
 right-plate parasitics, so charge and offset must not be drawn independently
 in the model. Every C1/CA and C2/CB ratio moves the gain at fc by +0.087 dB per

@@ -411,9 +411,10 @@ both of model_check's measurements; the review of the changed plan, which a
 reviewer made from the specification and the changed plan, with runs of
 opamp_zero's operating point and of the model on scratch copies, gave its
 cases 3.1, 3.4 and 3.5 on the same subjects. Cases 6.4 and 6.5 were found
-while the fixes were built. The table gives each case, the fix and what
-covers it. The repairs of the review's other cases are not yet built, and are
-not in this table.
+while the fixes were built. Cases 1.1 to 1.6 are the review's other cases,
+numbered as in its list of repairs, and were found by reading the landed
+design and by short runs on scratch copies at the corner named. The table
+gives each case, the fix and what covers it.
 
 .. list-table::
    :header-rows: 1
@@ -507,3 +508,104 @@ not in this table.
        its seed came from a fallback.
      - ``tests/test_loop_bench.py`` with a log of such a fallback in
        ``tests/cases``; bench ``loop`` (rows ``pm`` and ``pm_buffers``).
+   * - 1.1
+     - The core's reset, fclk_b and quarter existed in no silicon view. The
+       top netlist made them with three XSPICE inverters (10 ps) from the
+       logic's fclk, quarter_b and clear_n and fed every line through a
+       plain 200 Ohm resistor. range_ctrl had no active-high reset, yet
+       clkgen took one, and clkgen's differential input never saw the skew
+       of real complementary outputs.
+     - high
+     - range_ctrl drives only fclk, quarter_b, clear_n and settled, and the
+       core takes exactly those lines. Each level shifter makes its line's
+       complement at 3.3 V from one vddl input (one NMOS gated by the line,
+       the other gated by vddl with its source on the line). Each line
+       leaves its bridge through the kit's sg13g2_buf_1 at transistor level
+       on the vddl port. The three lines at zero stop the clock low, select
+       quarter bias and hold the integrators in reset.
+     - Every whole-filter bench in CI. On a scratch copy of commit af1aa7a
+       the whole filter's operating point converged without a transient
+       fallback at every corner and in both ranges, in the safe state
+       (design notes, section 11.1). The flow on the changed RTL (bench
+       flow, rows flow_slack and flow_violations), and the logic bench.
+   * - 1.2
+     - The tracking zero missed the second pole by a factor 0.59 to 1.66:
+       Rz gm6 read 1.268 to 1.724 against (Cc + CL)/Cc of 1.43 to 1.45. The
+       replica carried 0.86 to 1.01 of its share of M7, M6, M9 and MZ sat at
+       different inversion levels, and MZ was sized on 130 fF of output load
+       against about 300 fF extracted.
+     - medium
+     - M7 and M10 at 2.5 um, M9 at 2.5 times M8's W/L and 2 um long, MZ
+       62.08u/2u on the extracted load (design notes, section 2). The replica
+       carries 0.95 to 1.00 of its share, R/T reads 0.938 to 1.070 and
+       fz/fp2 0.83 to 1.21 at the six settings on the schematic at commit
+       d47285a.
+     - Project row ``rz_tracking`` (R/T from 0.85 to 1.15, bench
+       opamp_zero, every corner and both bias levels, with I10/(I7/9) and
+       fz/fp2 printed beside it). The planted Rz gate fault now aims at it:
+       on a patched copy of d47285a R/T read 0.076 to 0.342. Rows pm and
+       pm_buffers measured again in place.
+   * - 1.3
+     - Biquads A and B carried wire loads 25 to 48 times lighter than biquad
+       C's extraction. In the drawn cell out2 coupled 7.6 fF into sum1 and
+       vbn 13 fF into sum2, and the vcm shield reached sum1 but not sum2,
+       because the bus channel's shield track was never drawn.
+     - medium
+     - Every channel of the drawn biquad C carries three vcm shields, each
+       summing node runs between two of them, and vbn no longer runs beside
+       sum2: out2 to sum1 1.24 fF, vbn to sum2 0.64 fF, vcm to sum2
+       65.9 fF. The arrays of A and B carry estimates from that extraction,
+       node by node and scaled by unit count (design notes, section 6.1).
+     - ``signoff run signoff/biquad_c.toml`` (LVS and DRC of the drawn cell),
+       and array_charge, opamp_offset, cap_ratio and the model bench run
+       again at tt on commit 02428b4. The model's rows at every corner in CI.
+   * - 1.4
+     - The startup row could not tell a running filter from one held in
+       reset: with rst_n never released it read 0.205 mV at tt.
+     - medium
+     - The start-up runs also print the rises of p1 over the ten periods up
+       to the read and the highest level of the integrator reset over them.
+     - Project rows ``startup_clock`` (10 rises) and ``startup_released`` (at
+       most 0.3 V), read from the locked start-up runs. On a scratch copy
+       with rst_n held low, at tt, the bench read 0 rises and 3.3 V, and
+       both rows failed; the running filter read 10 rises and 5.8 mV.
+   * - 1.5
+     - The documents misquoted a verdict and two sources: the release run's
+       SIGNOFF FAIL lines stood as the CI run's, the README opened its
+       results with "every row met" ahead of the verdict, postfilter_headroom
+       was labelled as a whole-filter figure, and the datasheet said the
+       core's complements were made in the logic.
+     - medium
+     - The README's results and the datasheet's verification section open
+       with the verdict lines and name their run. Rows from block benches
+       are labelled "schematic, block bench" by ``python/datasheet.py``, the
+       switch rows "RTL", and the datasheet describes the three lines and
+       their level shifters.
+     - Reading the README and datasheet against the CI run's folder.
+   * - 1.6
+     - Smaller cases. vbn_pf ran 8 to 28% high from DIBL in MC. The
+       summing-switch dummies sat on the right plates, not the summing
+       nodes, and a crossing read 0.172 fC against the 0.15 fC budget. The
+       drawn input pair ABBAABBAAB was not common centroid and CA's
+       centroid was off centre. slow_meta and slow_en were clocked by
+       clk_div, the SDC put a generated clock on an inverter, and nothing
+       checked for unclocked registers. The noise estimate left out the
+       (C1+C3)/C1 noise gain. The documents did not say that the model's
+       capacitor, offset and charge spreads come from independent draws.
+     - low
+     - A cascode MK at vcm_div holds MC's drain at 0.5 to 1.0 V (tail margin
+       32.3 mV at slow_cold, 22.7 before). The dummies stay on the right
+       plates: moved onto the summing nodes they cancel nothing over a clock,
+       and every node took 1.43 to 1.66 fC a clock at tt (offset at out
+       -9.73 mV) on a scratch copy, so the review's fix was not taken. With
+       the shields the largest crossing charge is 0.153 fC (biquad C's sum2
+       at ff_wcs), 0.003 fC over the budget. The pair is drawn as ABBA five
+       times, CA's fraction is split over both ends of its row. The slow
+       pair runs on clk's falling edge with an enable, the SDC holds clk
+       alone, and the flow fails on a register not clocked by clk. The
+       noise estimate carries the noise gain, and the datasheet and design
+       notes say how the model's spreads are drawn.
+     - postfilter_headroom; the crossings and array_charge on commit 02428b4
+       (design notes, section 6.1); LVS of biquad C; the flow on a scratch
+       copy with the slow pair on clk_div stopped with 28 registers, 26
+       clocked by clk; ``tests/test_noise_estimate.py``.
