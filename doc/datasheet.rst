@@ -159,18 +159,19 @@ transient run, so the output noise is an estimate. ``make noise`` runs .noise
 on the opamp as a follower with a 1 pF load and on the post-filter, both at
 tt from the schematic, and ``python/noise_estimate.py`` adds the kT/C of every
 switched capacitor and the sampled noise of every opamp, each referred to its
-biquad's input and weighted by the noise bandwidth of the cascade from there
-on. The estimate puts every sampled source at the biquad's input and takes
-the opamp in place as a follower, so it is coarse. The table gives the
-estimate made on commit e2bd6f6 (integrated from 10 Hz to 1 GHz).
+biquad's input with the noise gain (C1 + C3)/C1 and weighted by the noise
+bandwidth of the cascade from there on. The estimate puts every sampled
+source at the biquad's input and takes the opamp in place as a follower, so
+it is coarse. The table gives the estimate made on commit 3975a37
+(integrated from 10 Hz to 1 GHz).
 
 =====================================  =============  =============
 Contribution (uVrms at out)            20 kHz range   2 kHz range
 =====================================  =============  =============
 kT/C, biquads A, B, C                  66, 92, 130    66, 92, 130
-Sampled opamp noise, A, B, C           35, 48, 60     33, 46, 57
-Post-filter (.noise)                   162            200
-Total                                  251            276
+Sampled opamp noise, A, B, C           55, 76, 95     58, 79, 100
+Post-filter (.noise)                   140            140
+Total                                  260            263
 =====================================  =============  =============
 
 A full-scale sine of 1 Vpp (354 mVrms) is thus about 63 dB above the

@@ -1517,10 +1517,16 @@ the model has no reset input.
 12. Noise estimate
 ==================
 
-``make noise`` was run on commit e2bd6f6 at tt on the schematic. The
-follower with a 1 pF load read 171.3 uVrms at full bias and 163.9 uVrms at
-quarter bias, and the post-filter 161.8 and 199.5 uVrms, each integrated from
+``make noise`` was run on commit 3975a37 at tt on the schematic. The
+follower with a 1 pF load read 136.9 uVrms at full bias and 142.9 uVrms at
+quarter bias, and the post-filter 140.4 and 140.1 uVrms, each integrated from
 10 Hz to 1 GHz by .noise. ``python/noise_estimate.py`` turned these and the
+capacitors' kT/C into 260 uVrms at out in the 20 kHz range and 263 uVrms in
+the 2 kHz range, with each opamp's noise referred to its biquad's input with
+the noise gain (C1 + C3)/C1, which is 2. Without that gain the estimate of
+commit e2bd6f6 read 251 and 276 uVrms. The datasheet gives the parts. A lone
+rppd into 2.25 pF read 42.5 uVrms against 42.9 uVrms of kT/C, so the kit's
+rppd makes noise in .noise. ``python/noise_estimate.py`` turned these and the
 capacitors' kT/C into 251 uVrms at out in the 20 kHz range and 276 uVrms in
 the 2 kHz range. The datasheet gives the parts. A lone rppd into 2.25 pF read
 42.5 uVrms against 42.9 uVrms of kT/C, so the kit's rppd makes noise in
