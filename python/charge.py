@@ -21,8 +21,9 @@
 #   out2 = (C1 + C3)/C3 e1 - Q1/C3 - C1/C3 in
 #
 # so Q2 and e2 move only out1. The parasitic capacitance of the right plates
-# (about 10 fF) times e1 is left out, because it is under 0.02 fC for e1 of
-# 1.5 mV.
+# times e1 is left out. The plates were once estimated at about 10 fF (under
+# 0.02 fC for e1 of 1.5 mV); extracted they carry 55 to 86 fF, so the term
+# can reach about 0.13 fC and is an open error of this reading.
 
 import argparse
 import os
