@@ -251,8 +251,8 @@ design. The table lists them and what catches each.
 =======================  ==================================================  ==================
 Fault                    Slip                                                Caught by
 =======================  ==================================================  ==================
-rz_gate_to_rail          Gate of the triode nulling resistor on vss          pm (loop bench)
-                         instead of the replica node
+rz_gate_to_rail          Gate of the triode nulling resistor on vss          rz_tracking
+                         instead of the replica node                         (opamp_zero)
 layout_unit_wrong_group  One unit of bqc_array wired to the wrong group      LVS of biquad C
                          in the layout script
 coupling_cap_halved      Coupling capacitor C2 of biquad A at half its       model_gain_fc

@@ -2,7 +2,7 @@
 
 eskbq6 is a sixth-order Butterworth switched-capacitor low-pass filter IP in IHP SG13G2 for the channel ADC of an automotive sensor interface. Its cutoff tracks the clock at fclk/100 in two ranges: 2 kHz from a 200 kHz clock (quarter opamp bias) and 20 kHz from a 2 MHz clock (full bias). It runs from 3.0 to 3.6 V over -40 to 125 C and is built on sg13_hv MOS, cap_cmim and rppd only.
 
-Every amplifier is the same two-stage Miller opamp. Its nulling resistor is a triode PMOS whose gate comes from a replica branch of the same mirror, so the compensating zero tracks the second stage's 1/gm at every corner and at both bias levels. The device ratio that places the zero on the non-dominant pole is independent of process, temperature and bias current.
+Every amplifier is the same two-stage Miller opamp. Its nulling resistor is a triode PMOS whose gate comes from a replica branch of the same mirror, so the compensating zero tracks the second stage's 1/gm at every corner and at both bias levels. On the schematic the zero sits between 0.83 and 1.21 of the non-dominant pole at every corner and both bias levels (block bench opamp_zero in the load of biquad C's second integrator with its extracted wiring; design notes, section 2), and the project row rz_tracking holds Rz·gm6 within 15% of the value that puts it on the pole.
 
 ## 1. Block diagram
 
