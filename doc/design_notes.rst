@@ -359,6 +359,13 @@ No  Cause                                                       Fix
     nodes, their coupling to p1e and p2e no longer balanced,    node runs between two shields below them: 0.107 fC at tt.
     and biquad C's second summing node took 0.189 fC a clock
     at tt (0.243 fC at ff_wcs).
+45  In the CI run on commit 3975a37 the 200 kHz response at tt  The response and feedthrough benches run on KLU in both
+    found no operating point: the default solver with 1 pS on   ranges, as model_check's tone deck does. On a scratch
+    every node went to NaN through gmin and source stepping     copy cut to two cycles, dynamic gmin stepping found the
+    and the transient fallback, and rows gain_fc, stop_2fc,     200 kHz operating point at tt, slow_cold and fast_hot.
+    passband, passband_tt and idd_low gave no value there.
+    The other corners and model_check's KLU deck at the same
+    corner found it.
 ==  ==========================================================  ==========================================================
 
 4. Simulation cost
