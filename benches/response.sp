@@ -11,10 +11,12 @@
 
 vdd vdd 0 {vdd}
 
-* three tones about mid-supply, 0.45 V peak together
-vhalf  src_1 0     sin({vdd/2} {tone} {fclk/200})
-vfull  src_2 src_1 sin(0 {tone} {fclk/100})
-vdoubl src   src_2 sin(0 {tone} {fclk/50})
+* Three tones about mid-supply, 0.45 V peak together, from one source. With
+* three sources in series the default solver lost the 200 kHz operating
+* point at tt on commit 3975a37 (NaN through gmin and source stepping), and
+* KLU at 200 kHz stopped the logic's co-simulation with time reversals.
+bsig src 0 v = {vdd/2} + {tone}*(sin(2*pi*{fclk/200}*time) + sin(2*pi*{fclk/100}*time)
++              + sin(2*pi*{fclk/50}*time))
 
 .save v(in) v(out) i(vdd)
 .csparam period = {period}
@@ -30,11 +32,14 @@ let time_step = period/64
 if time_step > 40e-9
   let time_step = 40e-9
 end
-* KLU in both ranges. At 200 kHz the default solver with 1 pS on every node
-* lost the operating point at tt on commit 3975a37 (NaN through gmin and
-* source stepping), while KLU found it at every corner in model_check's tone
-* deck and took fewer seconds a cycle there (3.3 to 3.8 s against 4.0 s).
-option klu
+* Solver by range, chosen from runs at every corner. KLU finds the operating
+* point at 2 MHz. At 200 kHz the default solver is four times faster, and 1 pS
+* on every node lets it find the operating point at slow_cold.
+if period < 1e-6
+  option klu
+else
+  option rshunt=1e12
+end
 let time_stop = 250*period
 tran $&time_step $&time_stop
 * one whole period of the fc/2 tone

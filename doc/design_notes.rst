@@ -359,13 +359,14 @@ No  Cause                                                       Fix
     nodes, their coupling to p1e and p2e no longer balanced,    node runs between two shields below them: 0.107 fC at tt.
     and biquad C's second summing node took 0.189 fC a clock
     at tt (0.243 fC at ff_wcs).
-45  In the CI run on commit 3975a37 the 200 kHz response at tt  The response and feedthrough benches run on KLU in both
-    found no operating point: the default solver with 1 pS on   ranges, as model_check's tone deck does. On a scratch
-    every node went to NaN through gmin and source stepping     copy cut to two cycles, dynamic gmin stepping found the
-    and the transient fallback, and rows gain_fc, stop_2fc,     200 kHz operating point at tt, slow_cold and fast_hot.
-    passband, passband_tt and idd_low gave no value there.
-    The other corners and model_check's KLU deck at the same
-    corner found it.
+45  In the CI run on commit 3975a37 the 200 kHz response at tt  The three tones come from one behavioural source in the
+    found no operating point: the default solver with 1 pS on   response bench, and the solver stays by range. On a
+    every node went to NaN through gmin and source stepping     scratch copy the default solver then found the 200 kHz
+    and the transient fallback, and rows gain_fc, stop_2fc,     operating point at tt, slow_cold and fast_hot by dynamic
+    passband, passband_tt and idd_low gave no value there. The  gmin stepping. KLU at 200 kHz was tried first (CI run on
+    three tone sources in series were the difference from the   commit d590fb0): the logic's co-simulation reported time
+    feedthrough and model decks, which found it.                reversals, and the three 200 kHz runs reached their
+                                                                45-minute time-out after about 53 of 250 cycles.
 ==  ==========================================================  ==========================================================
 
 4. Simulation cost
