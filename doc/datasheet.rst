@@ -281,9 +281,15 @@ coupling_cap_halved      model gain at fc -9.352 to -9.284 dB at every corner an
 clock_switch_no_sync     20 failures of the logic testbench
 =======================  ==========================================================
 
-``signoff/pending`` is empty: every row of the specification has its bench
-and is met, 26 of 26 spec items in that run, which ended with these lines
-after 1967 s:
+The figures in this datasheet's tables come from the CI run on a clean clone
+of commit 2d3ff01, before the repairs of the logic's lines, the tracking
+zero and the drawn cell's shields. The CI run on the repaired design (commit
+3975a37) ended ``SIGNOFF FAIL eskbq6 (not signed off): 2 passed; failed:
+spec`` with 23 of 29 spec items met: the 200 kHz response at tt found no
+operating point, and offset_mean read -3.226 mV at tt and 200 kHz against
+3 mV. Its faults stage caught every planted fault, including rz_gate_to_rail
+on rz_tracking. The run on commit 2d3ff01 met 26 of 26 spec items and ended
+with these lines after 1967 s:
 
 ::
 

@@ -19,12 +19,12 @@ The range-control logic `range_ctrl` (SystemVerilog) divides the 2 MHz master cl
 
 ## 2. Results
 
-Every row of the specification is built and met, and `signoff/pending` is empty. `.ci/run` on a clean clone of commit 2d3ff01 with an empty HOME passed in 1967 s (32.8 minutes on 8 cores) and ended with these lines:
+The last CI run on the repaired design, on a clean clone of commit 3975a37 with an empty HOME, ended with these lines after 2060 s:
 
     SIGNOFF PASS biquad_c: 6 passed; not applicable: lef, rebuilt, goals
-    SIGNOFF PASS eskbq6: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF FAIL eskbq6 (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-It met 26 of 26 spec items and caught every planted fault. Its spec stage took 1740 s and 214 core-minutes, its faults stage 194 s and 11 core-minutes, and biquad C's configuration 283 s beside them. That is 2.8 minutes over the aim of 30. A second run on commit 4e96529, with the same runs and figures, passed in 2465 s (41 minutes), every run about a quarter longer on the same machine; the design notes (section 4) give where the time goes. No release of the whole filter is cut yet: the last `signoff run --release`, on commit 4fc6013, ended `SIGNOFF FAIL eskbq6 (not signed off): 2 passed; failed: faults`, because the planted Rz fault's run reached its 60-minute time-out, so a release run is still owed.
+It met 23 of 29 spec items and caught every planted fault (faults stage 107 s, 3.5 core-minutes; spec stage 1923 s, 234 core-minutes). The 200 kHz response at tt found no operating point, so gain_fc, stop_2fc, passband, passband_tt and idd_low gave no value there; commit f512437 feeds the bench's three tones from one source, which lets the solver find that operating point at every corner on a short scratch run, but no whole CI run has been made on it. offset_mean read -3.226 mV at tt and 200 kHz (mean of 30 model samples, limit 3 mV), against 1.03 mV before the repairs: the drawn cell's wire loads on the arrays of A and B raised the offset sigma from about 5.1 to 7.1 mV, and the nominal output offset moved to about -1.2 mV; the cause of that move has not been traced, so the row is open and CI fails on it. The stretch row thd stopped on 'timestep too small' at ibias (237 us) and was not measured. The figures below are still those of the CI run on commit 2d3ff01, before the repairs, which passed in 1967 s; no release has been cut.
 
 The table gives each row's figure with the least margin over its corners, ranges and bias levels in that CI run, written by `python/datasheet.py --summary` from the run folder. The datasheet `doc/datasheet.rst` gives every condition (section 4), the curves, the logic's timing and the planted faults. "Schematic, biquad C extracted" means the whole circuit on transistors with the logic in the run, every block from its schematic with estimated wire loads except biquad C, which is simulated from its drawn and extracted layout. Model rows come from the real-number model fed by transistor block benches at the same corner and mismatch sample; "model with the RTL" is the model run with range_ctrl in Icarus.
 
