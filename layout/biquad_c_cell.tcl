@@ -10,17 +10,17 @@
 # Every position follows from these sizes, so resizing the replica branch,
 # MZ, the tail or the second stage is a change here only.
 
-set M1    {5    1    10}
-set M2    {5    1    10}
-set M3    {4    1    2}
-set M4    {4    1    2}
+set M1    {7    1.4  10}
+set M2    {7    1.4  10}
+set M3    {6    1.5  2}
+set M4    {6    1.5  2}
 set M5    {10   1    4}
 set M6    {9    1    4}
 set M7    {9.2  2.5  18}
 set M8    {4    1    1}
 set M9    {5    2    4}
 set M10   {9.2  2.5  2}
-set MZ    {3.88 2    16}
+set MZ    {3.76 2    16}
 set CC_W  35.1
 
 set SW_N       {2    0.45 1}

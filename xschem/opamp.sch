@@ -21,7 +21,7 @@ L 4 460 440 3600 440 {}
 T {Zero resistor and its replica bias} 460 450 0 0 0.3 0.3 {}
 L 4 460 720 3600 720 {}
 T {Miller capacitor and wire loads} 460 730 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 0 0 0 {name=M1 l=1u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X as=11p ad=11p ps=62.2u pd=62.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 0 0 0 {name=M1 l=1.4u w=70u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X as=15.4p ad=15.4p ps=86.22u pd=86.22u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 580 -30 580 -60 {lab=x}
 C {lab_pin.sym} 580 -60 0 1 {name=l1 sig_type=std_logic lab=x}
 C {lab_pin.sym} 540 0 0 0 {name=l2 sig_type=std_logic lab=inp}
@@ -29,8 +29,8 @@ N 580 30 580 60 {lab=tail}
 C {lab_pin.sym} 580 60 0 1 {name=l3 sig_type=std_logic lab=tail}
 N 580 0 660 0 {lab=vss}
 C {lab_pin.sym} 660 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {input pair, 50 um2 for 1 mV offset sigma, weak inversion for low input common mode} 502 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1110 0 0 0 {name=M2 l=1u w=50u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X as=11p ad=11p ps=62.2u pd=62.2u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {input pair, 98 um2: 0.71 mV Vth sigma a device, 1.09 to 1.14 mV offset sigma with the load; W/L 50 keeps gm1; larger gates load the output through the integrator and cost margin} 502 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1110 0 0 0 {name=M2 l=1.4u w=70u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X as=15.4p ad=15.4p ps=86.22u pd=86.22u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1130 -30 1130 -60 {lab=d}
 C {lab_pin.sym} 1130 -60 0 1 {name=l5 sig_type=std_logic lab=d}
 C {lab_pin.sym} 1090 0 0 0 {name=l6 sig_type=std_logic lab=inn}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 1130 60 0 1 {name=l7 sig_type=std_logic lab=tail}
 N 1130 0 1210 0 {lab=vss}
 C {lab_pin.sym} 1210 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {input pair, matched to M1} 1052 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1340 0 0 0 {name=M3 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1340 0 0 0 {name=M3 l=1.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=3.06p ad=3.06p ps=19.02u pd=19.02u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1360 -30 1360 -60 {lab=vdd}
 C {lab_pin.sym} 1360 -60 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 0 0 0 {name=l10 sig_type=std_logic lab=d}
@@ -47,8 +47,8 @@ N 1360 30 1360 60 {lab=d}
 C {lab_pin.sym} 1360 60 0 1 {name=l11 sig_type=std_logic lab=d}
 N 1360 0 1440 0 {lab=vdd}
 C {lab_pin.sym} 1440 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {mirror load, VSG equal to M6 at 20 uA} 1302 75 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1630 0 0 0 {name=M4 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X as=2.72p ad=2.72p ps=16.68u pd=16.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {mirror load, W/L 8 for the density of M6 at 20 uA; 18 um2 adds 0.4 to 0.55 mV of offset sigma, and no more so that its pole leaves the margin} 1302 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1630 0 0 0 {name=M4 l=1.5u w=12u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X as=3.06p ad=3.06p ps=19.02u pd=19.02u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1650 -30 1650 -60 {lab=vdd}
 C {lab_pin.sym} 1650 -60 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1610 0 0 0 {name=l14 sig_type=std_logic lab=d}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1220 620 0 1 {name=l39 sig_type=std_logic lab=vss}
 N 1220 560 1300 560 {lab=vss}
 C {lab_pin.sym} 1300 560 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {replica sink, M7 / 9, long like M7 for output conductance} 1142 635 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 560 0 0 {name=MZ l=2u w=62.08u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X as=12.377p ad=12.377p ps=72.34u pd=72.34u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1440 560 0 0 {name=MZ l=2u w=60.16u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X as=11.99p ad=11.99p ps=70.18u pd=70.18u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1460 530 1460 500 {lab=c}
 C {lab_pin.sym} 1460 500 0 1 {name=l41 sig_type=std_logic lab=c}
 C {lab_pin.sym} 1420 560 0 0 {name=l42 sig_type=std_logic lab=rb}
@@ -119,7 +119,7 @@ N 1460 590 1460 620 {lab=x}
 C {lab_pin.sym} 1460 620 0 1 {name=l43 sig_type=std_logic lab=x}
 N 1460 560 1540 560 {lab=vdd}
 C {lab_pin.sym} 1540 560 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {triode Rz, 2 um like M9, zero on the second pole for 1.0 pF in place} 1392 635 0 0 0.2 0.2 {}
+T {triode Rz, 2 um like M9, zero on the second pole for 1.0 pF in place with the input pair gate on the summing node} 1392 635 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 540 840 0 0 {name=CC model=cap_cmim w=35.1e-6 l=35.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 540 810 0 0 {name=l45 sig_type=std_logic lab=c}
 C {lab_pin.sym} 540 870 0 0 {name=l46 sig_type=std_logic lab=out}
