@@ -81,24 +81,29 @@ M7      165.6u/2.5u     9 x M10, long so that M10 follows it at low VDS
 M8      4u/1u           M6 / 9, same density, VSG8 = VSG6
 M9      20u/2u          2.5 x M8 in W/L, at M6's inversion level
 M10     18.4u/2.5u      M7 / 9
-MZ      62.08u/2u       zero on the second pole with 1.0 pF in place
+MZ      60.16u/2u       zero on the second pole with 1.0 pF in place and
+                        the input pair's gate on the summing node (section
+                        2.1)
 ======  ==============  =====================================================
 
 ``opamp_zero`` runs one bias level a run and prints the replica's share, R,
 T, R/T and fz/fp2. The project row ``rz_tracking`` holds R/T between 0.85
 and 1.15 at every corner and both bias levels. On the schematic at commit
-d47285a it read the values in the table below (full / quarter bias).
+4c4452e (``signoff sim signoff/eskbq6.toml opamp_zero``), with the input
+pair of section 2.1, it read the values in the table below (full / quarter
+bias).
 
 ==========  ===============  ===============  ===============  ===============  ===============
 Corner      I10 / (I7/9)     Rz gm6           (Cc + CL)/Cc     R / T            fz / fp2
 ==========  ===============  ===============  ===============  ===============  ===============
-tt          0.975 / 0.986    1.541 / 1.542    1.544 / 1.538    0.998 / 1.003    1.01 / 0.99
-slow_cold   0.949 / 0.960    1.628 / 1.627    1.525 / 1.520    1.067 / 1.070    0.84 / 0.83
-fast_hot    0.992 / 1.004    1.470 / 1.466    1.567 / 1.559    0.938 / 0.940    1.21 / 1.20
+tt          0.975 / 0.986    1.589 / 1.591    1.584 / 1.572    1.003 / 1.012    0.99 / 0.97
+slow_cold   0.949 / 0.960    1.679 / 1.678    1.562 / 1.552    1.075 / 1.081    0.83 / 0.82
+fast_hot    0.992 / 1.004    1.517 / 1.512    1.610 / 1.596    0.942 / 0.948    1.18 / 1.16
 ==========  ===============  ===============  ===============  ===============  ===============
 
-The zero thus lies between 0.83 and 1.21 of the second pole at the six
-settings. At commit c989bf8, with 137 fF of own output load in the bench, the
+The zero thus lies between 0.82 and 1.18 of the second pole at the six
+settings. At commit d47285a, with the smaller input pair and MZ at
+62.08u/2u, R/T read 0.938 to 1.070 and fz/fp2 0.83 to 1.21. At commit c989bf8, with 137 fF of own output load in the bench, the
 replica carried 0.86 to 1.01 of its share, R read 1.268 to 1.724 against T of
 1.43 to 1.45, and fz/fp2 lay between 0.59 and 1.66. The spread left comes
 from the replica's 5% shortfall at slow_cold, a drift of R of about 5%
@@ -107,22 +112,30 @@ between slow_cold and fast_hot that remains with an exact replica current
 the cap_cmim corner.
 
 The phase margin in place (loop bench, schematic with the extracted biquad
-C, commit d47285a) is given in degrees in the table below (full / quarter
-bias). The worst values were 67.53 and 55.04 deg before.
+C, ``signoff sim signoff/eskbq6.toml loop`` on commit 4c4452e) is given in
+degrees in the table below (full / quarter bias). The worst values were
+67.53 and 55.04 deg before the resize of the replica and Rz devices, and
+63.97 and 59.22 deg (fast_hot, full bias, commit 238e4e3, same command)
+before the input pair of section 2.1. The worst integrator is biquad C's
+second in the held reset state (p1 with the reset switch closed), where the
+opamp follows at unity gain with its own input gate and the summing node's
+capacitors on its output.
 
 ==========  ===============  ===============
 Corner      pm               pm_buffers
 ==========  ===============  ===============
-tt          70.93 / 72.24    62.78 / 63.77
-slow_cold   76.49 / 76.38    66.64 / 67.53
-fast_hot    65.93 / 68.28    59.22 / 60.28
+tt          64.96 / 67.03    60.62 / 61.58
+slow_cold   70.75 / 71.37    64.62 / 65.45
+fast_hot    59.64 / 62.84    56.91 / 57.91
 ==========  ===============  ===============
 
 Inside the extracted biquad C alone (bench bqc_loop, ``signoff run
-signoff/biquad_c.toml``) the margin is 65.50 deg or more. The longer M7 and
-M10 widen the amplifier rows, so the drawn cell grew from 69,095 to
-85,380 um2, and with the shields of section 6.1 it is 102,950 um2 (``signoff
-run signoff/biquad_c.toml`` on commit 3975a37, which passed).
+signoff/biquad_c.toml``) the margin is 59.24 deg or more on commit 4c4452e
+(65.50 deg before the input pair of section 2.1). The longer M7 and M10
+widen the amplifier rows, so the drawn cell grew from 69,095 to 85,380 um2,
+with the shields of section 6.1 to 102,950 um2 (commit 3975a37), and with
+the input pair of section 2.1 to 107,430 um2 (``signoff run
+signoff/biquad_c.toml`` on commit 4c4452e, which passed).
 
 The opamp's block benches at tt changed as the table below gives (commit
 c989bf8 against commit d47285a). The currents are those of bias_levels.
@@ -194,6 +207,94 @@ above the 55 degree limit, and with a fixed resistor the followers miss
 pm_buffers (45 deg) at fast_hot (39.6 and 40.5 deg) and pass it at tt by 0.4
 and 1.4 deg. The 18 runs took 24 to 47 s
 each, three at once with two other runs on the machine.
+
+2.1 Input pair and offset
+-------------------------
+
+The CI run on commit 238e4e3 failed on offset_mean: the model read a mean
+of -3.226 mV over 30 mismatch samples at tt and 200 kHz (limit 3 mV) and
+-2.56 mV at 2 MHz, with a sigma of 7.1 mV. The opamps' offsets set most of
+the output offset. At DC each biquad's output stands at about (C1 + C3 +
+Cp)/C3 times its first opamp's offset (section 6), where C1 and C3 are one
+unit (151.6 fF) and the right plates carry Cp of 55 to 71 fF, so each of the
+three first integrators reaches out with a gain of about 2.4 and the
+post-filter follower with 1. An opamp offset sigma near 1.6 mV then gives
+about 7 mV at out, and the mean of 30 samples a standard error of about
+1.3 mV, so the row misses in a few percent of draws even with no systematic
+offset. The cure is a smaller offset in each opamp.
+
+An opamp's offset sigma is the input pair's plus the mirror load's times
+gm3/gm1. With the kit's mismatch coefficients (delvto 7 mV um for
+sg13_hv_nmos and 4.5 mV um for sg13_hv_pmos, divided by the root of W L) and
+gm1 and gm3 from the operating point (scratch deck: the opamp at unity gain
+on its bias block, three corners, both bias levels), the 50u/1u pair gave
+1.40 mV and the 8u/1u mirror 0.63 to 0.83 mV, 1.54 to 1.63 mV in all, as
+opamp_offset measured over 30 samples (1.63 mV, section 7). The pair sets
+it, so its area must grow. Its gate, however, sits on the summing node, and
+through the integrating capacitor (2.6 to 4.7 pF, far above the node's
+other capacitance) it loads the opamp's output; in the reset state it sits
+on the output directly. The output pole moves down and the margin falls,
+and the zero must be re-centred on the heavier load. The sizes tried on
+scratch copies are given below, each W/L kept at 50 for the pair and 8 for
+the mirror, so that gm and the mirror's VSG stay.
+
+====================  ============  =========================================
+Pair, mirror, MZ      Offset sigma  Result
+                      (estimate)
+====================  ============  =========================================
+50u/1u, 8u/1u,        1.54 to       before: pm 63.97 deg and pm_buffers
+62.08u                1.63 mV       59.22 deg at fast_hot in place
+100u/2u, 16u/2u,      0.77 to       opamp_loop in integrator load at
+58.08u                0.81 mV       fast_hot 56.7 deg (62.9 before); not
+                                    taken
+100u/2u, 12u/1.5u,    0.83 to       model offset_sigma 4.11 and 3.91 mV;
+58.08u                0.90 mV       pm 55.74 deg in place (biquad C, reset
+                                    state, fast_hot), 0.74 deg over the
+                                    limit; not taken
+80u/1.6u, 12u/1.5u,   0.98 to       pm 62.49 deg at fast_hot with every
+58.08u                1.03 mV       opamp from its schematic, 2.0 deg under
+                                    70u/1.4u in the same bench
+70u/1.4u, 12u/1.5u,   1.09 to       taken (below)
+60.16u                1.14 mV
+====================  ============  =========================================
+
+The 70u/1.4u pair (98 um2) keeps about 4 deg more margin in place than
+the 100u/2u pair for 30% more offset. The 12u/1.5u mirror (18 um2) adds 0.4 to
+0.55 mV of offset sigma; a larger one moves its pole at node d towards the
+crossover. On commit 4c4452e the rows and block benches read as follows,
+biquad C extracted where it is in a bench:
+
+* model (``signoff sim signoff/eskbq6.toml model --corner tt --at
+  fclk=2e5,2e6 -j 4``, 30 samples a range): offset_sigma 4.83 and 4.85 mV
+  (7.09 and 7.13 mV on commit 02428b4), offset_mean -0.71 and -0.43 mV,
+  offset without mismatch -0.62 and -0.07 mV (-1.22 mV on commit 238e4e3 at
+  200 kHz), gain_fc_mismatch -3.116 to -2.938 dB. The mean of 30 has a
+  standard error of about 0.9 mV, so with the offset without mismatch at
+  -0.62 mV a draw misses 3 mV in about 0.4% of cases (an estimate).
+* opamp_offset at tt (no mismatch): +0.100 mV at full bias and -0.081 mV at
+  quarter bias for every integrator opamp (-0.163 and -0.099 mV before).
+  Over 30 samples at full bias (``signoff sim signoff/eskbq6.toml
+  opamp_offset --corner tt --at quarter=0 --samples 30 -j 5``, schematic)
+  each opamp's sigma lay between 0.87 and 1.20 mV, 1.06 mV over the seven
+  opamps of the signal path together (1.63 mV on commit 825edca, section
+  7), as the estimate gave.
+* array_charge at tt and 2 MHz: 0.023, 0.032 and 0.035 fC into sum1 of A,
+  B and C, 0.045, 0.045 and 0.051 fC into sum2, and -0.06 mV at out from
+  charge and opamps (-1.05 mV before). At the four crossings of section 6.1
+  the largest node took 0.089 fC (biquad C sum2, ff_wcs; 0.153 fC before)
+  and the offset at out lay between -0.24 and +0.06 mV. Every node is now
+  inside the 0.15 fC that the offset budget allows. Why the charges fell by
+  up to 0.06 fC a node was not traced; about 0.02 fC of it is the
+  right-plate parasitic times the change of the opamp's offset in place.
+* loop in place (section 2): pm 59.64 deg and pm_buffers 56.91 deg worst,
+  both at fast_hot and full bias; bqc_loop 59.24 deg.
+* opamp_loop and opamp_settle at tt, full bias: DC gain 86.0 dB (82.7),
+  UGB in integrator load 16.10 MHz (16.67), margin 64.9 deg (67.1), slew
+  20.07 V/us (20.21), 0.1% settling 99.7 ns rising and 158.9 ns falling
+  (100 and 157). At fast_hot the falling step settles in 167.5 ns (166)
+  of the 192 ns of a 2 MHz phase.
+* biquad C cell 107,430 um2 (102,950), signoff run signoff/biquad_c.toml
+  passed.
 
 3. Design failures
 ==================
@@ -367,6 +468,12 @@ No  Cause                                                       Fix
     three tone sources in series were the difference from the   commit d590fb0): the logic's co-simulation reported time
     feedthrough and model decks, which found it.                reversals, and the three 200 kHz runs reached their
                                                                 45-minute time-out after about 53 of 250 cycles.
+46  In the CI run on commit 238e4e3 offset_mean read -3.226 mV  Input pair at 70u/1.4u and mirror at 12u/1.5u: opamp
+    at tt and 200 kHz (limit 3 mV). The wire loads of section   offset sigma 1.09 to 1.14 mV (estimate), offset_sigma 4.83
+    6.1 had raised the offset sigma at out to 7.1 mV: each      and 4.85 mV, offset_mean -0.71 and -0.43 mV. MZ re-centred
+    first integrator passes its opamp's offset to out with a    at 60.16u on the pair's gate load; pm 59.64 deg (section
+    gain of about 2.4, and the 50 um2 input pair set that       2.1).
+    offset's 1.6 mV sigma.
 ==  ==========================================================  ==========================================================
 
 4. Simulation cost
@@ -963,8 +1070,9 @@ The model characterises each of its mismatch samples with three separate
 decks (the capacitors through the held switches, one opamp, and the core's
 charge and offsets), each with its own mismatch draw from the sample's seed.
 Its capacitor, offset and charge spreads therefore come from independent
-draws and not from one sample of one core. The opamp offset sigma lies above
-the 1.5 mV of the opamp budget. Between 0.4
+draws and not from one sample of one core. The opamp offset sigma lay above
+the 1.5 mV of the opamp budget; the input pair of section 2.1 brings it to
+1.06 mV (commit 4c4452e). Between 0.4
 and 0.7 of each charge spread follows the opamp offset through 10 to 22 fF of
 right-plate parasitics, so charge and offset must not be drawn independently
 in the model. Every C1/CA and C2/CB ratio moves the gain at fc by +0.087 dB per
