@@ -295,6 +295,11 @@ biquad C extracted where it is in a bench:
   of the 192 ns of a 2 MHz phase.
 * biquad C cell 107,430 um2 (102,950), signoff run signoff/biquad_c.toml
   passed.
+* startup in the CI run on commit 1458e86: out_error_mv 0.016 to 0.395 mV
+  at the three corners (1.085 mV at tt before), which signoff's unit guard
+  refused as a figure without its prefix. The bench lists the figure as
+  printed in mV; a filter held in reset is caught by startup_clock and
+  startup_released (design review, section 6, case 1.4).
 
 3. Design failures
 ==================
@@ -474,6 +479,15 @@ No  Cause                                                       Fix
     first integrator passes its opamp's offset to out with a    at 60.16u on the pair's gate load; pm 59.64 deg (section
     gain of about 2.4, and the 50 um2 input pair set that       2.1).
     offset's 1.6 mV sigma.
+47  In the CI run on commit 1458e86 the transistor run of       The tone deck sets pivrel = 0.1 with KLU and gear
+    model_check at fast_hot and 2 MHz stopped on 'timestep too  integration. It ran all six conditions (scratch copies of
+    small' at 65.76 us, trouble with node ibias, at a clkgen    that run's decks) and read the five that had run within
+    edge, so model_agreement and model_mean had no value        0.004 dB and 0.04 mV of the default, at the same steps a
+    there. With ngdebug no node was NaN; itl4 = 500 stopped at  cycle, and -2.995 dB and -0.499 mV at fast_hot and 2 MHz.
+    the same instant, and KLU with 1 pS on every node stopped   Trapezoidal integration moved the output mean by 0.65 mV
+    at 13.26 us. The default solver and KLU with trapezoidal    at tt and was not taken. The other KLU decks keep the
+    integration ran through. KLU in ngspice pivots on a         default: they ran through on 1458e86, though thd had
+    relative tolerance alone (pivrel, 1e-3).                    stopped the same way at tt on 238e4e3.
 ==  ==========================================================  ==========================================================
 
 4. Simulation cost

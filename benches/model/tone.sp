@@ -29,6 +29,13 @@ if time_step > 40e-9
   let time_step = 40e-9
 end
 option klu
+* KLU pivots on a relative tolerance alone (pivrel, 1e-3 by default). With it,
+* at fast_hot and 2 MHz the run stopped on 'timestep too small' at 65.76 us, at
+* a clkgen edge: no node was NaN (ngdebug), and itl4 = 500 stopped at the same
+* instant. pivrel = 0.1 ran through with the same gear integration, and read
+* the other five conditions within 0.004 dB and 0.04 mV of the default, at the
+* same steps a cycle (design notes, failure row 47).
+option pivrel=0.1
 let time_stop = $CYCLES*period
 tran $&time_step $&time_stop
 let steps_per_cycle = length(time)/$CYCLES
