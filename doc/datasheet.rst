@@ -102,9 +102,9 @@ RTL figures of the logic testbench, over all its cases; switch_flag_rise is
 counted in filter-clock periods of the 20 kHz range (500 ns). The whole
 switch on transistors is given in section 7.
 
-Every figure below comes from ``.ci/run`` on a clean clone of commit 2d3ff01,
-whose verdict is given in section 9. The circuits are those of the release
-run on commit 4fc6013.
+Every figure below comes from the release run, ``signoff run --release`` on
+a clean clone of commit b1bd0a4, whose verdict is given in section 9. The CI
+run on a clean clone of the same commit read the same figures.
 
 .. include:: datasheet_figures.rst
 
@@ -114,11 +114,11 @@ simulated.
 5. Typical curves
 =================
 
-The plots below come from ``signoff run --release`` on a clean clone of
-commit 4fc6013 and from ``make model_sweep`` on the same clone, whose
-circuits are those of section 4; the loop plot is from the loop bench of
-that commit, which held three copies of the whole filter. They are written by
-``python/plots.py`` (``make plots``).
+The plots below come from the release run of section 4 (``signoff run
+--release`` on a clean clone of commit b1bd0a4) and from ``make
+model_sweep`` on the same clone. They are written by the plot functions of
+``python/plots.py``; the range-switch plot of section 7 comes from an older
+run, named there.
 
 The magnitude response of the model at tt, characterised from transistor
 block benches without mismatch, is drawn with the transistor points of the
@@ -162,14 +162,15 @@ switched capacitor and the sampled noise of every opamp, each referred to its
 biquad's input with the noise gain (C1 + C3)/C1 and weighted by the noise
 bandwidth of the cascade from there on. The estimate puts every sampled
 source at the biquad's input and takes the opamp in place as a follower, so
-it is coarse. The table gives the estimate made on commit 3975a37
-(integrated from 10 Hz to 1 GHz).
+it is coarse. The table gives the estimate made with ``make noise`` on
+commit 6a410f2, with the input pair of commit 4c4452e (integrated from
+10 Hz to 1 GHz).
 
 =====================================  =============  =============
 Contribution (uVrms at out)            20 kHz range   2 kHz range
 =====================================  =============  =============
 kT/C, biquads A, B, C                  66, 92, 130    66, 92, 130
-Sampled opamp noise, A, B, C           55, 76, 95     58, 79, 100
+Sampled opamp noise, A, B, C           56, 77, 96     58, 80, 100
 Post-filter (.noise)                   140            140
 Total                                  260            263
 =====================================  =============  =============
@@ -232,13 +233,18 @@ within 1% of a 0.25 V input step from the rise of settled on).
 8. Layout
 =========
 
-Biquad C, the stage with the highest Q, is drawn as one Magic cell of 69,095
-um2 holding its two opamps, its capacitor array in common centroid with a
-ring of dummies, and their routing. Its extraction (capacitance only, 1603.8
-fF of wiring) is simulated in every whole-filter bench. The other blocks are
-simulated from their schematics with estimated wire loads, and their layout
-is not drawn. range_ctrl, placed and routed by the kit's stock OpenROAD flow,
-holds 150 standard cells (2529 um2 of cell area) on a 100 x 100 um die.
+Biquad C, the stage with the highest Q, is drawn as one Magic cell of
+107,433 um2 holding its two opamps, its capacitor array in common centroid
+with a ring of dummies, vcm shields beside its summing nodes, and their
+routing. Its extraction (capacitance only, 2430 fF of wiring, CI run on
+commit b1bd0a4) is simulated in every whole-filter bench. The other blocks
+are simulated from their schematics with estimated wire loads (those of
+biquads A and B scaled from that extraction), and their layout is not
+drawn. range_ctrl, placed and routed by
+the kit's stock OpenROAD flow, holds 158 standard cells, fill excluded, with
+2665 um2 of cell area on a 100 x 100 um die (design notes, section 10; the
+same area in the CI run on commit b1bd0a4). The plot below is written by
+``make layout-png`` from the cell of commit b1bd0a4.
 
 .. image:: biquad_c_layout.png
 
@@ -264,41 +270,51 @@ clock_switch_no_sync     The clock switch selects fclk straight from the     log
 Each block's shortest bench was run once outside the sign-off run at the
 corner crossings that the ranges allow (slow process at -40 C and 3.6 V, fast
 process at 125 C and 3.0 V, and passives against transistors), on the
-schematic. Every block worked at every crossing. The charge into the second
-summing node of biquads A and B reached 0.17 fC at fast process with
-worst-case passives, above the 0.15 fC that the offset budget allows a node.
+schematic (commit a900f8e). Every block worked at every crossing. The
+charge bench array_charge ran again at the four crossings on commit 4c4452e
+(biquad C extracted): the largest charge into a summing node was 0.089 fC
+(biquad C, fast process with worst-case passives), inside the 0.15 fC that
+the offset budget allows a node, and the offset at out from charge and
+opamps lay between -0.24 and +0.06 mV.
 
-In the CI run of section 4 the faults read as the table below gives.
+In the CI run on commit b1bd0a4 the faults read as the table below gives.
 
 =======================  ==========================================================
 Fault                    Figure on the patched copy
 =======================  ==========================================================
-rz_gate_to_rail          pm 39.25 deg at fast_hot, full bias; five of six settings
-                         under 55 deg, 61.17 deg at slow_cold, full bias
-layout_unit_wrong_group  LVS mismatch (units of C1 and CA of different area)
-coupling_cap_halved      model gain at fc -9.352 to -9.284 dB at every corner and
+rz_gate_to_rail          rz_tracking 0.076 to 0.345 at the six settings, every one
+                         outside 0.85 to 1.15
+layout_unit_wrong_group  LVS mismatch (XC1_1 of area 100 in the schematic and 200
+                         in the layout, XCA_1 of 1734.8 and 1634.8)
+coupling_cap_halved      model gain at fc -9.342 to -9.270 dB at every corner and
                          in both ranges (-9.38 dB from the z-domain design)
 clock_switch_no_sync     20 failures of the logic testbench
 =======================  ==========================================================
 
-The figures in this datasheet's tables come from the CI run on a clean clone
-of commit 2d3ff01, before the repairs of the logic's lines, the tracking
-zero and the drawn cell's shields. The CI run on the repaired design (commit
-3975a37) ended ``SIGNOFF FAIL eskbq6 (not signed off): 2 passed; failed:
-spec`` with 23 of 29 spec items met: the 200 kHz response at tt found no
-operating point, and offset_mean read -3.226 mV at tt and 200 kHz against
-3 mV. Its faults stage caught every planted fault, including rz_gate_to_rail
-on rz_tracking. The run on commit 2d3ff01 met 26 of 26 spec items and ended
-with these lines after 1967 s:
+The CI run on a clean clone of commit b1bd0a4, with an empty HOME, met 29 of
+29 spec items and ended with these lines after 2257 s (37.6 minutes, over
+the 30 minutes that the specification aims at):
 
 ::
 
     SIGNOFF PASS biquad_c: 6 passed; not applicable: lef, rebuilt, goals
     SIGNOFF PASS eskbq6: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-No release is cut yet. The last ``signoff run --release``, on a clean clone
-of commit 4fc6013, met 23 of the then 23 spec items but ended ``SIGNOFF FAIL
-eskbq6 (not signed off): 2 passed; failed: faults``, because the Rz fault's
-run reached its 60-minute time-out while it shared the eight cores with a CI
-run and a mismatch sweep. Its loop bench then held three copies of the whole
-filter; the fault now runs the four-deck loop bench of under a minute a run.
+The release run, ``signoff run --release`` on each configuration on a clean
+clone of commit b1bd0a4 (biquad_c on 2 cores and eskbq6 on 8, at once, with
+no other simulation on the machine), met 29 of 29 spec items with the same
+figures and caught every planted fault. It ended with these lines, biquad_c
+after 527 s and eskbq6 after 2498 s:
+
+::
+
+    SIGNOFF PASS biquad_c: 6 passed; not applicable: lef, rebuilt, goals
+    SIGNOFF PASS eskbq6: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+The CI runs before it had failed. On commit 3975a37 the 200 kHz response at
+tt found no operating point, and on commits 3975a37 and 238e4e3 offset_mean
+read -3.226 mV at tt and 200 kHz against 3 mV. On commit 1458e86 the
+transistor run of model_check stopped at fast_hot and 2 MHz, and the
+start-up figure fell below what signoff's unit guard accepts. The response
+bench's single tone source (design notes, failure row 45), the input pair of
+design notes section 2.1, and rows 46 and 47 there answer them.

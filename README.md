@@ -2,7 +2,7 @@
 
 eskbq6 is a sixth-order Butterworth switched-capacitor low-pass filter IP in IHP SG13G2 for the channel ADC of an automotive sensor interface. Its cutoff tracks the clock at fclk/100 in two ranges: 2 kHz from a 200 kHz clock (quarter opamp bias) and 20 kHz from a 2 MHz clock (full bias). It runs from 3.0 to 3.6 V over -40 to 125 C and is built on sg13_hv MOS, cap_cmim and rppd only.
 
-Every amplifier is the same two-stage Miller opamp. Its nulling resistor is a triode PMOS whose gate comes from a replica branch of the same mirror, so the compensating zero tracks the second stage's 1/gm at every corner and at both bias levels. On the schematic the zero sits between 0.83 and 1.21 of the non-dominant pole at every corner and both bias levels (block bench opamp_zero in the load of biquad C's second integrator with its extracted wiring; design notes, section 2), and the project row rz_tracking holds Rz·gm6 within 15% of the value that puts it on the pole.
+Every amplifier is the same two-stage Miller opamp. Its nulling resistor is a triode PMOS whose gate comes from a replica branch of the same mirror, so the compensating zero tracks the second stage's 1/gm at every corner and at both bias levels. On the schematic the zero sits between 0.82 and 1.18 of the non-dominant pole at every corner and both bias levels (block bench opamp_zero in the load of biquad C's second integrator with its extracted wiring; design notes, section 2), and the project row rz_tracking holds Rz·gm6 within 15% of the value that puts it on the pole.
 
 ## 1. Block diagram
 
@@ -19,47 +19,59 @@ The range-control logic `range_ctrl` (SystemVerilog) divides the 2 MHz master cl
 
 ## 2. Results
 
-The last CI run on the repaired design, on a clean clone of commit 3975a37 with an empty HOME, ended with these lines after 2060 s:
+The last CI run, on a clean clone of commit b1bd0a4 with an empty HOME, ended with these lines after 2257 s:
 
     SIGNOFF PASS biquad_c: 6 passed; not applicable: lef, rebuilt, goals
-    SIGNOFF FAIL eskbq6 (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+    SIGNOFF PASS eskbq6: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-It met 23 of 29 spec items and caught every planted fault (faults stage 107 s, 3.5 core-minutes; spec stage 1923 s, 234 core-minutes). The 200 kHz response at tt found no operating point, so gain_fc, stop_2fc, passband, passband_tt and idd_low gave no value there; commit f512437 feeds the bench's three tones from one source, which lets the solver find that operating point at every corner on a short scratch run, but no whole CI run has been made on it. offset_mean read -3.226 mV at tt and 200 kHz (mean of 30 model samples, limit 3 mV), against 1.03 mV before the repairs: the drawn cell's wire loads on the arrays of A and B raised the offset sigma from about 5.1 to 7.1 mV, and the nominal output offset moved to about -1.2 mV; the cause of that move has not been traced, so the row is open and CI fails on it. The stretch row thd stopped on 'timestep too small' at ibias (237 us) and was not measured. The figures below are still those of the CI run on commit 2d3ff01, before the repairs, which passed in 1967 s; no release has been cut.
+It met 29 of 29 spec items and both stretch rows, caught every planted fault (faults stage 95 s, 3.1 core-minutes; spec stage 2127 s, 260 core-minutes), and the pending list was empty. The run took 37.6 minutes on this machine, over the 30 minutes that the specification aims at; the thd run alone took 1800 s of it.
 
-The table gives each row's figure with the least margin over its corners, ranges and bias levels in that CI run, written by `python/datasheet.py --summary` from the run folder. The datasheet `doc/datasheet.rst` gives every condition (section 4), the curves, the logic's timing and the planted faults. "Schematic, biquad C extracted" means the whole circuit on transistors with the logic in the run, every block from its schematic with estimated wire loads except biquad C, which is simulated from its drawn and extracted layout. Model rows come from the real-number model fed by transistor block benches at the same corner and mismatch sample; "model with the RTL" is the model run with range_ctrl in Icarus.
+The release run, `signoff run --release` on each configuration on a clean clone of commit b1bd0a4 (biquad_c on 2 cores and eskbq6 on 8, at once, with no other simulation on the machine; a few seconds of plotting from the CI run's folder ran beside it), ended with these lines, biquad_c after 527 s and eskbq6 after 2498 s:
+
+    SIGNOFF PASS biquad_c: 6 passed; not applicable: lef, rebuilt, goals
+    SIGNOFF PASS eskbq6: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+Its spec check met 29 of 29 items in 2386 s with the same figures as the CI run, and its faults check caught every planted fault. This is the release.
+
+The CI run on commit 238e4e3 had failed on offset_mean alone: -3.226 mV at tt and 200 kHz (limit 3 mV). The opamp's input pair is now 70u/1.4u and its mirror 12u/1.5u, which cut the opamp's offset sigma from 1.63 to 1.06 mV (30 samples at tt, schematic, block bench opamp_offset) and the output's from 7.1 to 4.8 mV, at a cost of 4.3 deg of pm at fast_hot (design notes, section 2.1). A CI run on commit 1458e86, with that opamp, then failed on two items. The transistor run of model_check stopped at fast_hot and 2 MHz on 'timestep too small'; it now pivots at pivrel 0.1 on KLU (design notes, failure row 47). The start-up error had fallen to between 0.016 and 0.395 mV, which signoff's unit guard took for a figure without its prefix; the startup bench now lists that figure as printed in mV, and startup_clock and startup_released catch a filter held in reset.
+
+The table gives each row's figure with the least margin over its corners, ranges and bias levels in the release run (the CI run read the same figures), written by `python/datasheet.py --summary` from the run folder. The datasheet `doc/datasheet.rst` gives every condition (section 4), the curves, the logic's timing and the planted faults. "Schematic, biquad C extracted" means the whole circuit on transistors with the logic in the run, every block from its schematic with estimated wire loads except biquad C, which is simulated from its drawn and extracted layout. "Schematic, block bench" is a bench of one or two blocks from their schematics. Model rows come from the real-number model fed by transistor block benches at the same corner and mismatch sample; "model with the RTL" is the model run with range_ctrl in Icarus.
 
 | Row | Limit | Worst figure | Margin | Unit | At | Source |
 |---|---|---|---|---|---|---|
-| thd (stretch) | at most -60 | -75.03 | 15.03 | dBc | tt 20 kHz range | schematic, biquad C extracted |
-| gain_fc | -3.5 to -2.5 | -3.045 | 0.4551 | dB | slow_cold 20 kHz range | schematic, biquad C extracted |
-| stop_2fc | at most -33 | -35.80 | 2.804 | dB | fast_hot 20 kHz range | schematic, biquad C extracted |
-| passband | -0.3 to 0.3 | -0.02155 | 0.2785 | dB | fast_hot 2 kHz range | schematic, biquad C extracted |
-| passband_tt | -0.3 to 0.3 | -0.01708 | 0.2829 | dB | tt 2 kHz range | schematic, biquad C extracted |
-| idd_high | at most 1.5 | 1.108 | 0.3924 | mA | tt 20 kHz range | schematic, biquad C extracted |
-| idd_low | at most 0.5 | 0.3477 | 0.1523 | mA | tt 2 kHz range | schematic, biquad C extracted |
-| model_agreement | at most 0.3 | 0.006364 | 0.2936 | dB | tt 20 kHz range | model and schematic |
-| startup | at most 20 | 1.282 | 18.72 | mV | fast_hot 20 kHz range | schematic, biquad C extracted |
-| clock_tone (stretch) | at most 100 | 35.81 | 64.19 | uVrms | tt 2 kHz range | schematic, biquad C extracted |
-| pm | at least 55 | 67.53 | 12.53 | deg | fast_hot quarter bias | schematic, biquad C extracted |
-| pm_buffers | at least 45 | 55.04 | 10.04 | deg | fast_hot full bias | schematic, biquad C extracted |
-| gain_fc_mismatch | -3.6 to -2.4 | -3.129 | 0.4712 | dB | tt 20 kHz range | model |
-| offset_sigma | at most 10 | 5.273 | 4.727 | mV | tt 2 kHz range, sigma of 30 samples | model |
-| offset_mean | -3 to 3 | 1.028 | 1.972 | mV | tt 2 kHz range, mean of 30 samples | model |
+| thd (stretch) | at most -60 | -77.37 | 17.37 | dBc | tt 20 kHz range | schematic, biquad C extracted |
+| gain_fc | -3.5 to -2.5 | -2.956 | 0.4560 | dB | fast_hot 2 kHz range | schematic, biquad C extracted |
+| stop_2fc | at most -33 | -35.75 | 2.747 | dB | fast_hot 20 kHz range | schematic, biquad C extracted |
+| passband | -0.3 to 0.3 | 0.03712 | 0.2629 | dB | slow_cold 20 kHz range | schematic, biquad C extracted |
+| passband_tt | -0.3 to 0.3 | 0.02547 | 0.2745 | dB | tt 20 kHz range | schematic, biquad C extracted |
+| idd_high | at most 1.5 | 1.044 | 0.4563 | mA | tt 20 kHz range | schematic, biquad C extracted |
+| idd_low | at most 0.5 | 0.3657 | 0.1343 | mA | tt 2 kHz range | schematic, biquad C extracted |
+| model_agreement | at most 0.3 | 0.04096 | 0.2590 | dB | fast_hot 20 kHz range | model and schematic |
+| startup | at most 20 | 0.3950 | 19.61 | mV | fast_hot 20 kHz range | schematic, biquad C extracted |
+| clock_tone (stretch) | at most 100 | 36.30 | 63.70 | uVrms | tt 2 kHz range | schematic, biquad C extracted |
+| pm | at least 55 | 59.64 | 4.640 | deg | fast_hot full bias | schematic, biquad C extracted |
+| pm_buffers | at least 45 | 56.91 | 11.91 | deg | fast_hot full bias | schematic, biquad C extracted |
+| gain_fc_mismatch | -3.6 to -2.4 | -3.116 | 0.4841 | dB | tt 20 kHz range | model |
+| offset_sigma | at most 10 | 4.845 | 5.155 | mV | tt 20 kHz range, sigma of 30 samples | model |
+| offset_mean | -3 to 3 | -0.7129 | 2.287 | mV | tt 2 kHz range, mean of 30 samples | model |
 | logic_bench | at most 0 | 0.0 | 0.0 |  | RTL, no corner | RTL |
 | logic_reset | at most 0 | 0.0 | 0.0 |  | RTL, no corner | RTL |
-| flow_slack | at least 0 | 0.1222 | 0.1222 | ns | slow and fast Liberty, 5% derate | routed layout |
+| flow_slack | at least 0 | 0.1138 | 0.1138 | ns | slow and fast Liberty, 5% derate | routed layout |
 | flow_violations | at most 0 | 0.0 | 0.0 |  | slow and fast Liberty, 5% derate | routed layout |
-| postfilter_headroom | at least 0 | 0.02266 | 0.02266 | V | slow_cold quarter bias -40 C | schematic, biquad C extracted |
+| postfilter_headroom | at least 0 | 0.03873 | 0.03873 | V | slow_cold quarter bias -40 C | schematic, block bench |
+| startup_clock | 10 to 10 | 10.00 | 0.0 |  | tt 20 kHz range | schematic, biquad C extracted |
+| startup_released | -0.3 to 0.3 | 0.007448 | 0.2926 | V | fast_hot 20 kHz range | schematic, biquad C extracted |
+| rz_tracking | 0.85 to 1.15 | 1.081 | 0.06927 |  | slow_cold quarter bias | schematic, block bench |
 | switch_pulse_high | at least 245 | 250.0 | 5.000 | ns | RTL, no corner | RTL |
 | switch_pulse_low | at least 245 | 250.0 | 5.000 | ns | RTL, no corner | RTL |
 | switch_flag_fall | at most 1500 | 1499.0 | 1.000 | ns | RTL, no corner | RTL |
-| switch_flag_rise | 512 to 540 | 514.0 | 2.031 |  | RTL, no corner | RTL |
-| switch_phase_min | at least 235 | 239.2 | 4.168 | ns | tt | schematic, biquad C extracted |
-| switch_settling | at most 1 | 0.01503 | 0.9850 | % | tt | model with the RTL |
-| model_mean | at most 0.5 | 0.3674 | 0.1326 | mV | tt 20 kHz range | model and schematic |
-| model_gain_fc | -3.5 to -2.5 | -3.083 | 0.4172 | dB | slow_cold 20 kHz range | model |
+| switch_flag_rise | 512 to 540 | 514.0 | 2.025 |  | RTL, no corner | RTL |
+| switch_phase_min | at least 235 | 238.6 | 3.626 | ns | tt | schematic, biquad C extracted |
+| switch_settling | at most 1 | 0.01519 | 0.9848 | % | tt | model with the RTL |
+| model_mean | at most 0.5 | 0.3181 | 0.1819 | mV | fast_hot 2 kHz range | model and schematic |
+| model_gain_fc | -3.5 to -2.5 | -3.071 | 0.4286 | dB | slow_cold 20 kHz range | model |
 
-The drawn biquad C's own configuration (`signoff/biquad_c.toml`: DRC, LVS, extraction of 1603.8 fF of wiring on 69,095 um2, and its loop bench on the extracted cell, lowest margin 67.61 deg) passed in that CI run and in the release run. All four planted faults turned their rows from passing to failing in the CI run (datasheet, section 9).
+The drawn biquad C's own configuration (`signoff/biquad_c.toml`: DRC, LVS, extraction of 2430 fF of wiring on 107,433 um2, and its loop bench on the extracted cell, lowest margin 59.24 deg) passed in the CI run and in the release run. All four planted faults turned their rows from passing to failing in both (datasheet, section 9).
 
 ## 3. Use
 
