@@ -34,7 +34,11 @@ if period < 1e-6
 else
   option rshunt=1e12
 end
-let time_stop = 600*period
+* 550 cycles: the fit starts 25 cycles in, and 525 cycles are 1.05 periods
+* of the tone. On the 600-cycle record of the CI run on commit b1bd0a4 its
+* first 550 cycles read -76.00 dBc against -77.37 over all 600 (design
+* notes section 4.3).
+let time_stop = 550*period
 tran $&time_step $&time_stop
 set wr_singlescale
 set wr_vecnames

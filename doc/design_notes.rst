@@ -580,10 +580,9 @@ the 250-cycle response read within 0.004 dB of trtol 7. At fast_hot and
 -35.801 dB at trtol 2, so it moved the response by up to 0.042 dB. At
 slow_cold and 200 kHz it stopped on a NaN at 148.3 us (section 3, row 32).
 Every whole-filter deck therefore stays at trtol 7, and no solver setting
-was taken. A cut in the cost of a cycle needs a change of the clock
-generator's or the switches' edges, which is a circuit change and is not
-made here; the runs are cut by their number and length instead (section
-4.3 and the loop bench of section 4.4).
+was taken. The runs were cut by their number and length instead (section
+4.3 and the loop bench of section 4.4), and the cost of a step by the number
+of devices that each step evaluates (section 4.8).
 
 4.3 Record length
 -----------------
@@ -609,10 +608,29 @@ Clock     40       50       60       75       100      150      200
 So 75 cycles hold the figure within 1.4% of 200 in both ranges, against a
 limit of 100 uVrms.
 
-The thd bench keeps 600 cycles. Its fit over the first N cycles of a
-600-cycle tt record (trtol 14) read -58.1, -63.0, -72.9, -77.1 and
--80.0 dBc at 500, 525, 550, 575 and 600 cycles, so a shorter record moves
-the figure towards its limit.
+The thd bench records 550 cycles. Its fit starts 25 cycles in, so 550
+cycles give 1.05 periods of the fclk/500 tone. An earlier 600-cycle tt record
+(trtol 14) read -58.1, -63.0, -72.9, -77.1 and -80.0 dBc over its first 500,
+525, 550, 575 and 600 cycles. The 600-cycle record of the CI run on commit
+b1bd0a4 (trtol 7) was read again over its first N cycles, with the fit
+starting 25 and 50 cycles in, as in the table below.
+
+======  ===========  ===========
+Cycles  From 25      From 50
+======  ===========  ===========
+500     -77.56 dBc   -60.69 dBc
+525     -70.94 dBc   -63.65 dBc
+550     -76.00 dBc   -76.10 dBc
+575     -75.68 dBc   -75.06 dBc
+600     -77.37 dBc   -80.17 dBc
+======  ===========  ===========
+
+Where the fitted span is under one period of the tone (500 cycles from 25 and
+50, 525 from 50) the harmonics and the start-up modes are not told apart and
+the figure moves by up to 17 dB. From 550 cycles on, with at least 1.05
+periods, the two starts agree within 0.1 dB at 550 cycles, 0.6 dB at 575 and
+2.8 dB at 600, and every figure lies 15 to 20 dB inside the stretch limit of
+-60 dBc. The bench records 550 cycles, which cuts the run by a twelfth.
 
 The model's charge deck starts half a cycle after its operating point, which
 is the reset state, and records four cycles from a tenth of a cycle after the
@@ -774,6 +792,97 @@ moved the charge by up to 0.0016 fC but cut a run only from 28.1 to 22.7 s at
 2 MHz and not at all at 200 kHz, and 150 in place of 175 cycles in
 model_check moved its figures (section 9.3), so neither was taken.
 
+4.8 Device evaluations a step
+-----------------------------
+
+The runs below were made on scratch copies of commit cb4f6c8 with the deck
+that ``signoff sim signoff/eskbq6.toml response --corner tt --at fclk=2e6``
+writes, cut to 16 or 30 cycles, one ngspice thread a run.
+
+Where the time goes. perf on a 16-cycle run put 54% of the time in the PSP
+model's evaluation, 15% in the maths library that it calls (pow, log, exp)
+and most of the rest in ngspice itself. callgrind on a 2-cycle run counted
+428 PSP evaluations a Newton iteration, about 20,400 instructions each, 57%
+of the run's instructions with the calls that they make. The number of
+iterations is set by the points of the clock edges (section 4.2), and the
+cost of each by the number of MOS devices. The whole filter with the logic
+holds 422 of them:
+
+==============================  ========
+Block                           Devices
+==============================  ========
+Biquad C, extracted             196
+clkgen                          60
+Biquads A and B, schematic      58 each
+Bias                            16
+Kit buffers of the logic lines  12
+vcm and post-filter followers   11 each
+==============================  ========
+
+Each finger of the drawing is a device of the extraction. The opamps of
+biquad C were drawn in 80 fingers each (73 and seven dummies), against 11
+devices in the schematic, so the cell held 196 devices where the schematic
+holds 58. The same 2-cycle run with biquad C from its schematic made 290
+evaluations an iteration and 30% fewer instructions in all.
+
+The clock edges. Around one edge of the steady state (tt, 2 MHz) the points
+fall on clkgen's chain one stage after another: the level shifter from 2.2
+to 3.5 ns after the master edge, the NOR output a1 to 4.7 ns, b1 and p1e to
+5.2 ns, the delay node c1 to 8.3 ns, d1 and p1 to 9.7 ns, then the other
+NOR's a2 and its chain to p2 at 16.8 ns, and the slow tail of a2 to 37 ns.
+That is about 95 points an edge, at 4.2 Newton iterations a point, all of
+them the clock generator's own transitions and the switches that they
+drive. The master clock and the logic's bridges take the first four points.
+
+Step limit at 200 kHz. The 200 kHz decks hold the step at 40 ns (section
+4.1, row 18 of section 3). 60-cycle responses at tt, slow_cold and fast_hot
+with 40 ns, with period/64 (78 ns) and with period/32 ran through (slow_cold
+past the 156 us edge of row 18). Against 40 ns, 78 ns cut the steps a cycle
+from 295 to 308 to 238 to 251 but the Newton iterations by only 8%, and
+period/32 by 12%, because the points between the edges take two iterations
+each. The outputs stayed within 26 uV of the 40 ns runs. This is worth
+about 35 s of CI and was not run over a whole record at every corner, so the
+limit stays.
+
+The drawn fingers. The layout script now draws each opamp in 40 fingers:
+the pair as four 17.5 um fingers each in the order ABBA twice, the mirror as
+ABBA in 6 um fingers as before, M5 and M6 in two, M7 in nine 18.4 um units
+and M10 in one such unit (the ratio of 9 stays one of whole units), M9 in
+two and MZ in four 15.04 um fingers, with dummies the size of a pair finger
+(NMOS) and of a mirror finger (PMOS) as before. Widths and
+lengths are unchanged, and the schematic keeps its ng and junction areas.
+Biquad C now holds 116 devices and the whole filter 342. The table below
+gives the drawn cell before and after, from ``signoff run signoff/biquad_c.toml``
+and ``signoff extract`` on the layout script of each commit.
+
+============================================  ==============  ==============
+Figure                                        cb4f6c8         This commit
+============================================  ==============  ==============
+Devices in the extraction                     196             116
+Devices after LVS merges parallel fingers     87              87
+Area                                          107,433 um2     76,687 um2
+Wiring capacitance                            2430 fF         1940 fF
+sum1, sum2                                    249.9, 284.3    206.0, 248.7
+                                              fF              fF
+out1, out2                                    183.3, 256.1    160.6, 233.4
+                                              fF              fF
+out1_amp, out2_amp                            181.0, 117.4    137.9, 107.6
+                                              fF              fF
+Right plates, left plates                     94 to 107,      77 to 84,
+                                              87 to 108 fF    64 to 86 fF
+bqc_loop, lowest margin (fast_hot, full)      59.24 deg       63.09 deg
+============================================  ==============  ==============
+
+The row of NMOS fingers grows from 10.4 to 20.4 um and that of PMOS
+fingers from 9.4 to 18.4 um, and the rows shrink to about half their
+length, so the array sets the width of the cell again. DRC and LVS passed
+and the planted layout fault was caught. Two 16-cycle runs of the tt 2 MHz
+deck, side by side, took 22.16 s on the old extraction and 18.08 s on the
+new, with 7,850 and 7,853 Newton iterations, so a step costs 18% less in
+every whole-filter run. The figures that the lighter wiring moves (pm,
+pm_buffers, the offsets through the model's charge deck) are read again by
+the CI run of section 4.9.
+
 5. Post-filter input headroom
 =============================
 
@@ -902,9 +1011,10 @@ together above a shielded sum2 (0.185 fC) did not change it.
 Input pair and capacitor centroids
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-M1 and M2 are drawn as ten 5 um fingers each (50 um by 1 um, as before) in
-the order ABBA repeated five times, so both devices have their centroid at
-the middle of the twenty fingers. The old order ABBAABBAAB put them at 5.4
+M1 and M2 are drawn in the order ABBA repeated, so both devices have their
+centroid at the middle of their fingers: first as ten 5 um fingers each (50
+um by 1 um), then ten 7 um fingers (70 um by 1.4 um, section 2.1), and now
+four 17.5 um fingers (section 4.8). The old order ABBAABBAAB put them at 5.4
 and 5.6 finger pitches.
 
 CA's centroid was read from the placement of the layout script, weighted by
@@ -976,8 +1086,14 @@ out2        235.11 fF    133.90 fF   133.9 fF  132.5 fF
 In the drawn cell the first opamp's output crosses the second opamp to reach
 the array (out1_amp 126.7 fF against out2_amp 86.4 fF), so the netlists of A
 and B add 40.3 fF on out1. The opamp's own output load stays in its
-schematic. The opamp rows now set the width of biquad C, so scaling the
-routing by unit count may make it light for A and B by up to 24% and 39%.
+schematic. While the opamp rows set the width of biquad C (commits 4c4452e
+to the commit before section 4.8), scaling the routing by unit count could
+make it light for A and B by up to 24% and 39%. With the opamps in fewer
+fingers (section 4.8) the array sets the width again, and the extracted
+totals of the ten nets in the table lie within 2.3 fF of the 02428b4 column
+(sum1 206.0, sum2 248.7, out1 160.6 and out2 233.4 fF), so the estimates stand.
+out1_amp carries 30.3 fF more than out2_amp there, against the 40.3 fF that
+the netlists of A and B add on out1.
 
 The old estimates were 5 fF on each summing node, 3 fF on each right plate,
 2 fF on each left plate, 10 fF on each output and 8.6 fF a unit on every

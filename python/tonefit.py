@@ -167,7 +167,7 @@ def feedthrough(time, vin, vout, fclk, cycles):
     return {"tone_fclk_uvrms": abs(amplitudes[0]) / math.sqrt(2) * 1e6}
 
 
-MEASUREMENTS = {"response": (response, 250), "tone": (tone, 200), "thd": (thd, 600),
+MEASUREMENTS = {"response": (response, 250), "tone": (tone, 200), "thd": (thd, 550),
                 "feedthrough": (feedthrough, 75)}
 
 
