@@ -29,14 +29,9 @@ spine.
 2. Matching
 ===========
 
-Each opamp's input pair is interdigitated as ABBAABBA (four 17.5 um fingers
-each) and its mirror as ABBA (two 6 um fingers each), both with a dummy
-finger at each end whose terminals are all tied to the rail. The second-stage
-sink M7 is nine 18.4 um fingers and its replica M10 one such finger, so the
-ratio of 9 is one of whole units. The other devices take the fewest fingers
-that keep each row at most 20 um tall, because each finger is a device of the
-extraction that every whole-filter run evaluates at every step (design notes,
-section 4.8).
+Each opamp's input pair is interdigitated as ABBAABBAAB (ten 10 um fingers)
+and its mirror as ABBA (four 4 um fingers), both with a dummy finger at each
+end whose terminals are all tied to the rail.
 
 The array holds 11 columns by 5 rows of 10 x 10 um units inside a ring of
 36 dummy units, whose plates are tied together to vss. A column holds units of
@@ -92,38 +87,43 @@ p1 ... p2e_b, rst, rst_b     Clock phases and integrator reset
 5. Results
 ==========
 
-The figures below come from ``signoff run -j 4 signoff/biquad_c.toml`` on
-the layout script as committed with this page, which ended SIGNOFF PASS, and
-from ``signoff extract`` on the same script. The phase margins are those of
-the extracted cell.
+The figures below come from ``signoff run signoff/biquad_c.toml -j 2`` on
+the layout script as committed with this page (opamp with M9 at 4u/1u and MZ
+at 20u/1u in four fingers), which ended SIGNOFF PASS. The phase margins are
+those of the extracted cell.
 
 =============================  ======================================
 Item                           Result
 =============================  ======================================
 DRC (kit KLayout deck)         no violation
-LVS                            87 devices (116 fingers) and 21 ports
-                               match
-Area                           76,687 um2
-Wiring capacitance             1940 fF
+LVS                            115 devices and 21 ports match
+Area                           69,095 um2
+Wiring capacitance             1604 fF
 Planted fault (unit in C1)     caught by LVS
 =============================  ======================================
 
+The two added MZ fingers lengthen each opamp's PMOS row by 6.6 um, and the
+wider M9 finger stays within the row's height. The array sets the width of the
+cell, so the area is unchanged.
+
 The phase margin of both opamps inside the extracted cell, over the three held
-clock states (bench ``bqc_loop``), is given below in degrees.
+clock states (bench ``bqc_loop``), is given below in degrees. The lowest
+margin at every corner is that of opamp 2 with the integrator reset closed.
 
 ===========  ===========  ============
 Corner       Full bias    Quarter bias
 ===========  ===========  ============
-tt           68.39        70.27
-slow_cold    74.12        74.43
-fast_hot     63.09        66.18
+tt           76.2         73.6
+slow_cold    84.3         80.4
+fast_hot     69.5         67.6
 ===========  ===========  ============
 
-The same bench read 64.55, 70.30 and 59.24 degrees at full bias and 66.75,
-71.05 and 62.59 at quarter bias (tt, slow_cold, fast_hot) on the drawing of
-commit b1bd0a4, whose opamps took 80 fingers each and whose cell held 2430 fF
-of wiring on 107,433 um2 (CI run on that commit). Earlier drawings and opamp
-sizes are given in the design notes, sections 2 and 6.1.
+The margins are 12 to 17 degrees below those of the earlier opamp sizes
+(M9 2u/1u, MZ 10u/1u), because the wider MZ halves Rz. A scratch ngspice run
+of the earlier testbench, with the bias block, the vcm follower and the
+post-filter from their schematics, gave 76.0 and 73.2 degrees on the same
+extraction at tt, so the change of testbench moves the figures by less than
+0.5 degree.
 
 The testbench feeds the cell from fixtures of kit devices and bench sources,
 so the row depends on the drawn cell alone. They are listed in the table

@@ -234,20 +234,17 @@ within 1% of a 0.25 V input step from the rise of settled on).
 =========
 
 Biquad C, the stage with the highest Q, is drawn as one Magic cell of
-76,687 um2 holding its two opamps, its capacitor array in common centroid
+107,433 um2 holding its two opamps, its capacitor array in common centroid
 with a ring of dummies, vcm shields beside its summing nodes, and their
-routing. Its extraction (capacitance only, 1940 fF of wiring, ``signoff run
-signoff/biquad_c.toml`` on the commit that draws the opamps in 40 fingers
-each) is simulated in every whole-filter bench. Until that commit the opamps
-took 80 fingers each and the cell 107,433 um2 with 2430 fF of wiring, which
-is the drawing of the release run of section 9 (design notes, section 4.8). The other blocks
+routing. Its extraction (capacitance only, 2430 fF of wiring, CI run on
+commit b1bd0a4) is simulated in every whole-filter bench. The other blocks
 are simulated from their schematics with estimated wire loads (those of
 biquads A and B scaled from that extraction), and their layout is not
 drawn. range_ctrl, placed and routed by
 the kit's stock OpenROAD flow, holds 158 standard cells, fill excluded, with
 2665 um2 of cell area on a 100 x 100 um die (design notes, section 10; the
 same area in the CI run on commit b1bd0a4). The plot below is written by
-``make layout-png`` from the cell with the opamps in 40 fingers each.
+``make layout-png`` from the cell of commit b1bd0a4.
 
 .. image:: biquad_c_layout.png
 

@@ -488,6 +488,19 @@ No  Cause                                                       Fix
     at 13.26 us. The default solver and KLU with trapezoidal    at tt and was not taken. The other KLU decks keep the
     integration ran through. KLU in ngspice pivots on a         default: they ran through on 1458e86, though thd had
     relative tolerance alone (pivrel, 1e-3).                    stopped the same way at tt on 238e4e3.
+48  Biquad C's opamps were redrawn in 40 fingers each (17.5,    The drawing went back to its 80 fingers, whose widest is
+    18.4, 18, 20 and 15.04 um wide) in place of 80, to cut the  10 um. The same range_switch deck with every wider finger
+    devices that every step evaluates. In the CI run on commit  split in two, all else alike, found its operating point on
+    ed9cb84 the operating point of range_switch and of          KLU by dynamic gmin stepping (980 iterations). Section 4.8
+    model_check's transistor runs at tt (both ranges), the      gives the finger counts that the 10 um limit allows.
+    decks whose input source is tied to vcm, went to NaN
+    through gmin and source stepping and the transient
+    fallback on KLU, and switch_phase_min, model_agreement and
+    model_mean had no value there. On a scratch copy of the
+    range_switch deck KLU with pivrel 0.1 or with 1 pS shunts
+    failed the same way, and the default solver reached only
+    the transient fallback. The kit's hv MOS are modelled for
+    0.3 to 10 um a finger.
 ==  ==========================================================  ==========================================================
 
 4. Simulation cost
@@ -580,9 +593,10 @@ the 250-cycle response read within 0.004 dB of trtol 7. At fast_hot and
 -35.801 dB at trtol 2, so it moved the response by up to 0.042 dB. At
 slow_cold and 200 kHz it stopped on a NaN at 148.3 us (section 3, row 32).
 Every whole-filter deck therefore stays at trtol 7, and no solver setting
-was taken. The runs were cut by their number and length instead (section
-4.3 and the loop bench of section 4.4), and the cost of a step by the number
-of devices that each step evaluates (section 4.8).
+was taken. A cut in the cost of a cycle needs a change of the clock
+generator's or the switches' edges, or fewer devices, which are circuit
+changes (section 4.8); the runs are cut by their number and length instead
+(section 4.3 and the loop bench of section 4.4).
 
 4.3 Record length
 -----------------
@@ -804,7 +818,7 @@ model's evaluation, 15% in the maths library that it calls (pow, log, exp)
 and most of the rest in ngspice itself. callgrind on a 2-cycle run counted
 428 PSP evaluations a Newton iteration, about 20,400 instructions each, 57%
 of the run's instructions with the calls that they make. The number of
-iterations is set by the points of the clock edges (section 4.2), and the
+iterations is set by the points at the clock edges (section 4.2), and the
 cost of each by the number of MOS devices. The whole filter with the logic
 holds 422 of them:
 
@@ -819,11 +833,10 @@ Kit buffers of the logic lines  12
 vcm and post-filter followers   11 each
 ==============================  ========
 
-Each finger of the drawing is a device of the extraction. The opamps of
-biquad C were drawn in 80 fingers each (73 and seven dummies), against 11
-devices in the schematic, so the cell held 196 devices where the schematic
-holds 58. The same 2-cycle run with biquad C from its schematic made 290
-evaluations an iteration and 30% fewer instructions in all.
+Each finger of the drawing is a device of the extraction: each opamp of
+biquad C is 73 fingers and seven dummies, against 11 devices in the
+schematic. The same 2-cycle run with biquad C from its schematic (58
+devices) made 290 evaluations an iteration and 30% fewer instructions in all.
 
 The clock edges. Around one edge of the steady state (tt, 2 MHz) the points
 fall on clkgen's chain one stage after another: the level shifter from 2.2
@@ -836,52 +849,28 @@ drive. The master clock and the logic's bridges take the first four points.
 
 Step limit at 200 kHz. The 200 kHz decks hold the step at 40 ns (section
 4.1, row 18 of section 3). 60-cycle responses at tt, slow_cold and fast_hot
-with 40 ns, with period/64 (78 ns) and with period/32 ran through (slow_cold
-past the 156 us edge of row 18). Against 40 ns, 78 ns cut the steps a cycle
-from 295 to 308 to 238 to 251 but the Newton iterations by only 8%, and
-period/32 by 12%, because the points between the edges take two iterations
-each. The outputs stayed within 26 uV of the 40 ns runs. This is worth
-about 35 s of CI and was not run over a whole record at every corner, so the
-limit stays.
+(records of the CI run on commit b1bd0a4 cut to 60 cycles) with 40 ns, with
+period/64 (78 ns) and with period/32 ran through, slow_cold past the 156 us
+edge of row 18. Against 40 ns, 78 ns cut the steps a cycle from 295 to 308
+to 238 to 251 but the Newton iterations by only 8%, and period/32 by 12%,
+because the points between the edges take two iterations each. The outputs
+stayed within 26 uV of the 40 ns runs. This is worth about 35 s of CI and
+was not run over a whole record at every corner, so the limit stays.
 
-The drawn fingers. The layout script now draws each opamp in 40 fingers:
-the pair as four 17.5 um fingers each in the order ABBA twice, the mirror as
-ABBA in 6 um fingers as before, M5 and M6 in two, M7 in nine 18.4 um units
-and M10 in one such unit (the ratio of 9 stays one of whole units), M9 in
-two and MZ in four 15.04 um fingers, with dummies the size of a pair finger
-(NMOS) and of a mirror finger (PMOS) as before. Widths and
-lengths are unchanged, and the schematic keeps its ng and junction areas.
-Biquad C now holds 116 devices and the whole filter 342. The table below
-gives the drawn cell before and after, from ``signoff run signoff/biquad_c.toml``
-and ``signoff extract`` on the layout script of each commit.
-
-============================================  ==============  ==============
-Figure                                        cb4f6c8         This commit
-============================================  ==============  ==============
-Devices in the extraction                     196             116
-Devices after LVS merges parallel fingers     87              87
-Area                                          107,433 um2     76,687 um2
-Wiring capacitance                            2430 fF         1940 fF
-sum1, sum2                                    249.9, 284.3    206.0, 248.7
-                                              fF              fF
-out1, out2                                    183.3, 256.1    160.6, 233.4
-                                              fF              fF
-out1_amp, out2_amp                            181.0, 117.4    137.9, 107.6
-                                              fF              fF
-Right plates, left plates                     94 to 107,      77 to 84,
-                                              87 to 108 fF    64 to 86 fF
-bqc_loop, lowest margin (fast_hot, full)      59.24 deg       63.09 deg
-============================================  ==============  ==============
-
-The row of NMOS fingers grows from 10.4 to 20.4 um and that of PMOS
-fingers from 9.4 to 18.4 um, and the rows shrink to about half their
-length, so the array sets the width of the cell again. DRC and LVS passed
-and the planted layout fault was caught. Two 16-cycle runs of the tt 2 MHz
-deck, side by side, took 22.16 s on the old extraction and 18.08 s on the
-new, with 7,850 and 7,853 Newton iterations, so a step costs 18% less in
-every whole-filter run. The figures that the lighter wiring moves (pm,
-pm_buffers, the offsets through the model's charge deck) are read again by
-the CI run of section 4.9.
+Fewer fingers. Biquad C's opamps were redrawn in 40 fingers each (the pair
+as four 17.5 um fingers each, M7 as nine 18.4 um units), 116 devices in the
+cell and 342 in the whole filter. Two 16-cycle runs of the tt 2 MHz deck,
+side by side, took 22.16 s on the old extraction and 18.08 s on the new,
+with 7,850 and 7,853 Newton iterations, so a step cost 18% less. The cell
+came to 76,687 um2 (from 107,433) with 1940 fF of wiring (from 2430), and
+bqc_loop's lowest margin to 63.09 deg (from 59.24). But the kit models its
+hv MOS for 0.3 to 10 um a finger, and the CI run on that drawing lost three
+operating points at tt (section 3, row 48), so it was withdrawn. Within
+10 um a finger, with the pair in ABBA and M7 in whole units of M10, an
+opamp needs at least 58 fingers and its seven dummies against 80: about 30
+fewer devices in the cell, 7% of the whole filter's, which is not worth a
+new drawing. The cost of a step is therefore set by the circuit: clkgen's
+chain of transitions at each edge and the filter's 422 devices.
 
 5. Post-filter input headroom
 =============================
@@ -1011,11 +1000,11 @@ together above a shielded sum2 (0.185 fC) did not change it.
 Input pair and capacitor centroids
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-M1 and M2 are drawn in the order ABBA repeated, so both devices have their
-centroid at the middle of their fingers: first as ten 5 um fingers each (50
-um by 1 um), then ten 7 um fingers (70 um by 1.4 um, section 2.1), and now
-four 17.5 um fingers (section 4.8). The old order ABBAABBAAB put them at 5.4
-and 5.6 finger pitches.
+M1 and M2 are drawn as ten fingers each in the order ABBA repeated five
+times, so both devices have their centroid at the middle of the twenty
+fingers: first 5 um fingers (50 um by 1 um), now 7 um fingers (70 um by
+1.4 um, section 2.1). The old order ABBAABBAAB put them at 5.4 and 5.6
+finger pitches.
 
 CA's centroid was read from the placement of the layout script, weighted by
 area. Its 0.35-unit fraction sat in column 2 against a whole unit in column
@@ -1086,14 +1075,8 @@ out2        235.11 fF    133.90 fF   133.9 fF  132.5 fF
 In the drawn cell the first opamp's output crosses the second opamp to reach
 the array (out1_amp 126.7 fF against out2_amp 86.4 fF), so the netlists of A
 and B add 40.3 fF on out1. The opamp's own output load stays in its
-schematic. While the opamp rows set the width of biquad C (commits 4c4452e
-to the commit before section 4.8), scaling the routing by unit count could
-make it light for A and B by up to 24% and 39%. With the opamps in fewer
-fingers (section 4.8) the array sets the width again, and the extracted
-totals of the ten nets in the table lie within 2.3 fF of the 02428b4 column
-(sum1 206.0, sum2 248.7, out1 160.6 and out2 233.4 fF), so the estimates stand.
-out1_amp carries 30.3 fF more than out2_amp there, against the 40.3 fF that
-the netlists of A and B add on out1.
+schematic. The opamp rows now set the width of biquad C, so scaling the
+routing by unit count may make it light for A and B by up to 24% and 39%.
 
 The old estimates were 5 fF on each summing node, 3 fF on each right plate,
 2 fF on each left plate, 10 fF on each output and 8.6 fF a unit on every

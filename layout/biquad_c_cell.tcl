@@ -5,26 +5,22 @@
 # ----------------------------------------------------------------------------
 # Device sizes (um), from the opamp and bqc_array schematics
 # ----------------------------------------------------------------------------
-# Each MOS is {finger_width length fingers}. The finger count may differ from
-# the schematic's ng, because LVS adds parallel widths. Each finger is a
-# device of the extraction, which every whole-filter run evaluates at every
-# step, so the opamps take the fewest fingers that their matching needs, at
-# most 20 um tall: the pair as ABBA twice, the mirror as ABBA, and M7 as nine
-# units of M10's one.
+# Each MOS is {finger_width length fingers}. The layout may split a device into
+# more fingers than the schematic's ng, because LVS adds parallel widths.
 # Every position follows from these sizes, so resizing the replica branch,
 # MZ, the tail or the second stage is a change here only.
 
-set M1    {17.5 1.4  4}
-set M2    {17.5 1.4  4}
+set M1    {7    1.4  10}
+set M2    {7    1.4  10}
 set M3    {6    1.5  2}
 set M4    {6    1.5  2}
-set M5    {20   1    2}
-set M6    {18   1    2}
-set M7    {18.4 2.5  9}
+set M5    {10   1    4}
+set M6    {9    1    4}
+set M7    {9.2  2.5  18}
 set M8    {4    1    1}
-set M9    {10   2    2}
-set M10   {18.4 2.5  1}
-set MZ    {15.04 2   4}
+set M9    {5    2    4}
+set M10   {9.2  2.5  2}
+set MZ    {3.76 2    16}
 set CC_W  35.1
 
 set SW_N       {2    0.45 1}
