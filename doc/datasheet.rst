@@ -104,7 +104,9 @@ switch on transistors is given in section 7.
 
 Every figure below comes from the release run, ``signoff run --release`` on
 a clean clone of commit b1bd0a4, whose verdict is given in section 9. The CI
-run on a clean clone of the same commit read the same figures.
+run on a clean clone of the same commit read the same figures, and so did the
+CI run on commit 7908332, which has the same circuits, but for thd: its
+bench now records 550 cycles and read -76.00 dBc (-77.37 over 600).
 
 .. include:: datasheet_figures.rst
 
@@ -299,6 +301,11 @@ the 30 minutes that the specification aims at):
 
     SIGNOFF PASS biquad_c: 6 passed; not applicable: lef, rebuilt, goals
     SIGNOFF PASS eskbq6: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+The CI run on a clean clone of commit 7908332, with the same circuits and the
+thd bench at 550 cycles, ended with the same two lines after 2725 s (45.4
+minutes; the same runs took about a third longer than on b1bd0a4) and read
+the same figures but thd.
 
 The release run, ``signoff run --release`` on each configuration on a clean
 clone of commit b1bd0a4 (biquad_c on 2 cores and eskbq6 on 8, at once, with

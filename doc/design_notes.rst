@@ -843,7 +843,7 @@ fall on clkgen's chain one stage after another: the level shifter from 2.2
 to 3.5 ns after the master edge, the NOR output a1 to 4.7 ns, b1 and p1e to
 5.2 ns, the delay node c1 to 8.3 ns, d1 and p1 to 9.7 ns, then the other
 NOR's a2 and its chain to p2 at 16.8 ns, and the slow tail of a2 to 37 ns.
-That is about 95 points an edge, at 4.2 Newton iterations a point, all of
+That is about 95 points an edge, at about four Newton iterations a point, all of
 them the clock generator's own transitions and the switches that they
 drive. The master clock and the logic's bridges take the first four points.
 
@@ -871,6 +871,37 @@ opamp needs at least 58 fingers and its seven dummies against 80: about 30
 fewer devices in the cell, 7% of the whole filter's, which is not worth a
 new drawing. The cost of a step is therefore set by the circuit: clkgen's
 chain of transitions at each edge and the filter's 422 devices.
+
+4.9 CI on commits ed9cb84 and 7908332
+--------------------------------------
+
+``.ci/run`` ran on clean clones with an empty HOME, nothing else simulating
+on the machine. On commit ed9cb84 (biquad C in 40 fingers an opamp, thd at
+550 cycles) it took 2170 s and failed on the three operating points of
+section 3, row 48: spec stage 2051 s and 265.5 core-minutes, faults stage
+80 s, thd 1874 s, responses 796 to 1061 s. On commit 7908332 (the 80-finger
+drawing again, thd at 550 cycles) it passed both configurations with 29 of
+29 spec items and an empty pending list in 2725 s: spec stage 2568 s and
+316.9 core-minutes, faults stage 120 s and 3.9 core-minutes, biquad C's
+configuration 553 s and 16.8 core-minutes. The table gives its longest runs.
+
+==================================  ===========================================
+Runs                                Wall time
+==================================  ===========================================
+thd, tt 2 MHz (550 cycles)          2059 s
+response, 200 kHz                   1220 to 1280 s
+response, 2 MHz                     918 to 980 s
+model_check, six runs               583 to 826 s
+startup, three corners              599 to 694 s
+==================================  ===========================================
+
+Every figure equals that of the CI run on commit b1bd0a4 but thd, -76.00 dBc
+over 550 cycles against -77.37 dBc over 600 (section 4.3). The same response
+decks took 918 to 1280 s here against 706 to 954 s on b1bd0a4, a third
+longer, and thd 3.7 s a cycle against 3.0 s, so the machine itself ran about
+30% slower than in that run. CI stays over its aim of 30 minutes: 37.6
+minutes on b1bd0a4 and 45.4 minutes here for the same runs. What is left to
+cut is the cost of a step, which the circuit sets (section 4.8).
 
 5. Post-filter input headroom
 =============================

@@ -19,12 +19,12 @@ The range-control logic `range_ctrl` (SystemVerilog) divides the 2 MHz master cl
 
 ## 2. Results
 
-The last CI run, on a clean clone of commit b1bd0a4 with an empty HOME, ended with these lines after 2257 s:
+The last CI run, on a clean clone of commit 7908332 with an empty HOME, ended with these lines after 2725 s:
 
     SIGNOFF PASS biquad_c: 6 passed; not applicable: lef, rebuilt, goals
     SIGNOFF PASS eskbq6: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
-It met 29 of 29 spec items and both stretch rows, caught every planted fault (faults stage 95 s, 3.1 core-minutes; spec stage 2127 s, 260 core-minutes), and the pending list was empty. The run took 37.6 minutes on this machine, over the 30 minutes that the specification aims at; the thd run alone took 1800 s of it.
+It met 29 of 29 spec items and both stretch rows, caught every planted fault (faults stage 120 s, 3.9 core-minutes; spec stage 2568 s, 316.9 core-minutes), and the pending list was empty. The run took 45.4 minutes on this machine, over the 30 minutes that the specification aims at; the thd run alone took 2059 s of it. The same runs took 37.6 minutes in the CI run on commit b1bd0a4, so the machine alone varies by about a third between runs (design notes, section 4.9). Its figures equal those of the CI and release runs on commit b1bd0a4, whose circuits it shares, except thd: the bench now records 550 cycles in place of 600 and reads -76.00 dBc in place of -77.37 (design notes, section 4.3). A drawing of biquad C with fewer, wider fingers cut the cost of a step by 18% but took its fingers past the kit's 10 um range and lost three operating points in the CI run on commit ed9cb84, so it was withdrawn (design notes, section 4.8 and failure row 48).
 
 The release run, `signoff run --release` on each configuration on a clean clone of commit b1bd0a4 (biquad_c on 2 cores and eskbq6 on 8, at once, with no other simulation on the machine; a few seconds of plotting from the CI run's folder ran beside it), ended with these lines, biquad_c after 527 s and eskbq6 after 2498 s:
 
@@ -35,7 +35,7 @@ Its spec check met 29 of 29 items in 2386 s with the same figures as the CI run,
 
 The CI run on commit 238e4e3 had failed on offset_mean alone: -3.226 mV at tt and 200 kHz (limit 3 mV). The opamp's input pair is now 70u/1.4u and its mirror 12u/1.5u, which cut the opamp's offset sigma from 1.63 to 1.06 mV (30 samples at tt, schematic, block bench opamp_offset) and the output's from 7.1 to 4.8 mV, at a cost of 4.3 deg of pm at fast_hot (design notes, section 2.1). A CI run on commit 1458e86, with that opamp, then failed on two items. The transistor run of model_check stopped at fast_hot and 2 MHz on 'timestep too small'; it now pivots at pivrel 0.1 on KLU (design notes, failure row 47). The start-up error had fallen to between 0.016 and 0.395 mV, which signoff's unit guard took for a figure without its prefix; the startup bench now lists that figure as printed in mV, and startup_clock and startup_released catch a filter held in reset.
 
-The table gives each row's figure with the least margin over its corners, ranges and bias levels in the release run (the CI run read the same figures), written by `python/datasheet.py --summary` from the run folder. The datasheet `doc/datasheet.rst` gives every condition (section 4), the curves, the logic's timing and the planted faults. "Schematic, biquad C extracted" means the whole circuit on transistors with the logic in the run, every block from its schematic with estimated wire loads except biquad C, which is simulated from its drawn and extracted layout. "Schematic, block bench" is a bench of one or two blocks from their schematics. Model rows come from the real-number model fed by transistor block benches at the same corner and mismatch sample; "model with the RTL" is the model run with range_ctrl in Icarus.
+The table gives each row's figure with the least margin over its corners, ranges and bias levels in the release run (the CI runs on commits b1bd0a4 and 7908332 read the same figures, but thd in the latter, above), written by `python/datasheet.py --summary` from the run folder. The datasheet `doc/datasheet.rst` gives every condition (section 4), the curves, the logic's timing and the planted faults. "Schematic, biquad C extracted" means the whole circuit on transistors with the logic in the run, every block from its schematic with estimated wire loads except biquad C, which is simulated from its drawn and extracted layout. "Schematic, block bench" is a bench of one or two blocks from their schematics. Model rows come from the real-number model fed by transistor block benches at the same corner and mismatch sample; "model with the RTL" is the model run with range_ctrl in Icarus.
 
 | Row | Limit | Worst figure | Margin | Unit | At | Source |
 |---|---|---|---|---|---|---|
