@@ -37,6 +37,10 @@ The block diagram is shown below.
 =======
 
 The IP has the pins listed below. Logic pins are at core-supply levels.
+In the IP netlist clk, range_hi and rst_n are event inputs of the logic and
+settled is an event output. Drive the inputs from a digital source or through
+an adc_bridge whose in_low equals its in_high (vddl/2), because the logic
+counts a pass through the unknown state as a second clock edge.
 
 ==========  =========  ====================  =========================================
 Pin         Direction  Level                 Function

@@ -394,6 +394,13 @@ what it showed and what was done.
      - The switch is complete at the first fclk rising edge in the new range,
        and settled rises exactly 512 periods after it.
      - Testbench ``logic`` checks the exact edge.
+   * - 5.10
+     - Found after landing: clk through an adc_bridge thresholded at 0.3 and
+       0.7 vddl doubled the 2 kHz range's clock; Icarus counts 0-x-1 as two
+       edges.
+     - medium
+     - The datasheet's section 2 asks for one threshold or a digital source.
+     - No test.
 
 The reviewer found sound the minimum fclk pulse of 250 ns, the absence of a
 deadlock, the order of settled against quarter and the clock select, the

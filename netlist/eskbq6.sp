@@ -7,8 +7,9 @@
 * ----------------------------------------------------------------------------
 * Range-control logic in Icarus
 * ----------------------------------------------------------------------------
-* clk, rst_n, range_hi and settled are event nodes. The logic is compiled
-* with the leaf netlists (make netlists).
+* clk, rst_n, range_hi and settled are event nodes; drive the inputs as the
+* datasheet's section 2 (Pins) says. The logic is compiled with the leaf
+* netlists (make netlists).
 
 alogic [clk rst_n range_hi] [fclk_d quarter_b_d clear_n_d settled] range_logic
 .model range_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/logic/range_ctrl.vvp"]
