@@ -26,6 +26,13 @@ Metal4 spines at the right-hand edge join a net's tracks, and the spines of
 each opamp's inner nodes sit beside that opamp. Every port is labelled on its
 spine.
 
+Each row has a tap strip under the supply track of the channel below it. The
+opamps' NMOS and PMOS rows and the PMOS switch row also have a tap above
+their gates and one at each end, joined to that strip, so that every part of
+every finger lies within the kit's 20 um latch-up distance of a tie: the tops
+of the opamps' 10 um NMOS fingers lie 21.2 um above their strip. The 2 um
+fingers of the NMOS switch row lie within 17.2 um of theirs.
+
 2. Matching
 ===========
 
@@ -34,7 +41,8 @@ and its mirror as ABBA (four 4 um fingers), both with a dummy finger at each
 end whose terminals are all tied to the rail.
 
 The array holds 11 columns by 5 rows of 10 x 10 um units inside a ring of
-36 dummy units, whose plates are tied together to vss. A column holds units of
+36 dummy units, whose plates are tied together to vss on a Metal5 ring that
+keeps 1.0 um from them. A column holds units of
 one integrator only, so at most two top-plate nets run in each channel.
 Integrator 2 takes columns 1, 3, 4, 6, 8, 9 and 11 and integrator 1 columns 2,
 5, 7 and 10. Both sets are symmetric about column 6. The table below gives the
@@ -101,6 +109,17 @@ Area                           69,095 um2
 Wiring capacitance             1604 fF
 Planted fault (unit in C1)     caught by LVS
 =============================  ======================================
+
+The kit's KLayout deck checks M5.f as the separation between Metal5 and its
+parts wider than 10 um, which passes a gap between two parts of one joined
+shape, and LU.b on each N+Activ region as a whole, which passes a finger that
+reaches the 20 um zone of a tie at any point. The cell keeps to both rules in
+the stricter reading too. Each corner dummy plate (11.2 um) runs 1.0 um from
+two sides of the vss ring, and no part of N+Activ outside NWell lies more than
+17.2 um from a substrate tie. A KLayout script of those two readings, run on
+the GDS that ``make layout`` writes from the layout script as it stands, found
+no violation. The script is not part of the project, and CI does not check
+the two readings.
 
 The two added MZ fingers lengthen each opamp's PMOS row by 6.6 um, and the
 wider M9 finger stays within the row's height. The array sets the width of the

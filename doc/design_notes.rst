@@ -501,6 +501,18 @@ No  Cause                                                       Fix
     failed the same way, and the default solver reached only
     the transient fallback. The kit's hv MOS are modelled for
     0.3 to 10 um a finger.
+49  Each corner dummy plate of biquad C's array (11.2 um) ran   The ring keeps 1.0 um from the plates.
+    0.5 um from two sides of the Metal5 vss ring, part of the
+    same joined shape, over more than 10 um; M5.f asks 0.6 um
+    beside a line wider than 10 um. The kit's deck checks it
+    as the separation from the wide parts, which passes a gap
+    inside one shape.
+50  The opamps' NMOS row in biquad C had its only substrate     A p tap above the row's gates and at both its ends, joined
+    tie under the vss track below it. The tops of its 10 um     to the strip below, as the PMOS rows have. No part of
+    fingers (M5) lay 21.2 um from it and those of its 9.2 um    N+Activ outside NWell lies over 17.2 um from a tie.
+    fingers (M7, M10) 20.4 um: 48 fingers beyond LU.b's 20 um.
+    The kit's deck passes an active region that reaches the 20
+    um zone at any point.
 ==  ==========================================================  ==========================================================
 
 4. Simulation cost

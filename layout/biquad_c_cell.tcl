@@ -380,28 +380,31 @@ proc tap_box {kind x0 y0 x1 y1} {
     }
 }
 
-# PMOS rows also get a tap above the gates and at both sides, so every
-# finger lies within the latch-up distance of a well tie.
-proc well_ring {row chan x0 x1} {
+# A row with a tap ring also has a tap above the gates and at both sides, so
+# every part of every finger lies within the 20 um latch-up distance of a tie,
+# not only its lower end. The opamps' NMOS row needs it: the tops of its
+# 10 um fingers lie 21.2 um above the tap under its supply track.
+proc tap_ring {kind row chan net x0 x1} {
     global track row_y row_devices
     set x0 [expr {$x0 - 1.8}]
     set x1 [expr {$x1 + 1.8}]
-    set yb $track($chan,upper,vdd)
+    set yb $track($chan,upper,$net)
     set yt [expr {$row_y($row) + [row_height $row_devices($row)] + 0.7}]
-    tap_box n [expr {$x0 - 0.3}] [expr {$yt - 0.3}] [expr {$x1 + 0.3}] [expr {$yt + 0.3}]
-    tap_box n [expr {$x0 - 0.3}] [expr {$yb - 0.3}] [expr {$x0 + 0.3}] [expr {$yt + 0.3}]
-    tap_box n [expr {$x1 - 0.3}] [expr {$yb - 0.3}] [expr {$x1 + 0.3}] [expr {$yt + 0.3}]
+    tap_box $kind [expr {$x0 - 0.3}] [expr {$yt - 0.3}] [expr {$x1 + 0.3}] [expr {$yt + 0.3}]
+    tap_box $kind [expr {$x0 - 0.3}] [expr {$yb - 0.3}] [expr {$x0 + 0.3}] [expr {$yt + 0.3}]
+    tap_box $kind [expr {$x1 - 0.3}] [expr {$yb - 0.3}] [expr {$x1 + 0.3}] [expr {$yt + 0.3}]
 }
 
 set extra {}
 nwell_over ap ch1 $x_left [expr {$amp2_zone - 1.0}]
 nwell_over sp ch3 $x_switch $end_row(sp)
 tap_strip p ch0 vss $x_left [expr {$amp2_zone - 1.0}]
+tap_ring  p an ch0 vss $x_left [expr {$amp2_zone - 1.0}]
 tap_strip n ch1 vdd $x_left [expr {$amp2_zone - 1.0}]
-well_ring ap ch1 $x_left [expr {$amp2_zone - 1.0}]
+tap_ring  n ap ch1 vdd $x_left [expr {$amp2_zone - 1.0}]
 tap_strip p ch2 vss $x_switch $end_row(sn)
 tap_strip n ch3 vdd $x_switch $end_row(sp)
-well_ring sp ch3 $x_switch $end_row(sp)
+tap_ring  n sp ch3 vdd $x_switch $end_row(sp)
 
 # ----------------------------------------------------------------------------
 # Miller capacitors, above their amplifiers
@@ -563,10 +566,12 @@ foreach key [array names vtrack] {
 }
 
 # dummy ring: each dummy's plates are tied together on an outer metal5 ring
-# that goes to vss
+# that goes to vss. The ring keeps 1.0 um from the plates: a corner plate
+# (11.2 um) runs beside two sides of the ring, and Metal5 beside a line wider
+# than 10 um over a run of more than 10 um needs 0.6 um, within one shape too.
 lassign [unit_xy 0 0] rx0 ry0
 lassign [unit_xy 12 6] rx1 ry1
-set ring_in  [expr {$cell_p + 0.5}]
+set ring_in  [expr {$cell_p + 1.0}]
 set ring_out [expr {$cell_p + 4.5}]
 foreach {x0 y0 x1 y1} [list \
     [expr {$rx0 - $ring_out}] [expr {$ry0 - $ring_out}] [expr {$rx1 + $ring_out}] [expr {$ry0 - $ring_in}] \
