@@ -29,9 +29,10 @@ spine.
 Each row has a tap strip under the supply track of the channel below it. The
 opamps' NMOS and PMOS rows and the PMOS switch row also have a tap above
 their gates and one at each end, joined to that strip, so that every part of
-every finger lies within the kit's 20 um latch-up distance of a tie: the tops
-of the opamps' 10 um NMOS fingers lie 21.2 um above their strip. The 2 um
-fingers of the NMOS switch row lie within 17.2 um of theirs.
+every finger lies within the kit's 20 um latch-up distance of a tie. The tops
+of the opamps' 10 um NMOS fingers lie 21.2 um above their strip, beyond that
+distance. No part of N+Activ outside NWell lies more than 17.2 um from a tie;
+that furthest part is in the NMOS switch row, whose 2 um fingers have no ring.
 
 2. Matching
 ===========
@@ -114,12 +115,11 @@ The kit's KLayout deck checks M5.f as the separation between Metal5 and its
 parts wider than 10 um, which passes a gap between two parts of one joined
 shape, and LU.b on each N+Activ region as a whole, which passes a finger that
 reaches the 20 um zone of a tie at any point. The cell keeps to both rules in
-the stricter reading too. Each corner dummy plate (11.2 um) runs 1.0 um from
-two sides of the vss ring, and no part of N+Activ outside NWell lies more than
-17.2 um from a substrate tie. A KLayout script of those two readings, run on
-the GDS that ``make layout`` writes from the layout script as it stands, found
-no violation. The script is not part of the project, and CI does not check
-the two readings.
+the stricter reading too, by the ring clearance of section 2 and the tap rings
+of section 1. A KLayout script of those two readings, run on the GDS that
+``make layout`` writes from the layout script as it stands, found no
+violation. The script is not part of the project, and CI does not check the
+two readings.
 
 The two added MZ fingers lengthen each opamp's PMOS row by 6.6 um, and the
 wider M9 finger stays within the row's height. The array sets the width of the
